@@ -11,9 +11,9 @@ CELLS    := ptat_core startup dfc_buffer trim_network
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 
-.PHONY: all schematics netlist transfer test signoff block-runs clean
+.PHONY: all schematics netlist layout extracted layout-png layout-rules transfer test signoff block-runs crossings clean
 
-all: netlist
+all: netlist extracted
 
 # ----------------------------------------------------------------------------
 # Schematics and netlists
@@ -21,11 +21,10 @@ all: netlist
 
 schematics: $(CELLS:%=xschem/%.sch)
 
-xschem/lists/trim_network.spice: xschem/lists/trim_network.py
+# ptat_core, startup and dfc_buffer are drawn and have no rule. The trim
+# network is written by its own script.
+xschem/trim_network.sch: xschem/trim_network.py
 	$(PYTHON) $<
-
-xschem/%.sch xschem/%.sym: xschem/lists/%.spice xschem/typeset.py
-	$(PYTHON) xschem/typeset.py $<
 
 netlist: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -39,6 +38,46 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYDIR  := build/layout
+
+layout: $(LAYDIR)/ptat_core.gds
+
+# Magic exits with 0 when its script stops on an error, so the GDS is
+# removed first and a missing one fails the rule.
+$(LAYDIR)/ptat_core.gds: layout/*.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat_core.tcl </dev/null >$(@D)/magic.log 2>&1
+	@test -s $@ || { grep -A2 '^Error' $(@D)/magic.log; echo "no $@, see $(@D)/magic.log"; exit 1; }
+
+# The benches simulate signoff's extraction of the core with the npn13G2
+# self-heating switch set as in the schematic.
+EXTDIR := build/extracted
+
+extracted: $(EXTDIR)/ptat_core_sim.spice
+
+$(EXTDIR)/ptat_core.spice: $(LAYDIR)/ptat_core.gds $(NETDIR)/ptat_core.spice
+	signoff extract -D core_netlist= --out build/signoff/extract signoff/ptat_core.toml ptat_core
+
+$(EXTDIR)/ptat_core_sim.spice: $(EXTDIR)/ptat_core.spice scripts/extracted_netlist.py
+	$(PYTHON) scripts/extracted_netlist.py $< $@
+
+# Picture of the drawn core for the README, committed as doc/plots/ptat_core_layout.png
+LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+layout-png: $(LAYDIR)/ptat_core.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd lyp=$(LYP) -rd png=doc/plots/ptat_core_layout.png
+
+# Own measurements of two of the kit's layout rules on the drawn core
+layout-rules: $(LAYDIR)/ptat_core.gds
+	$(PYTHON) scripts/latchup.py $<
+	$(PYTHON) scripts/wide_spacing.py $<
+
+# ----------------------------------------------------------------------------
 # Simulation, tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -46,13 +85,13 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 transfer: netlist
 	signoff sim signoff/sasket.toml transfer --corner typ
-	$(PYTHON) -m sasket.table build/signoff/sasket.sim.transfer/spec/transfer/typ/transfer.txt
+	$(PYTHON) -m sasket.table build/signoff/sasket.sim.transfer/spec/transfer/typ
 
-test: netlist
+test: netlist extracted layout-rules
 	$(PYTHON) -m pytest -q tests
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-signoff: netlist
+signoff: netlist extracted
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # Block runs of the design review; their printed results are recorded in
@@ -60,13 +99,23 @@ signoff: netlist
 BLOCKS := benches/blocks/blocks.toml
 
 block-runs: netlist
-	signoff sim $(BLOCKS) m3_drain --corner typ
-	signoff sim $(BLOCKS) m3_drain --corner slow_cold
-	signoff sim $(BLOCKS) m3_drain --corner fast_hot
-	signoff sim $(BLOCKS) offsets --corner typ --samples 12 --schematic
-	signoff sim $(BLOCKS) mirror_pole --corner typ --schematic
-	signoff sim $(BLOCKS) mirror_pole --corner slow_hot --schematic
-	signoff sim $(BLOCKS) amp_headroom --corner slow_cold --schematic
+	signoff sim $(BLOCKS) gain --corner typ --samples 40 -j 8 --schematic --out build/blocks/coverage
+	signoff sim $(BLOCKS) gain -j 5 --schematic --at temp=25 --out build/blocks/gain
+	signoff sim $(BLOCKS) dvbe --corner typ --schematic --out build/blocks/dvbe_typ
+	signoff sim $(BLOCKS) dvbe --corner slow_cold --schematic --out build/blocks/dvbe_slow_cold
+	signoff sim $(BLOCKS) dvbe --corner fast_hot --schematic --out build/blocks/dvbe_fast_hot
+	signoff sim $(BLOCKS) m3_drain --corner typ --schematic --out build/blocks/m3_typ
+	signoff sim $(BLOCKS) m3_drain --corner slow_cold --schematic --out build/blocks/m3_slow_cold
+	signoff sim $(BLOCKS) m3_drain --corner fast_hot --schematic --out build/blocks/m3_fast_hot
+	signoff sim $(BLOCKS) offsets --corner typ --samples 12 -j 8 --schematic --out build/blocks/offsets
+	signoff sim $(BLOCKS) mirror_pole --corner typ --schematic --out build/blocks/pole_typ
+	signoff sim $(BLOCKS) mirror_pole --corner slow_hot --schematic --out build/blocks/pole_slow_hot
+	signoff sim $(BLOCKS) amp_headroom --corner slow_cold --schematic --out build/blocks/headroom
+
+# Corner crossings of the specification's ranges, run once outside CI; their
+# printed results are recorded in the design review document.
+crossings: netlist extracted
+	signoff sim benches/blocks/crossings.toml core_loop powerup stability transfer -j 4 --out build/crossings
 
 clean:
 	rm -rf build

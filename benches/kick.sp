@@ -11,10 +11,12 @@ XB    SUP VOUT SMP bench_top
 * live state: VBP held near its operating point for the first solution
 .nodeset v(xb.xdut.vbp)={vdd-0.5}
 
+* VOUT must stay within 1 mV of the last sample over the final 5 us, so
+* the record runs 15 us past the kick.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 15u 0 5n
+tran 5n 20u 0 5n
 wrdata kick.txt v(vout)
 .endc
 .end

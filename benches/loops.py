@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sasket.bench import ROOT, Session, deck, environment, report  # noqa: E402
 from sasket.measure import check_alive, loop_gain, loop_margins     # noqa: E402
-from sasket.netlist import break_net, node_name                     # noqa: E402
+from sasket.netlist import break_net, drivers, node_name            # noqa: E402
 from sasket.spice import read_table                                 # noqa: E402
 
 BODY = """
@@ -97,9 +97,12 @@ def stability(env):
 def core_loop(env):
     """Core loop at the loop amplifier output, and the regulated cascode at its amplifier."""
     chain = TOP + [("XCORE", "ptat_core")]
-    freq, gain = probe_loop(env, "core_loop", chain, "VBP", ["XMP7", "XMN2", "XRZ2"], "{vdd}")
+    cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+    freq, gain = probe_loop(env, "core_loop", chain, "VBP", drivers(cells, "ptat_core", "VBP"),
+                            "{vdd}")
     main = loop_margins(freq, gain)
-    freq, gain = probe_loop(env, "aux_loop", chain, "GAUX", ["XMA2", "XMA4", "XCA"], "{vdd}")
+    freq, gain = probe_loop(env, "aux_loop", chain, "GAUX", drivers(cells, "ptat_core", "GAUX"),
+                            "{vdd}")
     aux = loop_margins(freq, gain)
     return {"phase_margin_deg": main["phase_margin_deg"], "ugf_mhz": main["ugf_mhz"],
             "gain_margin_db": main["gain_margin_db"],

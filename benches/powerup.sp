@@ -18,6 +18,6 @@ op
 let live = v(vout)
 echo "live_v = $&live"
 tran 20n 32u 0 20n
-wrdata powerup.txt v(sup) v(vout) v(xb.xdut.vbp) v(xb.xdut.vptat) v(xb.xdut.xstartup.kick) v(xb.xdut.xcore.x) v(xb.xdut.xcore.d1) v(xb.xdut.xcore.vbn) v(xb.xdut.xcore.a) v(xb.xdut.xcore.b)
+wrdata powerup.txt v(sup) v(vout) v(xb.xdut.vbp) v(xb.xdut.kick)
 .endc
 .end

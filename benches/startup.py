@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# startup.py    Start-up from zero current and from a slow ramp
+# startup.py    Start-up from a ramp, zero current and held states
 # ----------------------------------------------------------------------------
 """python3 benches/startup.py, run by signoff as a command bench.
 
 The live reference is an operating point solved with VBP held 0.5 V below
 VDD.  The same circuit is solved again from a zero-current guess (VBP at
-VDD) and ramped from 0 V over 1 ms; both must land on the live state.
+VDD), ramped from 0 V over 1 ms, and released from VBP held at VDD, at 0 V
+and at a partly started level; each must land on the live state.
 """
 
 import sys
@@ -15,7 +16,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sasket.bench import Session, deck, environment, report          # noqa: E402
-from sasket.measure import check_alive, powerup_error                 # noqa: E402
+from sasket.measure import (check_alive, held_start_error,            # noqa: E402
+                            powerup_error, worst_error)
 from sasket.spice import read_table                                   # noqa: E402
 
 CIRCUIT = """
@@ -25,7 +27,25 @@ XB    SUP VOUT SMP bench_top
 .nodeset v(xb.xdut.vbp)={guess}
 """
 
-T_READ = 1060e-6
+# The hold is bench stimulus on the VBP port: a source behind 10 Ohm and a
+# switch that opens 1 us into the run.
+HELD = """
+VSUP  SUP 0 {{vdd}}
+VSMP  SMP 0 {{vdd}}
+XB    SUP VOUT SMP bench_top
+VHOLD HOLD 0 {level}
+RHOLD HOLD HOLDSW 10
+SHOLD HOLDSW xb.xdut.vbp RELEASE 0 hold_switch
+VREL  RELEASE 0 pwl(0 1 1u 1 1.1u 0)
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+"""
+
+T_RAMP_READ = 1060e-6
+T_RELEASE = 1e-6
+T_HELD_READ = T_RELEASE + 30e-6
+
+# About half the live core current, from the supply current at t = 0
+PARTIAL_STEP = 0.065
 
 
 def operating_point(env, name, guess):
@@ -33,31 +53,51 @@ def operating_point(env, name, guess):
                            CIRCUIT.format(guess=guess)), env["SIGNOFF_DIR"], name)
     try:
         session.command("op")
-        return session.value("v(vout)")
+        return {probe: session.value(probe) for probe in ("v(vout)", "v(xb.xdut.vbp)", "i(vsup)")}
     finally:
         session.close()
+
+
+def transient(env, name, title, body, tran, probes):
+    session = Session(deck(f"startup: {title}", env, body), env["SIGNOFF_DIR"], name)
+    try:
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        session.command(tran)
+        session.command(f"wrdata {name}.txt {' '.join(probes)}")
+    finally:
+        session.close()
+    return read_table(Path(env["SIGNOFF_DIR"]) / f"{name}.txt", probes)
 
 
 def startup(env):
     temp = float(env["SIGNOFF_TEMP"])
+    vdd = float(env["SIGNOFF_VDD"])
     live = operating_point(env, "startup_live", "{vdd-0.5}")
-    check_alive([temp], [live])
+    check_alive([temp], [live["v(vout)"]])
     zero = operating_point(env, "startup_zero", "{vdd}")
 
-    session = Session(deck("startup: 1 ms supply ramp from 0 V", env,
-                           CIRCUIT.format(guess="{vdd-0.5}")), env["SIGNOFF_DIR"], "startup_ramp")
-    try:
-        session.command("set wr_singlescale")
-        session.command("set wr_vecnames")
-        session.command("tran 1u 1070u 0 1u")
-        session.command("wrdata startup_ramp.txt v(sup) v(vout)")
-    finally:
-        session.close()
-    time, vdd, vout = read_table(Path(env["SIGNOFF_DIR"]) / "startup_ramp.txt",
-                                 ["v(sup)", "v(vout)"])
-    ramp = powerup_error(time, vdd, vout, T_READ, live, temp)
-    return {"error_mv": max(ramp, abs(zero - live) * 1e3), "ramp_error_mv": ramp,
-            "zero_start_error_mv": abs(zero - live) * 1e3}
+    # slow ramp
+    time, supply, vout = transient(env, "startup_ramp", "1 ms supply ramp from 0 V",
+                                   CIRCUIT.format(guess="{vdd-0.5}"), "tran 1u 1070u 0 1u",
+                                   ["v(sup)", "v(vout)"])
+    errors = {"ramp_error_mv": powerup_error(time, supply, vout, T_RAMP_READ, live["v(vout)"], temp),
+              "zero_start_error_mv": abs(zero["v(vout)"] - live["v(vout)"]) * 1e3}
+
+    # held states
+    levels = {"vdd": vdd, "zero": 0.0, "partial": live["v(xb.xdut.vbp)"] + PARTIAL_STEP}
+    held_supply = {}
+    for state, level in levels.items():
+        time, vbp, vout, current = transient(
+            env, f"startup_held_{state}", f"VBP held at {level:.4f} V, released at 1 us",
+            HELD.format(level=f"{level:.6f}"), "tran 20n 32u 0 20n",
+            ["v(xb.xdut.vbp)", "v(vout)", "i(vsup)"])
+        errors[f"held_{state}_error_mv"] = held_start_error(time, vbp, vout, level, T_HELD_READ,
+                                                            live["v(vout)"], temp)
+        held_supply[state] = current[0]
+
+    return {"error_mv": worst_error(errors), **errors,
+            "held_partial_supply_pct": held_supply["partial"] / live["i(vsup)"] * 100}
 
 
 def main():

@@ -5,18 +5,23 @@
 """python3 benches/trim.py, run by signoff as a command bench.
 
 The code search and both temperature sweeps run in one ngspice session, so
-every step sees the same mismatch draw.
+every step sees the same mismatch draw.  Every solution is taken at reltol
+1e-6 from the live nodeset.
 """
 
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sasket.bench import Session, deck, environment, report          # noqa: E402
 from sasket.measure import (check_alive, choose_code,                  # noqa: E402
                             ideal_vout, temperature_error)
-from sasket.spice import read_table                                   # noqa: E402
+from sasket.spice import (DC_OPTIONS, FALLBACK, SpiceError,           # noqa: E402
+                          check_tight, tolerances)
+
 
 BODY = """
 VSUP  SUP 0 {vdd}
@@ -25,9 +30,11 @@ XB    SUP VOUT SMP bench_top
 .nodeset v(xb.xdut.vbp)={vdd-0.5}
 """
 
+
 # A mismatch sample can lie beyond the reach of the trim and still be
 # alive; it is measured, and fails its row, rather than stopping the bench.
 DEAD = 0.25
+
 
 TEMP_TRIM = 25.0
 MID_CODE = 32
@@ -39,14 +46,28 @@ def set_code(session, code, vdd):
         session.command(f"alter @v.xb.vb{bit}[dc] = {level}")
 
 
-def sweep(session, code, vdd, name):
-    # Each sweep starts from the live nodeset, as the transfer bench does,
-    # not from the last operating point 65 K away.
-    session.command("reset")
+def vout_at(session, temp):
+    """VOUT of one operating point at the tight tolerances, solved as a DC state."""
+    session.command(f"option temp={temp:g}")
+    reply = session.command("op")
+    if FALLBACK.search(reply):
+        raise SpiceError(f"op at {temp:g} C was solved as a transient, not as a DC state")
+    check_tight(tolerances(session.command("option")))
+    return session.value("v(vout)")
+
+
+# The untrimmed error is only reported, and a gain error is largest at an
+# end, so its sweep takes the ends and the trim point.  The error after the
+# trim takes 10 C steps with both ends.  Both keep each sample short.
+UNTRIMMED_TEMPS = np.array([-40.0, 25.0, 125.0])
+TRIMMED_TEMPS = np.append(np.arange(-40.0, 120.1, 10.0), 125.0)
+
+
+def sweep(session, code, vdd, name, temps):
     set_code(session, code, vdd)
-    session.command("dc temp -40 125 5")
-    session.command(f"wrdata {name}.txt v(vout)")
-    temps, vout = read_table(Path(session.folder) / f"{name}.txt", ["v(vout)"])
+    vout = np.array([vout_at(session, temp) for temp in temps])
+    np.savetxt(Path(session.folder) / f"{name}.txt", np.column_stack([temps, vout]),
+               fmt="%.10e", header="temp v(vout)", comments=" ")
     check_alive(temps, vout, reach=DEAD)
     return abs(temperature_error(temps, vout))
 
@@ -56,20 +77,17 @@ def trim(env):
     session = Session(deck("trim: code search at 25 C and sweeps", env, BODY),
                       env["SIGNOFF_DIR"], "trim")
     try:
-        session.command("set wr_singlescale")
-        session.command("set wr_vecnames")
-        session.command(f"option temp={TEMP_TRIM}")
+        session.command(DC_OPTIONS)
 
-        def vout_at(code):
+        def vout_at_code(code):
             set_code(session, code, vdd)
-            session.command("op")
-            value = session.value("v(vout)")
+            value = vout_at(session, TEMP_TRIM)
             check_alive([TEMP_TRIM], [value], reach=DEAD)
             return value
 
-        code, seen = choose_code(vout_at, float(ideal_vout(TEMP_TRIM)))
-        untrimmed = sweep(session, MID_CODE, vdd, "sweep_mid")
-        trimmed = sweep(session, code, vdd, "sweep_trimmed")
+        code, seen = choose_code(vout_at_code, float(ideal_vout(TEMP_TRIM)))
+        untrimmed = sweep(session, MID_CODE, vdd, "sweep_mid", UNTRIMMED_TEMPS)
+        trimmed = sweep(session, code, vdd, "sweep_trimmed", TRIMMED_TEMPS)
     finally:
         session.close()
     return {"error_c": trimmed, "untrimmed_error_c": untrimmed, "code": code,
@@ -78,7 +96,6 @@ def trim(env):
 
 def main():
     return report("trim", lambda: trim(environment()))
-
 
 if __name__ == "__main__":
     sys.exit(main())

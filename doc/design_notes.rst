@@ -1,9 +1,11 @@
 Sasket design notes
 ===================
 
-Each note below records a failure met while the first-cut transistors were
-designed, with its cause and its fix. Figures come from single-bench runs of
-``signoff sim`` on the schematic netlists at the corner named, unless stated
+Each note below records a failure met while the transistors were designed,
+with its cause and its fix. Notes 1 to 11 belong to the first circuit and
+notes 12 onwards to the revised core with its drawn layout. Figures come from
+single-bench runs of ``signoff sim`` on the schematic netlists at the corner
+named, or from plain ngspice runs of the same netlists, unless stated
 otherwise.
 
 1. Non-PTAT ΔVBE of the kit's bipolar model
@@ -118,3 +120,119 @@ but the slow_cold deviation rises to 1.56 mV. With w = 0.3 µm and l = 20 µm
 it falls to 0.36 mV, but at slow_cold the floor takes the pair's drain
 headroom, the amplifier leaves regulation and the operating point fails. The
 smallest floor is kept, and powerup stays missed at slow_hot.
+
+12. Core loop margin of the revised amplifier
+---------------------------------------------
+
+With 25-device clusters, a 5 pF Miller capacitor, a 9.7 kΩ nulling resistor
+and a 0.6 µA first-stage tail, the core loop crossed at 0.115 MHz with 50.2
+degrees at typ. A 39 kΩ nulling resistor moved the zero into the left
+half-plane and gave 57.1 degrees, but fast_cold and fast_hot stayed at 54.3
+to 54.7 degrees. A 0.45 µA tail lowered the crossing and the mirror pole
+together and gained only 2 degrees, and smaller first-stage loads lost
+margin. The Miller capacitor was raised to 7 pF with a 40 kΩ nulling
+resistor, which gave 62.9 to 65.6 degrees at the five corners with the
+crossing between 49 and 77 kHz.
+
+13. Start-up limit cycle with a hard pull-down
+----------------------------------------------
+
+The first start-up of the revised core pulled VBP down with tens of µA until
+a comparator on VB - VA released at 84 % of the core current. During the
+10 µs ramp at typ the core current overshot far past its final value before
+the release took effect, the amplifier's Miller integrator wound up, VBP
+rose until the current fell below the threshold again, and the start-up
+fired again every 1.5 to 2 µs. A hysteresis branch in the comparator stopped
+the cycle but made the operating point fail to converge at slow_cold, where
+ngspice fell back to a transient operating point that held a partly started
+state of 36 % current. The hysteresis was removed and the start-up split in
+two (note 15).
+
+14. Lifted amplifier tail oscillating at fast_hot
+-------------------------------------------------
+
+Lifting the loop amplifier's tail with an NMOS of w = 2 µm and l = 4 µm
+during the kick added more than ten times the tail current. The lifted loop
+then had far less phase margin than the normal one, and at fast_hot the
+core oscillated between the kicked and released states for the whole
+powerup run (504 mV error). The lift device was cut to w = 0.3 µm and
+l = 10 µm, about 2 µA.
+
+15. Two-stage start-up
+----------------------
+
+The start-up now has a dead-core detector, which pulls VBP down with tens
+of µA only while the core's own bias mirror carries almost nothing, and a
+comparator on VB - VA, which lifts the amplifier tail until the core
+reaches 84 % of its final current. With the pull-down released early and
+the lift easing the amplifier's slew, powerup was met at every corner, worst
+0.46 mV at slow_hot in a single run of each corner.
+
+16. Reach of the trim with 25-device clusters
+---------------------------------------------
+
+A 40-sample mismatch run at typ of the 25-device core gave an untrimmed gain
+spread of σ 1.39 %, with ΔVBE alone at 1.19 %, so the trim's reach of
+-4.08 % covered only 2.9σ. The clusters were raised to 36 devices (6 by 6)
+and the core current to about 9.5 µA, with the resistor unit shortened from
+6 µm to 5 µm so that R1 and R2 keep their four and 37 units. The same run
+then gave σ 1.13 % and a coverage of 3.53σ.
+
+17. Buffer current and the hot-end bow
+--------------------------------------
+
+The buffer's bias mirrors follow VBP, so the larger core current of note 16
+raised every buffer current by 19 %. The supply current rose to 126.9 µA at
+typ and the transfer's deviation from its fitted line rose from 0.62 mV to
+0.92 mV, almost all of it at 125 C. The buffer's bias devices were narrowed
+by the same ratio, which restored 113.1 µA and 0.66 mV.
+
+18. Operating points that fail at reltol 1e-6
+---------------------------------------------
+
+With a nodeset on the kick net beside the one on VBP, 3 of 40 mismatch
+samples at typ failed their operating point at reltol 1e-6 or fell back to a
+transient operating point, one of which held 473 mV where 596 mV is right.
+Without the extra nodeset all 40 converged by dynamic gmin stepping. Every
+bench now sets only the nodeset on VBP.
+
+19. Solver tolerance of the transfer
+------------------------------------
+
+The typical-corner transfer of the final macro, core extracted, was run once
+at reltol 1e-4 and once at 1e-6, each as one operating point per
+temperature: @@RT@@
+
+20. Convergence of the extracted core
+-------------------------------------
+
+On the extracted core, a DC temperature sweep at reltol 1e-6 solved its
+first point without the nodeset on VBP, and at typ that point failed every
+stepping method at 25 C and fell back to a transient operating point, as
+did a single operating point solved without noopiter. With noopiter an
+operating point from the nodeset converged at every temperature tried. The
+transfer and trim benches therefore solve one operating point per
+temperature with noopiter, and stop on any transient fallback. This costs
+time: about 4 s per point, with some points near 55 C taking minutes, so
+the trim bench takes the ends and the trim point for the untrimmed error
+and 10 C steps for the error after the trim.
+
+21. Self-heating of the extracted bipolars
+------------------------------------------
+
+The extraction carries each npn13G2's geometry but not the schematic's
+selft=0, so the 400 extracted devices ran with the kit's self-heating
+network. ngspice then reported a temperature-limiting function receiving
+NaN, and a temperature sweep of the extracted macro stalled where the same
+sweep with selft=0 finished in 30 s. `make extracted` now puts selft=0 on
+every extracted npn13G2 (scripts/extracted_netlist.py), and the
+configurations name that netlist with their `extracted` key.
+
+22. Device order and the operating point
+----------------------------------------
+
+The first drawing of ptat_core netlisted its devices in another order than
+the device list it replaced. The transfer's operating point then failed and
+the run reached signoff's 30 minute limit, while the same devices in the
+list's order converged in 85 s with the same result to 0.2 µV. The drawn
+schematics keep the list's device order.

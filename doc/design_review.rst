@@ -128,5 +128,124 @@ short run or by reading the benches.
 
 The kit's mismatch model gives each npn13G2 unit a 10 % area spread, so
 σ(ΔVBE) is about 4 mV against the 0.15 mV of the loop amplifier, and the
-untrimmed output spreads far beyond the ±4 % of the trim. trim_error is
-missed for this cause, as recorded in the design notes.
+untrimmed output spreads far beyond the ±4 % of the trim. trim_error was
+missed in the first circuit for this cause. The revised core of section 3
+closes it.
+
+3. Findings on the revised core
+-------------------------------
+
+The first circuit and a few bare-kit runs were read before the corners were
+closed, and the revised plan was read once more by a reviewer who had only
+the requirements, the plan and the kit notes. Each finding below was fixed
+in the plan and then in the circuit. Results named ``make block-runs`` come
+from one run of that target on the schematic netlists; results named
+``signoff run`` come from one whole ``signoff run signoff/sasket.toml`` with
+the core extracted. Figures are the worst over the corners the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 10
+     - Every npn13G2 instance has its own 10 % area spread, so a 1 + 8
+       device pair spreads the gain by 4.2 % and trim_error read 25.7 C.
+     - blocks trim_error
+     - nine clusters of 36 devices (25 left 2.9σ of reach, design note 16)
+     - ``make block-runs`` gain, 40 samples at typ: σ 1.11 %, worst
+       -2.50 % and +2.15 %, mean +0.16 %, reach covered
+       (4.08 % - 0.16 %) / 1.11 % = 3.5σ; trim_error @@TRIM@@
+   * - 11
+     - The collector leakage bends ΔVBE at the hot end, 249 µV at 5 nA per
+       device.
+     - blocks linearity
+     - I about 9.5 µA, 33 nA per Q2 device at 25 C
+     - ``make block-runs`` dvbe: ΔVBE residual after the best quadratic
+       29 µV at typ, 32 µV at slow_cold, 26 µV at fast_hot; linearity
+       @@LIN@@
+   * - 12
+     - An rhigh correction moved the untrimmed gain by -1.45 % to +0.6 %
+       over the resistor corners.
+     - erodes the trim's reach
+     - rsil section of 5.7 % of R1 (w = 1 µm, l = 47 µm)
+     - ``make block-runs`` gain at 25 C and code 32: VOUT 594.85 mV at the
+       slow corners, 596.39 mV at typ and 597.75 mV at the fast corners,
+       inside 593.3 to 599.3 mV
+   * - 13
+     - DC sweeps at reltol 1e-4 step by tens of µV.
+     - false linearity and trim figures
+     - every sweep that feeds linearity or trim at reltol 1e-6, vntol 1e-9
+     - the transfer at typ at both tolerances, recorded in design note 19
+   * - 14
+     - The amplifier starves while the core starts; 11.8 mV at slow_hot,
+       a partly started state, 4 of 12 slow_cold trim samples lost.
+     - blocks powerup
+     - two-stage start-up (design note 15), amplifier tail lifted during
+       the kick, 7 pF Miller capacitor in place of 20 pF; sweeps that run
+       outwards from 25 C
+     - ``signoff run`` powerup @@PU@@; startup from a 1 ms ramp, a zero
+       current start and VBP held at VDD, at 0 V and at the partly started
+       level @@SU@@; trim with no sample lost @@TRIMLOST@@; the start-up
+       fault judged against powerup and startup @@FAULT@@
+   * - 15
+     - A large kick overshoots and rings although the small-signal margin
+       is 56 to 63 degrees.
+     - erodes kick_settling
+     - settling time printed
+     - ``signoff run`` kick: settle_us @@SETTLE@@
+   * - 16
+     - Schematics typed out by a general writer cannot be read as circuits.
+     - not reviewable
+     - ptat_core, startup and dfc_buffer drawn with wires and instance
+       arrays; the trim network typed out by its own script
+     - the netlists of the drawn cells were compared device by device with
+       those of the device lists they replace, and were equal; the
+       schematics were read as rendered pictures
+   * - 17
+     - rhigh and rsil split leaves 0.39 C of coefficient spread.
+     - blocks trim_error
+     - the whole correction in rsil
+     - as 12, and trim_error at its three corners
+   * - 18
+     - 36-device clusters at 8 µA put a Q2 device under 30 nA.
+     - blocks trim_error or linearity
+     - 36-device clusters only with I raised to about 9.5 µA; the buffer's
+       bias mirrors narrowed so that its currents stay (design note 17)
+     - as 10 and 11; supply_current @@IDD@@
+   * - 19
+     - A degenerated pair multiplies the load's offset; the loop gain does
+       not grow with I.
+     - blocks trim_error
+     - compensation sized from the VBP pole, gm1 lowered by the tail
+       current alone (0.45 µA), loads keep their overdrive
+     - ``signoff run`` core_phase_margin @@CPM@@; ``make block-runs``
+       offsets, 12 samples at typ @@OFF@@
+   * - 20
+     - No fixed current threshold releases at 80 % at every corner.
+     - blocks powerup
+     - a comparator on VB - VA with a 1.3 : 1 pair, tripping at
+       -nUT ln 1.3, near 84 % of the current at every temperature
+     - as 14
+   * - 21
+     - A pull-down that leaks under 1 nA passes only 0.34 µA at slow_cold.
+     - blocks powerup
+     - pull-down of tens of µA (w = 0.5 µm, l = 1 µm) while the core is
+       dead
+     - as 14, powerup at slow_cold and the start from VBP held at VDD
+
+3.1 Corner crossings
+~~~~~~~~~~~~~~~~~~~~
+
+The shortest bench of each block was run once, outside CI, with
+``make crossings`` (core extracted): core_loop for the core, powerup for the
+start-up, stability for the buffer and transfer for the trim network and the
+whole function. The crossings are slow MOS with fast passives and bipolars
+at 1.08 V and -40 C, fast MOS at 1.08 V and 125 C with typical passives, and
+typical MOS with wcs and with bcs passives.
+
+@@CROSS@@

@@ -41,6 +41,13 @@ def fit_line(temps_c, vout_v):
     return float(slope), float(offset), float(np.max(np.abs(residual)))
 
 
+def quadratic_residual(temps_c, values):
+    """Worst residual after the least-squares quadratic in temperature."""
+    temps, values = _finite_pairs(temps_c, values, least=4)
+    residual = values - np.polyval(np.polyfit(temps, values, 2), temps)
+    return float(np.max(np.abs(residual)))
+
+
 def value_at(temps_c, vout_v, temp_c):
     """VOUT at one temperature, linear between sweep points, never extrapolated."""
     temps, vout = _finite_pairs(temps_c, vout_v, least=2)
@@ -225,13 +232,43 @@ def _window(time, value, start, stop):
     return times, values
 
 
-def kick_figures(time_s, vout_v, t_kick, settle=(2e-6, 4e-6)):
-    """Droop and settling error after the sampling capacitor is connected at t_kick.
+def settling_time(time_s, value, start, band, hold):
+    """Time from start until value stays within band of its last sample.
+
+    The last crossing of the band is interpolated between samples.  A record
+    that never leaves the band after start saw no step, and one that is still
+    outside it within hold of its end has no settled value; both stop.
+    """
+    time, value = _record(time_s, value)
+    end = time[-1]
+    if not time[0] <= start < end - hold:
+        raise MeasureError(f"the record {time[0]:g} to {end:g} s leaves no {hold:g} s "
+                           f"after {start:g} s")
+    error = value - value[-1]
+    outside = np.nonzero((time >= start) & (np.abs(error) > band))[0]
+    if len(outside) == 0:
+        raise MeasureError(f"the output never leaves the {band * 1e3:g} mV band after "
+                           f"{start:g} s: there was no step")
+    last = outside[-1]
+    level = math.copysign(band, error[last])
+    share = (error[last] - level) / (error[last] - error[last + 1])
+    crossing = time[last] + share * (time[last + 1] - time[last])
+    if crossing > end - hold:
+        raise MeasureError(f"the output is outside the {band * 1e3:g} mV band "
+                           f"{(end - crossing) * 1e6:.2f} us before the record ends: "
+                           f"it has not settled")
+    return float(crossing - start)
+
+
+def kick_figures(time_s, vout_v, t_kick, settle=(2e-6, 4e-6), band=1e-3, hold=5e-6):
+    """Droop, settling error and settling time after the sampling capacitor is connected.
 
     The error is the largest deviation from the settled value (the last
     sample) anywhere in the settle window after the kick, so a ring cannot
-    pass by crossing the settled value at one instant.  A kick whose droop
-    is under half of VOUT x 4/14 did not happen, and stops the bench.
+    pass by crossing the settled value at one instant.  The settling time
+    runs from t_kick until VOUT stays within band of the settled value.  A
+    kick whose droop is under half of VOUT x 4/14 did not happen, and stops
+    the bench.
     """
     time, vout = _record(time_s, vout_v)
     before = _at(time, vout, t_kick - 50e-9)
@@ -245,7 +282,8 @@ def kick_figures(time_s, vout_v, t_kick, settle=(2e-6, 4e-6)):
                            f"the switch did not close or the capacitor was not discharged")
     _, window = _window(time, vout, t_kick + settle[0], t_kick + settle[1])
     error = float(np.max(np.abs(window - settled)))
-    return {"error_mv": error * 1e3, "droop_mv": droop * 1e3}
+    settle_time = settling_time(time, vout, t_kick, band, hold)
+    return {"error_mv": error * 1e3, "droop_mv": droop * 1e3, "settle_us": settle_time * 1e6}
 
 
 def line_shift(vdd_v, vout_v, temp_c):
@@ -254,6 +292,11 @@ def line_shift(vdd_v, vout_v, temp_c):
     for value in (np.min(vout), np.max(vout)):
         check_alive([temp_c], [value])
     return float(np.max(vout) - np.min(vout)) * 1e3
+
+
+def _error_against_live(time, vout, t_read, vout_live, temp_c):
+    check_alive([temp_c], [vout_live])
+    return abs(_at(time, vout, t_read) - vout_live) * 1e3
 
 
 def powerup_error(time_s, vdd_v, vout_v, t_read, vout_live, temp_c):
@@ -267,9 +310,33 @@ def powerup_error(time_s, vdd_v, vout_v, t_read, vout_live, temp_c):
     _, vout = _record(time_s, vout_v)
     if vdd[0] >= 0.1:
         raise MeasureError(f"the supply ramp started at {vdd[0]:.3f} V, not below 0.1 V")
-    check_alive([temp_c], [vout_live])
-    reading = _at(time, vout, t_read)
-    return abs(reading - vout_live) * 1e3
+    return _error_against_live(time, vout, t_read, vout_live, temp_c)
+
+
+def held_start_error(time_s, vbp_v, vout_v, level_v, t_read, vout_live, temp_c,
+                     tolerance=10e-3):
+    """VOUT error at t_read against the live reference, after VBP was held at level_v.
+
+    VBP at the first sample must lie within tolerance of the held level, else
+    the hold did not act and the bench stops.  As for a supply ramp, a
+    reading that stayed dead is measured against the live reference.
+    """
+    time, vbp = _record(time_s, vbp_v)
+    _, vout = _record(time_s, vout_v)
+    if not math.isfinite(level_v) or abs(vbp[0] - level_v) > tolerance:
+        raise MeasureError(f"VBP starts at {vbp[0] * 1e3:.1f} mV, not at the held level of "
+                           f"{level_v * 1e3:.1f} mV: the hold did not act")
+    return _error_against_live(time, vout, t_read, vout_live, temp_c)
+
+
+def worst_error(errors):
+    """Largest of several named errors, each finite and not negative."""
+    if not errors:
+        raise MeasureError("no errors to pick from")
+    for name, value in errors.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasureError(f"{name} = {value} is not an error")
+    return max(errors.values())
 
 
 def average_current(time_s, idd_a, start, stop, floor_a):

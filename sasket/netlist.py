@@ -76,7 +76,7 @@ def break_net(text, subckt, net, instances, inner, moved_side):
             out.append(line)
             continue
         nodes = _nodes_of(words, None)
-        touches = [i for i in nodes if words[i] == net]
+        touches = [i for i in nodes if words[i].lower() == net.lower()]
         if words[0].lower() in wanted:
             if not touches:
                 raise NetlistError(f"{words[0]} does not touch {net} in {subckt}")
@@ -101,8 +101,47 @@ def _is_port(lines, subckt, net):
     for line in lines:
         words = line.split()
         if words and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
-            return net in words[2:]
+            return net.lower() in (word.lower() for word in words[2:])
     return False
+
+
+WIRE_LOADS = ("cparasitic",)
+
+
+def drivers(text, subckt, net):
+    """Instances in `subckt` that drive `net`: every terminal on it but MOS gates and wire loads.
+
+    An extracted netlist renumbers its devices and splits them by finger, so
+    the loop is broken by the role of each terminal rather than by name.
+    Plain C elements and the kit's wire-load capacitor are left on the net.
+    """
+    found = []
+    inside = False
+    for line in _logical_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == subckt.lower()
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head.startswith(("*", ".", "c")):
+            continue
+        nodes = _nodes_of(words, None)
+        model = words[nodes[-1] + 1].lower() if head.startswith("x") else ""
+        if model in WIRE_LOADS:
+            continue
+        touches = [i for i in nodes if words[i].lower() == net.lower()]
+        if "mos" in model:
+            touches = [i for i in touches if i != nodes[1]]
+        if touches:
+            found.append(words[0])
+    if not found:
+        raise NetlistError(f"nothing drives {net} in {subckt}")
+    return found
 
 
 def subckt_names(text):

@@ -13,13 +13,17 @@ import sys
 from pathlib import Path
 
 from sasket.bench import report
-from sasket.measure import (MeasureError, average_current, check_alive, kick_figures,
-                            line_shift, powerup_error, transfer_figures)
-from sasket.spice import SpiceError, read_table
+from sasket.measure import (MeasureError, average_current, check_alive, fit_line,
+                            kick_figures, line_shift, powerup_error, quadratic_residual,
+                            transfer_figures, value_at)
+from sasket.spice import (FALLBACK, SpiceError, check_tight, deck_tolerances, outward_sweep,
+                          read_table)
 
 T_KICK = 5e-6                  # switch closes, benches/kick.sp
 T_RAMP_END = 11e-6             # supply ramp ends, benches/powerup.sp
 IDD_FLOOR = 20e-6              # core alone draws about 10 uA
+CORE_GAIN = 0.4                # VPTAT / VOUT at code 32
+CORE_DEAD = 0.25
 
 
 def folder():
@@ -33,12 +37,16 @@ def temperature():
         raise MeasureError("SIGNOFF_TEMP is not set to a number") from None
 
 
+def run_file(name):
+    path = folder() / name
+    if not path.exists():
+        raise SpiceError(f"{name} was not written")
+    return path.read_text()
+
+
 def logged(name):
     """A `name = number` line of the deck's own log."""
-    log = folder() / "run.log"
-    if not log.exists():
-        raise SpiceError("run.log was not written")
-    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log.read_text())
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", run_file("run.log"))
     if len(found) != 1:
         raise SpiceError(f"run.log holds {len(found)} lines of {name}")
     try:
@@ -47,16 +55,38 @@ def logged(name):
         raise SpiceError(f"{name} = {found[0]} is not a number") from None
 
 
-# The linearity row belongs to the macro with its core extracted.  Until the
-# core is drawn the deck simulates the schematic core, so its deviation is
-# printed under another name and the row's own figure stays unprinted.
+def tight_checks():
+    """Stop unless the deck ran at the tight tolerances and solved DC states."""
+    check_tight(deck_tolerances(run_file("run.sp")))
+    if FALLBACK.search(run_file("run.log")):
+        raise SpiceError("an operating point was solved as a transient, not as a DC state")
+
+
 def transfer():
     temps, vout = read_table(folder() / "transfer.txt", ["v(vout)"])
+    tight_checks()
     check_alive(temps, vout)
-    figures = transfer_figures(temps, vout)
-    return {"slope_mv_per_k": figures["slope_mv_per_k"],
-            "vout_25c_mv": figures["vout_25c_mv"],
-            "deviation_schematic_mv": figures["deviation_mv"]}
+    return transfer_figures(temps, vout)
+
+
+# A core far outside the trim's reach is measured and fails its row; only a
+# dead or latched core, a quarter or more off 0.8 mV/K x T, stops the bench.
+def core():
+    temps, vptat = outward_sweep(read_table(folder() / "core_cold.txt", ["v(vptat)"]),
+                                 read_table(folder() / "core_hot.txt", ["v(vptat)"]))
+    tight_checks()
+    check_alive(temps, vptat / CORE_GAIN, reach=CORE_DEAD)
+    slope, _, deviation = fit_line(temps, vptat)
+    return {"slope_mv_per_k": slope * 1e3, "deviation_mv": deviation * 1e3}
+
+
+# The cluster current bends delta VBE at the hot end through the collector
+# leakage, which no linear resistor coefficient removes.
+def dvbe():
+    temps, values = outward_sweep(read_table(folder() / "dvbe_cold.txt", ["dvbe"]),
+                                  read_table(folder() / "dvbe_hot.txt", ["dvbe"]))
+    return {"dvbe_25c_mv": value_at(temps, values, 25.0) * 1e3,
+            "quadratic_residual_uv": quadratic_residual(temps, values) * 1e6}
 
 
 def kick():
@@ -82,8 +112,8 @@ def current():
     return {"idd_ua": average_current(time, -isup, 10e-6, 20e-6, IDD_FLOOR)}
 
 
-BENCHES = {"transfer": transfer, "kick": kick, "line": line, "powerup": powerup,
-           "current": current}
+BENCHES = {"transfer": transfer, "core": core, "dvbe": dvbe, "kick": kick, "line": line,
+           "powerup": powerup, "current": current}
 
 
 def main(argv):

@@ -14,8 +14,79 @@ FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation inte
                    r"analysis failed|iteration limit reached")
 
 
+# DC solutions feeding linearity and trim converge to reltol times their
+# value, so the configuration's 1e-4 leaves steps of tens of uV in a sweep.
+# noopiter sends an operating point straight to gmin stepping.  The plain
+# Newton start from the live nodeset failed at these tolerances on the
+# extracted core, and so did the first point of every DC sweep, which does
+# not start from the nodeset, so the benches solve one operating point per
+# temperature.
+DC_RELTOL = 1e-6
+DC_VNTOL = 1e-9
+DC_OPTIONS = f"option reltol={DC_RELTOL:g} vntol={DC_VNTOL:g} noopiter"
+ANALYSES = ("op", "dc", "ac", "tran", "noise")
+
+# ngspice falls back to a transient when Newton, gmin and source stepping
+# fail, and keeps wherever the core's loops were at its end.
+FALLBACK = re.compile(r"(?im)^\s*note: transient op started")
+
+TOLERANCE = re.compile(r"(?m)^\s*(reltol|vntol)\s+\(\w+\)\s*=\s*(\S+)\s*$")
+
+
 class SpiceError(RuntimeError):
     """ngspice failed or left something out."""
+
+
+def tolerances(text):
+    """reltol and vntol of the last `option` listing in an ngspice log."""
+    found = {}
+    for name, value in TOLERANCE.findall(text):
+        found[name] = _number(name, value)
+    return _complete(found, "option listing")
+
+
+def deck_tolerances(text):
+    """reltol and vntol that the control block sets before its first analysis line."""
+    found = {}
+    control = False
+    for line in text.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        elif control and words[0] in ANALYSES:
+            break
+        elif control and words[0] == "option":
+            for word in words[1:]:
+                name, _, value = word.partition("=")
+                if name in ("reltol", "vntol"):
+                    found[name] = _number(name, value)
+    return _complete(found, "control block before its analysis")
+
+
+def check_tight(found, reltol=DC_RELTOL, vntol=DC_VNTOL):
+    """Stop unless the tolerances found are this tight."""
+    if found["reltol"] > reltol or found["vntol"] > vntol:
+        raise SpiceError(f"the analysis runs at reltol {found['reltol']:g} and vntol "
+                         f"{found['vntol']:g}, not {reltol:g} and {vntol:g}")
+    return found
+
+
+def _number(name, value):
+    try:
+        return float(value)
+    except ValueError:
+        raise SpiceError(f"{name} = {value} is not a number") from None
+
+
+def _complete(found, where):
+    missing = sorted({"reltol", "vntol"} - set(found))
+    if missing:
+        raise SpiceError(f"no {' and '.join(missing)} in the {where}")
+    return found
 
 
 def read_table(path, columns):
@@ -47,3 +118,19 @@ def read_table(path, columns):
         else:
             raise SpiceError(f"{path.name}: no column {column}")
     return out
+
+
+def outward_sweep(cold, hot):
+    """One rising temperature table from two sweeps that start at one point.
+
+    Each sweep is (temps, values), cold falling and hot rising from the same
+    first temperature; the start appears once, from the hot sweep.
+    """
+    cold_t, cold_v = (np.asarray(part, dtype=float) for part in cold)
+    hot_t, hot_v = (np.asarray(part, dtype=float) for part in hot)
+    if len(cold_t) < 2 or len(hot_t) < 2 or cold_t.shape != cold_v.shape \
+            or hot_t.shape != hot_v.shape:
+        raise SpiceError("a sweep of the outward pair is empty or ragged")
+    if cold_t[0] != hot_t[0] or np.any(np.diff(cold_t) >= 0) or np.any(np.diff(hot_t) <= 0):
+        raise SpiceError("the two sweeps do not run outwards from one temperature")
+    return (np.concatenate([cold_t[:0:-1], hot_t]), np.concatenate([cold_v[:0:-1], hot_v]))

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sasket.measure import (MeasureError, check_alive, choose_code, fit_line, loop_gain,
-                            loop_margins, temperature_error, transfer_figures)
+                            loop_margins, quadratic_residual, temperature_error, transfer_figures)
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 
@@ -170,7 +170,8 @@ def test_no_crossing_or_positive_loop_fails():
 # Transient and supply figures
 # ----------------------------------------------------------------------------
 
-from sasket.measure import average_current, kick_figures, line_shift, powerup_error  # noqa: E402
+from sasket.measure import (average_current, held_start_error, kick_figures,  # noqa: E402
+                            line_shift, powerup_error, settling_time, worst_error)
 
 T_KICK = 10e-6
 
@@ -197,6 +198,52 @@ def test_kick_ring_is_read_at_its_peak():
     # though at exactly +2 us the sine is near zero
     figures = kick_figures(*kick_record(ring_mv=5.0), T_KICK)
     assert 1.7 < figures["error_mv"] < 1.9
+
+
+def test_kick_settling_time_known_answer():
+    # 170 mV recovering in 0.2 us enters the 1 mV band at 0.2 us x ln 170
+    figures = kick_figures(*kick_record(), T_KICK)
+    assert figures["settle_us"] == pytest.approx(0.2 * math.log(170.0), rel=1e-3)
+
+
+def test_kick_settling_time_takes_the_last_exit():
+    # two 2 mV lobes, up from +2.0 to +2.4 us and down to +2.8 us, leave the
+    # band last at +2.7 us, long after the recovery entered it at +1.03 us
+    time, vout = kick_record()
+    after = time - T_KICK
+    lobe = 2e-3 * np.clip(1.0 - np.abs(after - 2.2e-6) / 0.2e-6, 0.0, None)
+    lobe -= 2e-3 * np.clip(1.0 - np.abs(after - 2.6e-6) / 0.2e-6, 0.0, None)
+    figures = kick_figures(time, vout + lobe, T_KICK)
+    assert figures["settle_us"] == pytest.approx(2.7, abs=1e-3)
+
+
+def test_settling_time_in_both_directions():
+    time = np.linspace(0.0, 20e-6, 20001)
+    rise = 1.0 - 0.5 * np.exp(-np.clip(time - 1e-6, 0.0, None) / 1e-6)
+    # 0.5 V step with a 1 us time constant enters the band at 1 us x ln 500
+    assert settling_time(time, rise, 1e-6, 1e-3, 5e-6) == pytest.approx(6.2146e-6, rel=1e-3)
+    assert settling_time(time, 2.0 - rise, 1e-6, 1e-3, 5e-6) == pytest.approx(6.2146e-6, rel=1e-3)
+
+
+def test_kick_that_never_settles_fails():
+    # a 1 us recovery in a record that ends 9 us after the kick is still
+    # outside the band 5 us before the end
+    time, vout = kick_record(tau=1e-6)
+    keep = time <= T_KICK + 9e-6
+    with pytest.raises(MeasureError, match="not settled"):
+        kick_figures(time[keep], vout[keep], T_KICK)
+
+
+def test_settling_time_without_a_step_or_with_garbled_data_fails():
+    time, vout = kick_record()
+    with pytest.raises(MeasureError, match="no step"):
+        settling_time(time, np.full_like(time, 0.596), T_KICK, 1e-3, 5e-6)
+    with pytest.raises(MeasureError):
+        settling_time(time, np.where(time > 12e-6, np.nan, vout), T_KICK, 1e-3, 5e-6)
+    with pytest.raises(MeasureError):
+        settling_time(time[::-1], vout[::-1], T_KICK, 1e-3, 5e-6)
+    with pytest.raises(MeasureError):
+        settling_time(time, vout, 28e-6, 1e-3, 5e-6)
 
 
 def test_kick_without_droop_fails():
@@ -247,6 +294,61 @@ def test_powerup_guards():
         powerup_error(time, vdd, vout, 31e-6, 0.0, 25.0)
 
 
+def held_record(level=1.2, final=0.5965, tau=2e-6):
+    # VBP held until 1 us, then VOUT recovers from 0 V
+    time = np.linspace(0.0, 32e-6, 3201)
+    vbp = np.where(time < 1e-6, level, 0.7)
+    vout = final * (1.0 - np.exp(-np.clip(time - 1e-6, 0.0, None) / tau))
+    return time, vbp, vout
+
+
+def test_held_start_known_answer():
+    # at 31 us a 2 us recovery is 0.5965 e^-15 short, plus 0.2 mV to the reference
+    time, vbp, vout = held_record()
+    error = held_start_error(time, vbp, vout, 1.2, 31e-6, 0.5967, 25.0)
+    assert error == pytest.approx(0.2 + 0.5965 * math.exp(-15.0) * 1e3, rel=1e-3)
+    time, vbp, vout = held_record(tau=10e-6)
+    error = held_start_error(time, vbp, vout, 1.2, 31e-6, 0.5965, 25.0)
+    assert error == pytest.approx(0.5965 * math.exp(-3.0) * 1e3, rel=1e-3)
+
+
+def test_held_level_guard():
+    time, vbp, vout = held_record(level=0.55)
+    assert held_start_error(time, vbp, vout, 0.545, 31e-6, 0.5965, 25.0) < 1e-3
+    with pytest.raises(MeasureError, match="did not act"):
+        held_start_error(time, vbp, vout, 0.5, 31e-6, 0.5965, 25.0)
+    with pytest.raises(MeasureError, match="did not act"):
+        held_start_error(time, vbp, vout, math.nan, 31e-6, 0.5965, 25.0)
+    with pytest.raises(MeasureError):
+        held_start_error(time, vbp[:-1], vout, 0.55, 31e-6, 0.5965, 25.0)
+    with pytest.raises(MeasureError):
+        held_start_error(time, vbp, vout, 0.55, 40e-6, 0.5965, 25.0)
+
+
+def test_held_start_dead_output_fails_the_row_not_the_bench():
+    time, vbp, vout = held_record(final=0.0)
+    assert held_start_error(time, vbp, vout, 1.2, 31e-6, 0.5965, 25.0) == pytest.approx(596.5)
+    with pytest.raises(MeasureError, match="dead"):
+        held_start_error(time, vbp, vout, 1.2, 31e-6, 0.0, 25.0)
+
+
+def test_worst_error_in_both_orders():
+    assert worst_error({"ramp": 0.3, "held": 11.8}) == 11.8
+    assert worst_error({"held": 11.8, "ramp": 0.3}) == 11.8
+    assert worst_error({"ramp": 0.0, "held": 0.0004}) == 0.0004
+
+
+@pytest.mark.parametrize("errors", [
+    {},
+    {"ramp": math.nan, "held": 0.3},
+    {"ramp": 0.3, "held": math.nan},
+    {"ramp": 0.3, "held": -1.0},
+])
+def test_worst_error_of_nothing_or_nonsense_fails(errors):
+    with pytest.raises(MeasureError):
+        worst_error(errors)
+
+
 def test_average_current_known_answer_and_floor():
     time = np.linspace(0.0, 20e-6, 2001)
     idd = 80e-6 + 40e-6 * (time > 15e-6)
@@ -255,3 +357,13 @@ def test_average_current_known_answer_and_floor():
         average_current(time, idd * 1e-3, 10e-6, 20e-6, 20e-6)
     with pytest.raises(MeasureError):
         average_current(time, idd, 10e-6, 30e-6, 20e-6)
+
+
+def test_quadratic_residual_of_a_parabola_is_zero_and_of_a_cubic_is_its_bow():
+    temps = np.arange(-40.0, 125.1, 5.0)
+    x = (temps - 42.5) / 82.5
+    assert quadratic_residual(temps, 0.05 + 1e-4 * x + 3e-5 * x ** 2) < 1e-12
+    cubic = 20e-6 * (5 * x ** 3 - 3 * x) / 2
+    assert quadratic_residual(temps, 0.05 + cubic) == pytest.approx(20e-6, rel=0.1)
+    with pytest.raises(MeasureError):
+        quadratic_residual(temps[:3], cubic[:3])

@@ -4,7 +4,7 @@
 
 import pytest
 
-from sasket.netlist import NetlistError, break_net, node_name
+from sasket.netlist import NetlistError, break_net, drivers, node_name
 
 CELL = """\
 .subckt cell VDD VSS OUT BIAS
@@ -55,3 +55,37 @@ def test_node_names_through_ports():
     assert node_name(CELL, chain, "OUT") == "vout"
     with pytest.raises(NetlistError):
         node_name(CELL, [("xtop", "top"), ("xgone", "cell")], "BIAS")
+
+
+EXTRACTED = """\
+.subckt core VDD VSS VBP A
+X0 VDD VBP A VDD sg13_lv_pmos w=10u l=10u
+X1 s7 x VBP VDD sg13_lv_pmos w=12u l=2u
+X2 VBP d9 VSS VSS sg13_lv_nmos w=4u l=8u
+X3 VBP cz VSS rppd l=30u w=1u b=4
+X4 VBP VSS cparasitic C=60f
+C0 VBP VSS 3.5f
+.ends
+"""
+
+
+def test_drivers_by_role():
+    assert drivers(EXTRACTED, "core", "vbp") == ["X1", "X2", "X3"]
+    assert drivers(CELL, "cell", "BIAS") == ["XM2"]
+
+
+def test_drivers_of_a_gate_only_net_fail():
+    with pytest.raises(NetlistError):
+        drivers(EXTRACTED, "core", "x")
+    with pytest.raises(NetlistError):
+        drivers(EXTRACTED, "nocore", "VBP")
+
+
+def test_break_by_role_keeps_gates_and_wire_loads():
+    text = break_net(EXTRACTED, "core", "VBP", drivers(EXTRACTED, "core", "VBP"), "VBP_AMP",
+                     "return")
+    assert "X0 VDD VBP A VDD" in text
+    assert "X1 s7 x VBP_AMP VDD" in text
+    assert "X3 VBP_AMP cz VSS rppd" in text
+    assert "C0 VBP VSS 3.5f" in text
+    assert "X4 VBP VSS cparasitic" in text

@@ -8,10 +8,30 @@ import pytest
 from sasket import post
 
 
-def write_transfer(folder, vout):
-    temps = np.arange(-40.0, 125.1, 5.0)
-    lines = [" temp-sweep v(vout)"] + [f" {t:.6e} {v:.9e}" for t, v in zip(temps, vout(temps))]
-    (folder / "transfer.txt").write_text("\n".join(lines) + "\n")
+RUN_DECK = """\
+* run at tt, 1.2 V, 25 C
+.option seed=1 method=gear reltol=1e-4
+.control
+set wr_singlescale
+option reltol={reltol} vntol=1e-9 noopiter
+foreach celsius -40 -35 -30
+  option temp=$celsius
+  op
+end
+.endc
+.end
+"""
+
+
+def write_transfer(folder, vout, reltol="1e-6", log="Note: Starting dynamic gmin stepping\n",
+                   table="transfer", column="v(vout)"):
+    sweeps = {"": np.arange(-40.0, 125.1, 5.0)} if table == "transfer" else \
+        {"_cold": np.arange(25.0, -40.1, -5.0), "_hot": np.arange(25.0, 125.1, 5.0)}
+    for side, temps in sweeps.items():
+        lines = [f" temp-sweep {column}"] + [f" {t:.6e} {v:.9e}" for t, v in zip(temps, vout(temps))]
+        (folder / f"{table}{side}.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text(RUN_DECK.format(reltol=reltol))
+    (folder / "run.log").write_text(log)
 
 
 def test_transfer_known_answer(tmp_path, monkeypatch):
@@ -20,7 +40,26 @@ def test_transfer_known_answer(tmp_path, monkeypatch):
     figures = post.transfer()
     assert figures["slope_mv_per_k"] == pytest.approx(1.98, abs=1e-6)
     assert figures["vout_25c_mv"] == pytest.approx(590.337, abs=1e-3)
-    assert "deviation_mv" not in figures
+    assert figures["deviation_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_core_slope_and_bow(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bow = lambda t: 0.8e-3 * (t + 273.15) + 0.4e-3 * ((t - 42.5) / 82.5) ** 2
+    write_transfer(tmp_path, bow, table="core", column="v(vptat)")
+    figures = post.core()
+    assert figures["slope_mv_per_k"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["deviation_mv"] == pytest.approx(0.4 * 2 / 3, rel=0.05)
+
+
+def test_core_out_of_reach_is_measured_and_dead_core_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_transfer(tmp_path, lambda t: 0.63e-3 * (t + 273.15), table="core", column="v(vptat)")
+    assert post.core()["slope_mv_per_k"] == pytest.approx(0.63, abs=1e-6)
+    write_transfer(tmp_path, lambda t: 0.3e-3 * (t + 273.15), table="core", column="v(vptat)")
+    assert post.main(["core"]) == 1
+    (tmp_path / "core_hot.txt").unlink()
+    assert post.main(["core"]) == 1
 
 
 def test_transfer_dead_or_missing_fails(tmp_path, monkeypatch):
@@ -29,6 +68,45 @@ def test_transfer_dead_or_missing_fails(tmp_path, monkeypatch):
     write_transfer(tmp_path, lambda t: 0.0 * t)
     assert post.main(["transfer"]) == 1
     assert post.main(["nobench"]) == 2
+
+
+def test_transfer_from_a_transient_fallback_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_transfer(tmp_path, lambda t: 1.98e-3 * (t + 273.15), log="Note: Transient op started\n")
+    assert post.main(["transfer"]) == 1
+
+
+def test_transfer_at_loose_tolerance_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_transfer(tmp_path, lambda t: 1.98e-3 * (t + 273.15), reltol="1e-4")
+    assert post.main(["transfer"]) == 1
+    write_transfer(tmp_path, lambda t: 1.98e-3 * (t + 273.15))
+    (tmp_path / "run.sp").unlink()
+    assert post.main(["transfer"]) == 1
+
+
+def write_kick(folder, droop_v=0.17):
+    time = np.linspace(0.0, 20e-6, 4001)
+    vout = 0.596 - droop_v * np.exp(-np.clip(time - 5e-6, 0.0, None) / 0.2e-6) * (time >= 5e-6)
+    lines = [" time v(vout)"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, vout)]
+    (folder / "kick.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_kick_prints_settling_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    write_kick(tmp_path)
+    figures = post.kick()
+    assert figures["settle_us"] == pytest.approx(0.2 * np.log(170.0), rel=1e-3)
+    assert figures["droop_mv"] == pytest.approx(170.0, rel=1e-3)
+
+
+def test_kick_missing_or_without_droop_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    assert post.main(["kick"]) == 1
+    write_kick(tmp_path, droop_v=0.01)
+    assert post.main(["kick"]) == 1
 
 
 def test_logged_value_must_be_single_and_numeric(tmp_path, monkeypatch):

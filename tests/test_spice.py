@@ -5,7 +5,8 @@
 import pytest
 
 from sasket.bench import Session, environment
-from sasket.spice import SpiceError, read_table
+from sasket.spice import (DC_OPTIONS, SpiceError, check_tight, deck_tolerances, outward_sweep,
+                          read_table, tolerances)
 
 
 def test_complex_and_real_columns(tmp_path):
@@ -52,7 +53,103 @@ def test_session_error_stops(tmp_path):
         session.close()
 
 
+LISTING = """\
+Tolerances (absolute):
+abstol      (current) = 1e-12
+vntol       (voltage) = {vntol}
+pivtol      (pivot)   = 1e-13
+Tolerances (relative):
+reltol      (current) = {reltol}
+pivrel      (pivot)   = 0.001
+"""
+
+
+def test_last_option_listing_counts():
+    text = LISTING.format(reltol="0.0001", vntol="1e-06") + LISTING.format(reltol="1e-06",
+                                                                          vntol="1e-09")
+    assert tolerances(text) == {"reltol": 1e-6, "vntol": 1e-9}
+    check_tight(tolerances(text))
+    with pytest.raises(SpiceError, match="reltol 0.0001"):
+        check_tight(tolerances(text + LISTING.format(reltol="0.0001", vntol="1e-09")))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    LISTING.format(reltol="1e-06", vntol="1e-06").replace("vntol", "vtol"),
+    LISTING.format(reltol="1e-6x", vntol="1e-06"),
+])
+def test_missing_or_garbled_listing_fails(text):
+    with pytest.raises(SpiceError):
+        tolerances(text)
+
+
+DECK = """\
+* run at tt, 1.2 V, 25 C
+.option seed=1 method=gear reltol=1e-4
+.control
+set wr_singlescale
+{before}
+foreach celsius -40 -35 -30
+  option temp=$celsius
+  op
+end
+{after}
+.endc
+.end
+"""
+
+
+def test_deck_tolerances_before_the_sweep():
+    text = DECK.format(before="option reltol=1e-6 vntol=1e-9 noopiter", after="")
+    assert check_tight(deck_tolerances(text)) == {"reltol": 1e-6, "vntol": 1e-9}
+    text = DECK.format(before="option reltol=1e-6 vntol=1e-9\noption reltol=1e-4", after="")
+    with pytest.raises(SpiceError, match="reltol 0.0001"):
+        check_tight(deck_tolerances(text))
+
+
+@pytest.mark.parametrize("before, after", [
+    ("", "option reltol=1e-6 vntol=1e-9"),
+    ("option reltol=1e-6", ""),
+    ("option reltol=tight vntol=1e-9", ""),
+])
+def test_deck_without_tight_sweep_fails(before, after):
+    with pytest.raises(SpiceError):
+        deck_tolerances(DECK.format(before=before, after=after))
+
+
+def test_reset_drops_the_option_command(tmp_path):
+    session = Session("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.end\n", tmp_path, "divider")
+    try:
+        session.command(DC_OPTIONS)
+        session.command("op")
+        check_tight(tolerances(session.command("option")))
+        session.command("reset")
+        session.command("op")
+        with pytest.raises(SpiceError, match="reltol 0.001"):
+            check_tight(tolerances(session.command("option")))
+    finally:
+        session.close()
+
+
 def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SpiceError, match="SIGNOFF_DIR"):
         environment()
+
+
+def test_outward_sweeps_join_once_at_their_start():
+    temps, values = outward_sweep(([25.0, 20.0, 15.0], [2.5, 2.0, 1.5]),
+                                  ([25.0, 30.0], [2.5, 3.0]))
+    assert list(temps) == [15.0, 20.0, 25.0, 30.0]
+    assert list(values) == [1.5, 2.0, 2.5, 3.0]
+
+
+@pytest.mark.parametrize("cold, hot", [
+    (([20.0, 15.0], [1.0, 1.0]), ([25.0, 30.0], [1.0, 1.0])),
+    (([25.0, 30.0], [1.0, 1.0]), ([25.0, 30.0], [1.0, 1.0])),
+    (([25.0], [1.0]), ([25.0, 30.0], [1.0, 1.0])),
+    (([25.0, 20.0], [1.0]), ([25.0, 30.0], [1.0, 1.0])),
+])
+def test_outward_sweeps_that_do_not_fit_fail(cold, hot):
+    with pytest.raises(SpiceError):
+        outward_sweep(cold, hot)

@@ -7,16 +7,25 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -40 80 -40 80 40 -80 40 -80 -40 {}
+P 4 5 -80 -40 80 -40 80 80 -80 80 -80 -40 {}
 T {@symname} -40 -30 0 0 0.3 0.3 {}
 T {@name} 90 -60 0 0 0.2 0.2 {}
 B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 L 4 0 -60 0 -40 {}
-B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
-L 4 0 60 0 40 {}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+L 4 0 100 0 80 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VPTAT dir=out}
 L 4 100 0 80 0 {}
 T {VPTAT} 75 -6 0 1 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VBP dir=inout}
 L 4 -100 0 -80 0 {}
 T {VBP} -75 -6 0 0 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=A dir=out}
+L 4 100 20 80 20 {}
+T {A} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=B dir=out}
+L 4 100 40 80 40 {}
+T {B} 75 34 0 1 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=KICK dir=in}
+L 4 -100 20 -80 20 {}
+T {KICK} -75 14 0 0 0.15 0.15 {}

@@ -11,7 +11,7 @@ XB    SUP VOUT SMP bench_top
 
 .control
 dc temp -40 125 5
-let gap = (v(xb.xdut.xcore.a) - v(xb.xdut.xcore.c3)) * 1000
+let gap = (v(xb.xdut.va) - v(xb.xdut.xcore.c3)) * 1000
 let low = minimum(gap)
 let high = maximum(gap)
 let span = high - low

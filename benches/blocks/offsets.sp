@@ -11,11 +11,12 @@ XB    SUP VOUT SMP bench_top
 
 .control
 op
-let amp = (v(xb.xdut.xcore.b) - v(xb.xdut.xcore.a)) * 1000
+let amp = (v(xb.xdut.vb) - v(xb.xdut.va)) * 1000
 let buffer = (v(xb.xdut.fb) - v(xb.xdut.vptat)) * 1000
-let dvbe = (v(xb.xdut.xcore.a) - v(xb.xdut.xcore.e2)) * 1000
-let m2 = (@n.xb.xdut.xcore.xm2.nsg13_lv_pmos[ids] / @n.xb.xdut.xcore.xm1.nsg13_lv_pmos[ids] - 1) * 100
-let m3 = (@n.xb.xdut.xcore.xm3.nsg13_lv_pmos[ids] / @n.xb.xdut.xcore.xm1.nsg13_lv_pmos[ids] - 1) * 100
+let dvbe = (v(xb.xdut.va) - v(xb.xdut.xcore.e2)) * 1000
+let m1 = @n.xb.xdut.xcore.xm1a.nsg13_lv_pmos[ids] + @n.xb.xdut.xcore.xm1b.nsg13_lv_pmos[ids]
+let m2 = ((@n.xb.xdut.xcore.xm2a.nsg13_lv_pmos[ids] + @n.xb.xdut.xcore.xm2b.nsg13_lv_pmos[ids]) / m1 - 1) * 100
+let m3 = (2 * @n.xb.xdut.xcore.xm3.nsg13_lv_pmos[ids] / m1 - 1) * 100
 let vout = v(vout) * 1000
 echo "loop_amp_offset_mv = $&amp"
 echo "buffer_offset_mv = $&buffer"

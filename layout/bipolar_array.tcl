@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------------
+# bipolar_array.tcl    Q1 and Q2 npn13G2 array, dummies and ties
+# ----------------------------------------------------------------------------
+
+namespace eval bipolar {
+    variable kit_gds  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    variable device   npn13G2
+
+    # Kit cell, abutted at its outline
+    variable pitch_x  6.70
+    variable pitch_y  7.11
+    variable origin_x 3.35
+    variable origin_y 3.33
+    variable cluster  6
+    variable clusters 3
+
+    # Track offsets from a device origin
+    variable diode_x  1.50
+    variable tie_x    -2.90
+    variable a_y      2.45
+}
+
+# Outline of the whole array, dummies included
+proc bipolar::size {} {
+    variable pitch_x
+    variable pitch_y
+    variable cluster
+    variable clusters
+    set cells [expr {$cluster * $clusters + 2}]
+    return [list [expr {$cells * $pitch_x}] [expr {$cells * $pitch_y}]]
+}
+
+proc bipolar::box_paint {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc bipolar::exit_box {layer x1 y1 x2 y2} {
+    return [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]]
+}
+
+# The kit's cell is used as it is, because Magic's own npn generator gives
+# GDS that the kit's deck refuses.
+proc bipolar::load_kit {} {
+    variable kit_gds
+    variable device
+    if {[lsearch [cellname list allcells] $device] < 0} {
+        gds readonly true
+        gds read $kit_gds
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Device array
+# ----------------------------------------------------------------------------
+
+# Net of the device at grid column and row, dummies on the outer ring
+proc bipolar::net_at {column row} {
+    variable cluster
+    variable clusters
+    set last [expr {$cluster * $clusters + 1}]
+    if {$column == 0 || $row == 0 || $column == $last || $row == $last} {
+        return VSS
+    }
+    set centre [expr {$clusters / 2}]
+    if {($column - 1) / $cluster == $centre && ($row - 1) / $cluster == $centre} {
+        return A
+    }
+    return E2
+}
+
+proc bipolar::place {column row name} {
+    variable device
+    variable pitch_x
+    variable pitch_y
+    variable origin_x
+    variable origin_y
+    set x [expr {$column * $pitch_x + $origin_x}]
+    set y [expr {$row * $pitch_y + $origin_y}]
+    box 0 0 0 0
+    getcell $device child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+    return [list $x $y]
+}
+
+# Collector and base joined on Metal1 beside the device, then up to Metal2
+proc bipolar::diode {x y} {
+    variable diode_x
+    box_paint m1   [expr {$x + 0.90}] [expr {$y + 1.01}] [expr {$x + 1.75}] [expr {$y + 1.25}]
+    box_paint m1   [expr {$x + 0.95}] [expr {$y - 1.26}] [expr {$x + 1.75}] [expr {$y - 1.02}]
+    box_paint m1   [expr {$x + 1.25}] [expr {$y - 1.26}] [expr {$x + 1.75}] [expr {$y + 1.25}]
+    box_paint via1 [expr {$x + $diode_x - 0.10}] [expr {$y - 0.10}] \
+                   [expr {$x + $diode_x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Dummy collector and base run left to the tie strip
+proc bipolar::dummy {x y} {
+    variable tie_x
+    set left [expr {$x + $tie_x + 0.15}]
+    box_paint m1 $left [expr {$y + 1.01}] [expr {$x - 0.90}] [expr {$y + 1.25}]
+    box_paint m1 $left [expr {$y - 1.26}] [expr {$x - 0.90}] [expr {$y - 1.02}]
+}
+
+# Emitter pad up to the Metal3 VSS line of the row
+proc bipolar::emitter {x y} {
+    box_paint via2 [expr {$x - 0.45}] [expr {$y - 0.40}] [expr {$x + 0.45}] [expr {$y + 0.40}]
+}
+
+# The cell's p+ ring carries no contacts, so its left side is contacted here
+# and tied up to the VSS line of the row.
+proc bipolar::tie {x y} {
+    variable tie_x
+    set tx [expr {$x + $tie_x}]
+    box_paint psd  [expr {$tx - 0.25}] [expr {$y - 3.13}] [expr {$tx + 0.25}] [expr {$y + 3.58}]
+    box_paint psc  [expr {$tx - 0.15}] [expr {$y - 3.00}] [expr {$tx + 0.15}] [expr {$y + 3.45}]
+    box_paint m2   [expr {$tx - 0.20}] [expr {$y - 0.40}] [expr {$tx + 0.20}] [expr {$y + 0.40}]
+    box_paint via1 [expr {$tx - 0.10}] [expr {$y - 0.30}] [expr {$tx + 0.10}] [expr {$y - 0.10}]
+    box_paint via2 [expr {$tx - 0.10}] [expr {$y + 0.10}] [expr {$tx + 0.10}] [expr {$y + 0.30}]
+}
+
+# ----------------------------------------------------------------------------
+# Array cell
+# ----------------------------------------------------------------------------
+
+# Draws the array in cell NAME. Returns a dict from net to a list of exits,
+# each {layer x1 y1 x2 y2} in the cell's own microns. E2 lists its upper
+# bus first and its lower bus second.
+proc bipolar::array {name} {
+    variable pitch_x
+    variable pitch_y
+    variable origin_x
+    variable origin_y
+    variable cluster
+    variable clusters
+    variable diode_x
+    variable tie_x
+    variable a_y
+
+    load_kit
+    load $name -silent
+    set last   [expr {$cluster * $clusters + 1}]
+    set first  [expr {$clusters / 2 * $cluster + 1}]
+    set final  [expr {$first + $cluster - 1}]
+    set width  [expr {($last + 1) * $pitch_x}]
+    set height [expr {($last + 1) * $pitch_y}]
+
+    # Devices
+    set count [dict create A 0 E2 0 VSS 0]
+    set prefix [dict create A Q1 E2 Q2 VSS QD]
+    for {set row 0} {$row <= $last} {incr row} {
+        for {set column 0} {$column <= $last} {incr column} {
+            set net [net_at $column $row]
+            set name_at [dict get $prefix $net]_[dict get $count $net]
+            dict incr count $net
+            lassign [place $column $row $name_at] x y
+            if {$net eq "VSS"} {
+                dummy $x $y
+            } else {
+                diode $x $y
+            }
+            emitter $x $y
+            tie $x $y
+        }
+    }
+
+    # Tie strips, one per column
+    for {set column 0} {$column <= $last} {incr column} {
+        set tx [expr {$column * $pitch_x + $origin_x + $tie_x}]
+        box_paint m1 [expr {$tx - 0.20}] 0 [expr {$tx + 0.20}] $height
+    }
+
+    # Diode tracks on Metal2, cut where a column crosses Q1's cluster
+    set bus_low  -1.00
+    set bus_high [expr {$height + 1.00}]
+    set q1_low   [expr {$first * $pitch_y}]
+    set q1_high  [expr {($final + 1) * $pitch_y}]
+    for {set column 1} {$column < $last} {incr column} {
+        set dx [expr {$column * $pitch_x + $origin_x + $diode_x}]
+        set x1 [expr {$dx - 0.20}]
+        set x2 [expr {$dx + 0.20}]
+        if {[net_at $column $first] eq "A"} {
+            box_paint m2 $x1 $bus_low $x2 [expr {$q1_low - 0.20}]
+            box_paint m2 $x1 [expr {$q1_low + 0.20}] $x2 [expr {$q1_high - 0.20}]
+            box_paint m2 $x1 [expr {$q1_high + 0.20}] $x2 $bus_high
+        } else {
+            box_paint m2 $x1 $bus_low $x2 $bus_high
+        }
+    }
+
+    # E2 buses above and below the array
+    set bus_left  [expr {$pitch_x + $origin_x + $diode_x - 0.20}]
+    set bus_right [expr {($last - 1) * $pitch_x + $origin_x + $diode_x + 0.20}]
+    box_paint m2 $bus_left $bus_low $bus_right 0.00
+    box_paint m2 $bus_left $height $bus_right $bus_high
+
+    # VSS lines over the emitters, A tracks over Q1's rows
+    set a_left    -1.50
+    set a_right   [expr {$width - 0.60}]
+    set vss_right [expr {$width + 1.50}]
+    for {set row 0} {$row <= $last} {incr row} {
+        set y [expr {$row * $pitch_y + $origin_y}]
+        box_paint m3 0.10 [expr {$y - 0.50}] $vss_right [expr {$y + 0.50}]
+        if {[net_at $first $row] ne "A"} {
+            continue
+        }
+        set ay [expr {$y + $a_y}]
+        box_paint m3 $a_left [expr {$ay - 0.25}] $a_right [expr {$ay + 0.25}]
+        for {set column 1} {$column < $last} {incr column} {
+            if {[net_at $column $row] ne "A"} {
+                continue
+            }
+            set dx [expr {$column * $pitch_x + $origin_x + $diode_x}]
+            box_paint via2 [expr {$dx - 0.10}] [expr {$ay - 0.10}] [expr {$dx + 0.10}] [expr {$ay + 0.10}]
+        }
+    }
+
+    # A bar on the left, VSS bar on the right
+    set a_low  [expr {$first * $pitch_y + $origin_y + $a_y - 0.25}]
+    set a_high [expr {$final * $pitch_y + $origin_y + $a_y + 0.25}]
+    box_paint m3 $a_left $a_low [expr {$a_left + 1.00}] $a_high
+    box_paint m3 $width 0.00 $vss_right $height
+
+    set e2_top    [list metal2 $bus_left $height $bus_right $bus_high]
+    set e2_bottom [list metal2 $bus_left $bus_low $bus_right 0.00]
+    return [dict create \
+        A   [list [exit_box metal3 $a_left $a_low [expr {$a_left + 1.00}] $a_high]] \
+        E2  [list [exit_box {*}$e2_top] [exit_box {*}$e2_bottom]] \
+        VSS [list [exit_box metal3 $width 0.00 $vss_right $height]]]
+}
