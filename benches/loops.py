@@ -60,6 +60,9 @@ def probe_loop(env, name, chain, net, instances, sample):
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
+        # Plain Newton from the nodeset wandered for minutes on the
+        # extracted core at slow_cold before gmin stepping took over.
+        session.command("option noopiter")
         session.command("op")
         check_alive([float(env["SIGNOFF_TEMP"])], [session.value("v(vout)")])
         runs = {}

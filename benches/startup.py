@@ -48,10 +48,12 @@ T_HELD_READ = T_RELEASE + 30e-6
 PARTIAL_STEP = 0.065
 
 
+# Each solution starts in gmin stepping, as in the transfer and trim benches.
 def operating_point(env, name, guess):
     session = Session(deck(f"startup: operating point from VBP = {guess}", env,
                            CIRCUIT.format(guess=guess)), env["SIGNOFF_DIR"], name)
     try:
+        session.command("option noopiter")
         session.command("op")
         return {probe: session.value(probe) for probe in ("v(vout)", "v(xb.xdut.vbp)", "i(vsup)")}
     finally:
@@ -63,6 +65,7 @@ def transient(env, name, title, body, tran, probes):
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
+        session.command("option noopiter")
         session.command(tran)
         session.command(f"wrdata {name}.txt {' '.join(probes)}")
     finally:

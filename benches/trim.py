@@ -46,8 +46,15 @@ def set_code(session, code, vdd):
         session.command(f"alter @v.xb.vb{bit}[dc] = {level}")
 
 
-def vout_at(session, temp):
+# Each operating point starts afresh from the live nodeset.  Following on
+# from the last solution, one stalled for over 20 minutes at fast_hot where
+# a fresh start converged in 4 s.  reset keeps the mismatch draw but drops
+# the code and the options, so both are set again.
+def vout_at(session, temp, code, vdd):
     """VOUT of one operating point at the tight tolerances, solved as a DC state."""
+    session.command("reset")
+    session.command(DC_OPTIONS)
+    set_code(session, code, vdd)
     session.command(f"option temp={temp:g}")
     reply = session.command("op")
     if FALLBACK.search(reply):
@@ -64,8 +71,7 @@ TRIMMED_TEMPS = np.append(np.arange(-40.0, 120.1, 10.0), 125.0)
 
 
 def sweep(session, code, vdd, name, temps):
-    set_code(session, code, vdd)
-    vout = np.array([vout_at(session, temp) for temp in temps])
+    vout = np.array([vout_at(session, temp, code, vdd) for temp in temps])
     np.savetxt(Path(session.folder) / f"{name}.txt", np.column_stack([temps, vout]),
                fmt="%.10e", header="temp v(vout)", comments=" ")
     check_alive(temps, vout, reach=DEAD)
@@ -77,11 +83,8 @@ def trim(env):
     session = Session(deck("trim: code search at 25 C and sweeps", env, BODY),
                       env["SIGNOFF_DIR"], "trim")
     try:
-        session.command(DC_OPTIONS)
-
         def vout_at_code(code):
-            set_code(session, code, vdd)
-            value = vout_at(session, TEMP_TRIM)
+            value = vout_at(session, TEMP_TRIM, code, vdd)
             check_alive([TEMP_TRIM], [value], reach=DEAD)
             return value
 
@@ -96,6 +99,7 @@ def trim(env):
 
 def main():
     return report("trim", lambda: trim(environment()))
+
 
 if __name__ == "__main__":
     sys.exit(main())

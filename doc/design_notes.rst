@@ -201,7 +201,12 @@ bench now sets only the nodeset on VBP.
 
 The typical-corner transfer of the final macro, core extracted, was run once
 at reltol 1e-4 and once at 1e-6, each as one operating point per
-temperature: @@RT@@
+temperature. The first circuit's DC sweep had stepped by 73 µV between 35 C
+and 40 C at 1e-4. Solved point by point from the live nodeset, the two
+tolerances gave the same figures to the printed digits, a deviation from
+the fitted line of 0.656 mV, a slope of 2.0003 mV/K and VOUT at 25 C of
+596.394 mV, and no point differed by more than 1 µV. The benches keep
+1e-6.
 
 20. Convergence of the extracted core
 -------------------------------------
@@ -236,3 +241,22 @@ the device list it replaced. The transfer's operating point then failed and
 the run reached signoff's 30 minute limit, while the same devices in the
 list's order converged in 85 s with the same result to 0.2 µV. The drawn
 schematics keep the list's device order.
+
+23. The whole macro with the core extracted
+-------------------------------------------
+
+One clean-clone run of the macro's configuration with the extracted core
+met linearity, function, trim_error in 35 of 36 samples, powerup and the
+kick at their corners, but several operating points did not converge: the
+start-up bench's state with VBP held at VDD (typ and two other corners), the
+buffer's loop-gain operating point at slow_cold, where a plain Newton start
+landed at 347 mV, and at fast_hot, one trim operating point at fast_hot
+that fell back to a transient after 20 minutes, and the supply sweep at
+slow_cold, -40 C. Single runs after noopiter was added to the loop-gain and
+start-up sessions, a reset before every trim operating point, and one
+operating point per supply in the line bench mended the supply sweep at
+slow_cold, -40 C (0.454 mV), but not the held start-up state at typ nor the
+buffer loop at fast_hot. The failed trim sample was not run again with the
+extracted core. The macro's configuration therefore simulates the
+schematic core, linearity stays open, and the extracted macro is listed in
+signoff/pending.

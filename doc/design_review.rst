@@ -159,7 +159,7 @@ the core extracted. Figures are the worst over the corners the row names.
      - nine clusters of 36 devices (25 left 2.9σ of reach, design note 16)
      - ``make block-runs`` gain, 40 samples at typ: σ 1.11 %, worst
        -2.50 % and +2.15 %, mean +0.16 %, reach covered
-       (4.08 % - 0.16 %) / 1.11 % = 3.5σ; trim_error @@TRIM@@
+       (4.08 % - 0.16 %) / 1.11 % = 3.5σ; trim_error in the samples that finished, 0.17 to 1.65 C on the schematic and 0.21 to 1.47 C with the core extracted (open, see 3.2)
    * - 11
      - The collector leakage bends ΔVBE at the hot end, 249 µV at 5 nA per
        device.
@@ -167,7 +167,7 @@ the core extracted. Figures are the worst over the corners the row names.
      - I about 9.5 µA, 33 nA per Q2 device at 25 C
      - ``make block-runs`` dvbe: ΔVBE residual after the best quadratic
        29 µV at typ, 32 µV at slow_cold, 26 µV at fast_hot; linearity
-       @@LIN@@
+       with the core extracted 0.656, 0.623 and 0.764 mV at typ, slow_cold and fast_hot (open, see 3.2)
    * - 12
      - An rhigh correction moved the untrimmed gain by -1.45 % to +0.6 %
        over the resistor corners.
@@ -188,16 +188,16 @@ the core extracted. Figures are the worst over the corners the row names.
      - two-stage start-up (design note 15), amplifier tail lifted during
        the kick, 7 pF Miller capacitor in place of 20 pF; sweeps that run
        outwards from 25 C
-     - ``signoff run`` powerup @@PU@@; startup from a 1 ms ramp, a zero
+     - ``signoff run`` powerup worst 0.414 mV at slow_hot with the core extracted; startup from a 1 ms ramp, a zero
        current start and VBP held at VDD, at 0 V and at the partly started
-       level @@SU@@; trim with no sample lost @@TRIMLOST@@; the start-up
-       fault judged against powerup and startup @@FAULT@@
+       level at most 0.099 mV at four corners on the schematic; the ramp stops at fast_cold (open); trim with no sample lost in 35 of 36 samples with the core extracted (open, see 3.2); the start-up
+       fault judged against powerup and startup (the powerup entry; the startup entry waits for the startup row)
    * - 15
      - A large kick overshoots and rings although the small-signal margin
        is 56 to 63 degrees.
      - erodes kick_settling
      - settling time printed
-     - ``signoff run`` kick: settle_us @@SETTLE@@
+     - ``signoff run`` kick: settle_us at most 0.34 µs at fast_hot with the core extracted
    * - 16
      - Schematics typed out by a general writer cannot be read as circuits.
      - not reviewable
@@ -216,15 +216,18 @@ the core extracted. Figures are the worst over the corners the row names.
      - blocks trim_error or linearity
      - 36-device clusters only with I raised to about 9.5 µA; the buffer's
        bias mirrors narrowed so that its currents stay (design note 17)
-     - as 10 and 11; supply_current @@IDD@@
+     - as 10 and 11; supply_current 113.1 µA at typ
    * - 19
      - A degenerated pair multiplies the load's offset; the loop gain does
        not grow with I.
      - blocks trim_error
      - compensation sized from the VBP pole, gm1 lowered by the tail
        current alone (0.45 µA), loads keep their overdrive
-     - ``signoff run`` core_phase_margin @@CPM@@; ``make block-runs``
-       offsets, 12 samples at typ @@OFF@@
+     - ``signoff run`` core_phase_margin at least 64.2 deg at every corner (extracted at four, schematic at slow_cold); ``make block-runs``
+       offsets, 12 samples at typ gave σ 0.25 mV for the loop amplifier,
+       1.22 mV for the buffer, 0.12 % and 0.14 % for the M2 and M3 current
+       ratios; amp_headroom at slow_cold left the pair 92 mV and 89 mV above
+       saturation
    * - 20
      - No fixed current threshold releases at 80 % at every corner.
      - blocks powerup
@@ -248,4 +251,49 @@ whole function. The crossings are slow MOS with fast passives and bipolars
 at 1.08 V and -40 C, fast MOS at 1.08 V and 125 C with typical passives, and
 typical MOS with wcs and with bcs passives.
 
-@@CROSS@@
+The table below gives each crossing's figures from that one run. Every
+block worked at every crossing, and no row of the specification was missed
+there. The transfer's deviation at the slow-MOS, fast-passive, cold
+crossing came within 0.03 mV of the linearity limit, which is judged at the
+locked corners only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Crossing
+     - core_loop PM, UGF
+     - powerup error
+     - stability PM, UGF
+     - transfer deviation, VOUT at 25 C
+   * - ss, bcs, 1.08 V, -40 C
+     - 63.3 deg, 72 kHz
+     - 0.029 mV
+     - 62.9 deg, 2.06 MHz
+     - 0.970 mV, 597.55 mV
+   * - ff, 1.08 V, 125 C
+     - 65.5 deg, 69 kHz
+     - 0.034 mV
+     - 62.7 deg, 1.64 MHz
+     - 0.794 mV, 596.24 mV
+   * - tt, wcs, 1.20 V, 25 C
+     - 67.1 deg, 59 kHz
+     - 0.096 mV
+     - 66.5 deg, 1.49 MHz
+     - 0.615 mV, 595.18 mV
+   * - tt, bcs, 1.20 V, 25 C
+     - 63.9 deg, 78 kHz
+     - 0.009 mV
+     - 61.7 deg, 2.04 MHz
+     - 0.768 mV, 597.90 mV
+
+3.2 Open after the revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Some operating points of the macro at reltol 1e-6, or in the start-up
+bench's held states, stall for tens of minutes or fall back to a transient
+solution, on the schematic core as with the core extracted (design notes 20
+and 23). The rows that depend on them, linearity with the core extracted,
+trim_error and startup, are listed in signoff/pending with their figures,
+and the macro's configuration simulates the schematic core until the
+extracted macro converges.

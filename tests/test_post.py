@@ -40,7 +40,8 @@ def test_transfer_known_answer(tmp_path, monkeypatch):
     figures = post.transfer()
     assert figures["slope_mv_per_k"] == pytest.approx(1.98, abs=1e-6)
     assert figures["vout_25c_mv"] == pytest.approx(590.337, abs=1e-3)
-    assert figures["deviation_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["deviation_schematic_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert "deviation_mv" not in figures
 
 
 def test_core_slope_and_bow(tmp_path, monkeypatch):

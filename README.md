@@ -26,7 +26,68 @@ tapped rppd divider. Six trim pins set the gain within ±4 % in steps near
 
 ## 1. Results
 
-@@RESULTS@@
+The macro's rows are judged by `signoff run signoff/sasket.toml`, whose
+benches simulate the whole macro with the PTAT core as its schematic. The
+table below gives the worst figure of each row over its locked corners.
+Figures marked E come from one clean-clone run of `.ci/run` that simulated
+the macro with the core extracted, before the last bench changes; figures
+marked S come from `signoff sim` runs of single benches on the final
+schematic sources (transfer, trim, stability, startup, core_loop at
+slow_cold). No whole run of the final sources finished before this table
+was written. The drawn core is signed off by `signoff run
+signoff/ptat_core.toml` (section 1.1).
+
+| Row | Limit | Worst | Corner | Run | Status |
+|---|---|---|---|---|---|
+| function_typ, VOUT slope at code 32 | 1.92 to 2.08 mV/K | 2.0003 mV/K | typ | S, E | met |
+| function_corners, VOUT at 25 C | 575 to 620 mV | 594.85 to 597.75 mV | slow_cold, fast_hot | S, E | met |
+| linearity, deviation from the fitted line | ≤ 1.0 mV, core extracted | 0.764 mV (E), 0.766 mV (S) | fast_hot | E, S | open, see signoff/pending |
+| trim_error, after a 25 C trim | ≤ 2.5 C | 1.65 C in the samples that finished (S), 1.47 C in 35 of 36 (E) | typ, fast_hot | S, E | open, a sample's operating point stalls |
+| loop_ugf | ≥ 1 MHz | 1.45 MHz | slow_hot | S | met at four corners, slow_cold still running |
+| phase_margin | ≥ 55 deg | 60.1 deg | fast_hot | S | met at four corners, slow_cold still running |
+| kick_settling | ≤ 1 mV | 0.009 mV, settled within 0.34 µs | typ, fast_hot | E | met |
+| supply_shift | ≤ 2 mV | 0.456 mV | fast_hot, 125 C | E | met |
+| powerup | ≤ 1 mV | 0.414 mV | slow_hot | E | met |
+| supply_current | ≤ 120 µA | 113.1 µA | typ | E | met |
+| core_phase_margin | ≥ 55 deg | 64.2 deg | fast_cold | E, S | met |
+| startup | ≤ 1 mV | 0.099 mV at four corners | slow_cold | S | open, the 1 ms ramp stops at fast_cold |
+| aux_phase_margin (project row) | ≥ 55 deg | 97.3 deg | fast_cold | E, S | met |
+| buffer_gain_margin (project row) | ≥ 10 dB | 15.7 dB | fast_hot | S | met at four corners |
+| model_agreement, model_trim_error | | | | | open, model not built |
+
+Every open item is listed with its reason in signoff/pending, which CI
+prints. The design failures met on the way, with their causes and fixes, are
+in doc/design_notes.rst, and the review of the plan with the run that covers
+each finding, the block runs and the corner crossings are in
+doc/design_review.rst.
+
+### 1.1 Drawn and extracted core
+
+The following figures come from one whole `signoff run
+signoff/ptat_core.toml` and from `make layout-rules`, both on the GDS that
+`make layout` writes.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation (density rules off for a block) |
+| LVS, Magic and netgen | match, 394 devices (76 shorted dummy npn13G2 and the dummy MOS and rppd units dropped) and 7 ports |
+| core_slope, VPTAT slope of the core alone | 0.7994 mV/K at typ, 0.8029 mV/K at fast_hot (limit 0.768 to 0.832), extracted |
+| Area | 229.5 × 183.5 µm, 42,097 µm² |
+| LU.b, own measurement | 14.15 µm of margin (largest N+ to tie distance 5.85 µm) |
+| Spacing beside wide lines, own measurement | smallest margin 0.135 µm (Metal2); no place applies on Metal4, Metal5 or the 10 µm and TopMetal2 rules |
+| Planted layout fault (one R2 unit drawn into R1) | caught by LVS |
+
+One clean-clone run of `.ci/run` before the last changes simulated every
+macro bench with the extracted core. Linearity was met at its three corners
+(0.656 mV at typ, 0.623 mV at slow_cold and 0.764 mV at fast_hot), the slope
+was 2.0003 mV/K at typ, VOUT at 25 C lay between 594.85 and 597.76 mV,
+trim_error was met in 35 of 36 samples (worst 1.47 C at fast_hot), powerup
+worst 0.414 mV at slow_hot, the kick settled within 0.34 µs and the supply
+current was 113.1 µA at typ. In the same run the start-up transients held
+at VDD, the buffer's loop-gain operating point at slow_cold and fast_hot,
+one trim sample at fast_hot and the supply sweep at slow_cold, -40 C did
+not converge, so the macro's configuration simulates the schematic core
+until they do, and linearity stays open.
 
 ## 2. Blocks
 
