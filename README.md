@@ -32,8 +32,8 @@ table below gives the worst figure of each row over its locked corners.
 Figures marked E come from one clean-clone run of `.ci/run` that simulated
 the macro with the core extracted, before the last bench changes; figures
 marked S come from `signoff sim` runs of single benches on the final
-schematic sources (transfer, trim, stability, startup, core_loop at
-slow_cold) or from the whole run of `make test` that was still running. No whole run of the final sources finished before this table
+schematic sources (transfer, trim, stability, startup, powerup, current,
+core_loop at slow_cold) or from the whole run of `make test` that was still running. No whole run of the final sources finished before this table
 was written. The drawn core is signed off by `signoff run
 signoff/ptat_core.toml` (section 1.1).
 
@@ -47,8 +47,8 @@ signoff/ptat_core.toml` (section 1.1).
 | phase_margin | ≥ 55 deg | 60.1 deg | fast_hot | S | met |
 | kick_settling | ≤ 1 mV | 0.009 mV, settled within 0.34 µs | typ, fast_hot | E | met |
 | supply_shift | ≤ 2 mV | 0.456 mV | fast_hot, 125 C | E | met |
-| powerup | ≤ 1 mV | 0.414 mV | slow_hot | E | met |
-| supply_current | ≤ 120 µA | 113.1 µA | typ | E | met |
+| powerup | ≤ 1 mV | 0.409 mV (S), 0.414 mV (E) | slow_hot | S, E | met |
+| supply_current | ≤ 120 µA | 113.1 µA | typ | S, E | met |
 | core_phase_margin | ≥ 55 deg | 64.2 deg | fast_cold | E, S | met |
 | startup | ≤ 1 mV | 0.099 mV at four corners | slow_cold | S | open, the 1 ms ramp stops at fast_cold |
 | aux_phase_margin (project row) | ≥ 55 deg | 97.3 deg | fast_cold | E, S | met |
