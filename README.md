@@ -32,7 +32,7 @@ table below gives the worst figure of each row over its locked corners.
 Figures marked E come from one clean-clone run of `.ci/run` that simulated
 the macro with the core extracted, before the last bench changes; figures
 marked S come from `signoff sim` runs of single benches on the final
-schematic sources (transfer, trim, stability, startup, powerup, current, kick,
+schematic sources (transfer, trim, stability, startup, powerup, current, kick, line,
 core_loop at slow_cold) or from the whole run of `make test` that was still running. No whole run of the final sources finished before this table
 was written. The drawn core is signed off by `signoff run
 signoff/ptat_core.toml` (section 1.1).
@@ -46,7 +46,7 @@ signoff/ptat_core.toml` (section 1.1).
 | loop_ugf | ≥ 1 MHz | 1.45 MHz | slow_hot | S | met |
 | phase_margin | ≥ 55 deg | 60.1 deg | fast_hot | S | met |
 | kick_settling | ≤ 1 mV | 0.009 mV, settled within 0.34 µs | typ, fast_hot | S, E | met |
-| supply_shift | ≤ 2 mV | 0.456 mV | fast_hot, 125 C | E | met |
+| supply_shift | ≤ 2 mV | 0.454 mV (S), 0.456 mV (E) | slow_cold, -40 C | S, E | met |
 | powerup | ≤ 1 mV | 0.409 mV (S), 0.414 mV (E) | slow_hot | S, E | met |
 | supply_current | ≤ 120 µA | 113.1 µA | typ | S, E | met |
 | core_phase_margin | ≥ 55 deg | 64.2 deg | fast_cold | E, S | met |
