@@ -22,7 +22,6 @@ from sasket.measure import (check_alive, choose_code,                  # noqa: E
 from sasket.spice import (DC_OPTIONS, FALLBACK, SpiceError,           # noqa: E402
                           check_tight, tolerances)
 
-
 BODY = """
 VSUP  SUP 0 {vdd}
 VSMP  SMP 0 {vdd}
@@ -34,7 +33,6 @@ XB    SUP VOUT SMP bench_top
 # A mismatch sample can lie beyond the reach of the trim and still be
 # alive; it is measured, and fails its row, rather than stopping the bench.
 DEAD = 0.25
-
 
 TEMP_TRIM = 25.0
 MID_CODE = 32

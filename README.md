@@ -126,12 +126,13 @@ The drawn core has the following parts.
 | ML1, ML2 | loop amplifier pair, four fingers each, interleaved ABBAABBA |
 | CC, CA | Miller and cascode-loop capacitors, cap_cmim; CC lies over the array |
 
-Every macro bench simulates the core's extracted netlist: `make extracted`
-runs `signoff extract` on the drawn core and scripts/extracted_netlist.py
-puts selft=0 on each npn13G2 instance, as the schematic has it, because the
-extraction carries the device geometry but not this model switch. The
-configuration names that netlist with its `extracted` key, and signoff
-checks that it matches the schematic.
+The core's own configuration simulates its extracted netlist: `make
+extracted` runs `signoff extract` on the drawn core and
+scripts/extracted_netlist.py puts selft=0 on each npn13G2 instance, as the
+schematic has it, because the extraction carries the device geometry but not
+this model switch. signoff/ptat_core.toml names that netlist with its
+`extracted` key, and signoff checks that it matches the schematic. The
+macro's configuration still simulates the schematic core (section 1).
 
 ## 3. Use
 
