@@ -8,12 +8,20 @@ The live reference is an operating point solved with VBP held 0.5 V below
 VDD.  The same circuit is solved again from a zero-current guess (VBP at
 VDD), ramped from 0 V over 1 ms, and released from VBP held at VDD, at 0 V
 and at a partly started level; each must land on the live state.
+
+The held states start from zero node voltages (uic) with the supply on and
+VBP on its held level, and are held for 5 us before the release.  Solved as
+operating points they are nearly singular: with VBP at VDD the core's
+resistor strings carry only junction leakage, and the held-VDD point of the
+extracted core found no solution at slow_cold.
 """
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np                                                    # noqa: E402
 
 from sasket.bench import Session, deck, environment, report          # noqa: E402
 from sasket.measure import (check_alive, held_start_error,            # noqa: E402
@@ -28,20 +36,21 @@ XB    SUP VOUT SMP bench_top
 """
 
 # The hold is bench stimulus on the VBP port: a source behind 10 Ohm and a
-# switch that opens 1 us into the run.
+# switch, closed from the start (ON, for uic), that opens 5 us into the run.
 HELD = """
 VSUP  SUP 0 {{vdd}}
 VSMP  SMP 0 {{vdd}}
 XB    SUP VOUT SMP bench_top
 VHOLD HOLD 0 {level}
 RHOLD HOLD HOLDSW 10
-SHOLD HOLDSW xb.xdut.vbp RELEASE 0 hold_switch
-VREL  RELEASE 0 pwl(0 1 1u 1 1.1u 0)
+SHOLD HOLDSW xb.xdut.vbp RELEASE 0 hold_switch ON
+VREL  RELEASE 0 pwl(0 1 5u 1 5.1u 0)
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.ic v(xb.xdut.vbp)={level}
 """
 
 T_RAMP_READ = 1060e-6
-T_RELEASE = 1e-6
+T_RELEASE = 5e-6
 T_HELD_READ = T_RELEASE + 30e-6
 
 # About half the live core current, from the supply current at t = 0
@@ -60,12 +69,17 @@ def operating_point(env, name, guess):
         session.close()
 
 
+# The start-up passes through picoampere currents, so the transients take
+# abstol and chgtol a thousand times below ngspice's defaults: at the
+# defaults the 1 ms ramp at fast_cold stopped on "timestep too small" at
+# 467 us, as the core began to conduct.
 def transient(env, name, title, body, tran, probes):
     session = Session(deck(f"startup: {title}", env, body), env["SIGNOFF_DIR"], name)
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
         session.command("option noopiter")
+        session.command("option abstol=1e-15 chgtol=1e-17")
         session.command(tran)
         session.command(f"wrdata {name}.txt {' '.join(probes)}")
     finally:
@@ -93,11 +107,11 @@ def startup(env):
     for state, level in levels.items():
         time, vbp, vout, current = transient(
             env, f"startup_held_{state}", f"VBP held at {level:.4f} V, released at 1 us",
-            HELD.format(level=f"{level:.6f}"), "tran 20n 32u 0 20n",
+            HELD.format(level=f"{level:.6f}"), "tran 20n 36u 0 20n uic",
             ["v(xb.xdut.vbp)", "v(vout)", "i(vsup)"])
-        errors[f"held_{state}_error_mv"] = held_start_error(time, vbp, vout, level, T_HELD_READ,
-                                                            live["v(vout)"], temp)
-        held_supply[state] = current[0]
+        errors[f"held_{state}_error_mv"] = held_start_error(
+            time, vbp, vout, level, T_RELEASE, T_HELD_READ, live["v(vout)"], temp)
+        held_supply[state] = float(np.interp(T_RELEASE - 0.2e-6, time, current))
 
     return {"error_mv": worst_error(errors), **errors,
             "held_partial_supply_pct": held_supply["partial"] / live["i(vsup)"] * 100}

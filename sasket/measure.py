@@ -313,19 +313,25 @@ def powerup_error(time_s, vdd_v, vout_v, t_read, vout_live, temp_c):
     return _error_against_live(time, vout, t_read, vout_live, temp_c)
 
 
-def held_start_error(time_s, vbp_v, vout_v, level_v, t_read, vout_live, temp_c,
+def held_start_error(time_s, vbp_v, vout_v, level_v, t_release, t_read, vout_live, temp_c,
                      tolerance=10e-3):
     """VOUT error at t_read against the live reference, after VBP was held at level_v.
 
-    VBP at the first sample must lie within tolerance of the held level, else
-    the hold did not act and the bench stops.  As for a supply ramp, a
-    reading that stayed dead is measured against the live reference.
+    VBP just before t_release must lie within tolerance of the held level,
+    else the hold did not act and the bench stops; the first moments, while
+    the supply charges the circuit's capacitance, are not judged.  As for a
+    supply ramp, a reading that stayed dead is measured against the live
+    reference.
     """
     time, vbp = _record(time_s, vbp_v)
     _, vout = _record(time_s, vout_v)
-    if not math.isfinite(level_v) or abs(vbp[0] - level_v) > tolerance:
-        raise MeasureError(f"VBP starts at {vbp[0] * 1e3:.1f} mV, not at the held level of "
-                           f"{level_v * 1e3:.1f} mV: the hold did not act")
+    if not time[0] < t_release < t_read:
+        raise MeasureError(f"release at {t_release * 1e6:.3g} us is not inside the record "
+                           f"before the reading at {t_read * 1e6:.3g} us")
+    held = float(np.interp(0.98 * t_release, time, vbp))
+    if not math.isfinite(level_v) or abs(held - level_v) > tolerance:
+        raise MeasureError(f"VBP sits at {held * 1e3:.1f} mV before the release, not at the "
+                           f"held level of {level_v * 1e3:.1f} mV: the hold did not act")
     return _error_against_live(time, vout, t_read, vout_live, temp_c)
 
 

@@ -62,16 +62,11 @@ def tight_checks():
         raise SpiceError("an operating point was solved as a transient, not as a DC state")
 
 
-# The linearity row belongs to the macro with its core extracted, and the
-# macro's benches simulate the schematic core, so its deviation is printed
-# under another name and the row's own figure stays unprinted.
 def transfer():
     temps, vout = read_table(folder() / "transfer.txt", ["v(vout)"])
     tight_checks()
     check_alive(temps, vout)
-    figures = transfer_figures(temps, vout)
-    figures["deviation_schematic_mv"] = figures.pop("deviation_mv")
-    return figures
+    return transfer_figures(temps, vout)
 
 
 # A core far outside the trim's reach is measured and fails its row; only a

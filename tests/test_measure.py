@@ -294,10 +294,12 @@ def test_powerup_guards():
         powerup_error(time, vdd, vout, 31e-6, 0.0, 25.0)
 
 
-def held_record(level=1.2, final=0.5965, tau=2e-6):
-    # VBP held until 1 us, then VOUT recovers from 0 V
+def held_record(level=1.2, final=0.5965, tau=2e-6, drift=0.0):
+    # VBP held until 1 us after a 0.45 V kick in its first 50 ns, then VOUT
+    # recovers from 0 V; drift moves the held level linearly over the hold
     time = np.linspace(0.0, 32e-6, 3201)
-    vbp = np.where(time < 1e-6, level, 0.7)
+    vbp = np.where(time < 1e-6, level + drift * time / 1e-6, 0.7)
+    vbp = np.where(time < 50e-9, 0.45, vbp)
     vout = final * (1.0 - np.exp(-np.clip(time - 1e-6, 0.0, None) / tau))
     return time, vbp, vout
 
@@ -305,31 +307,36 @@ def held_record(level=1.2, final=0.5965, tau=2e-6):
 def test_held_start_known_answer():
     # at 31 us a 2 us recovery is 0.5965 e^-15 short, plus 0.2 mV to the reference
     time, vbp, vout = held_record()
-    error = held_start_error(time, vbp, vout, 1.2, 31e-6, 0.5967, 25.0)
+    error = held_start_error(time, vbp, vout, 1.2, 1e-6, 31e-6, 0.5967, 25.0)
     assert error == pytest.approx(0.2 + 0.5965 * math.exp(-15.0) * 1e3, rel=1e-3)
     time, vbp, vout = held_record(tau=10e-6)
-    error = held_start_error(time, vbp, vout, 1.2, 31e-6, 0.5965, 25.0)
+    error = held_start_error(time, vbp, vout, 1.2, 1e-6, 31e-6, 0.5965, 25.0)
     assert error == pytest.approx(0.5965 * math.exp(-3.0) * 1e3, rel=1e-3)
 
 
 def test_held_level_guard():
     time, vbp, vout = held_record(level=0.55)
-    assert held_start_error(time, vbp, vout, 0.545, 31e-6, 0.5965, 25.0) < 1e-3
+    assert held_start_error(time, vbp, vout, 0.545, 1e-6, 31e-6, 0.5965, 25.0) < 1e-3
     with pytest.raises(MeasureError, match="did not act"):
-        held_start_error(time, vbp, vout, 0.5, 31e-6, 0.5965, 25.0)
+        held_start_error(time, vbp, vout, 0.5, 1e-6, 31e-6, 0.5965, 25.0)
     with pytest.raises(MeasureError, match="did not act"):
-        held_start_error(time, vbp, vout, math.nan, 31e-6, 0.5965, 25.0)
+        held_start_error(time, vbp, vout, math.nan, 1e-6, 31e-6, 0.5965, 25.0)
     with pytest.raises(MeasureError):
-        held_start_error(time, vbp[:-1], vout, 0.55, 31e-6, 0.5965, 25.0)
+        held_start_error(time, vbp[:-1], vout, 0.55, 1e-6, 31e-6, 0.5965, 25.0)
     with pytest.raises(MeasureError):
-        held_start_error(time, vbp, vout, 0.55, 40e-6, 0.5965, 25.0)
+        held_start_error(time, vbp, vout, 0.55, 1e-6, 40e-6, 0.5965, 25.0)
+    with pytest.raises(MeasureError, match="not inside"):
+        held_start_error(time, vbp, vout, 0.55, 35e-6, 31e-6, 0.5965, 25.0)
+    time, vbp, vout = held_record(level=0.55, drift=0.05)
+    with pytest.raises(MeasureError, match="did not act"):
+        held_start_error(time, vbp, vout, 0.55, 1e-6, 31e-6, 0.5965, 25.0)
 
 
 def test_held_start_dead_output_fails_the_row_not_the_bench():
     time, vbp, vout = held_record(final=0.0)
-    assert held_start_error(time, vbp, vout, 1.2, 31e-6, 0.5965, 25.0) == pytest.approx(596.5)
+    assert held_start_error(time, vbp, vout, 1.2, 1e-6, 31e-6, 0.5965, 25.0) == pytest.approx(596.5)
     with pytest.raises(MeasureError, match="dead"):
-        held_start_error(time, vbp, vout, 1.2, 31e-6, 0.0, 25.0)
+        held_start_error(time, vbp, vout, 1.2, 1e-6, 31e-6, 0.0, 25.0)
 
 
 def test_worst_error_in_both_orders():

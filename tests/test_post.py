@@ -40,8 +40,15 @@ def test_transfer_known_answer(tmp_path, monkeypatch):
     figures = post.transfer()
     assert figures["slope_mv_per_k"] == pytest.approx(1.98, abs=1e-6)
     assert figures["vout_25c_mv"] == pytest.approx(590.337, abs=1e-3)
-    assert figures["deviation_schematic_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert "deviation_mv" not in figures
+    assert figures["deviation_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_transfer_bow(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_transfer(tmp_path, lambda t: 2e-3 * (t + 273.15) + 0.9e-3 * ((t - 42.5) / 82.5) ** 2)
+    figures = post.transfer()
+    assert figures["slope_mv_per_k"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["deviation_mv"] == pytest.approx(0.9 * 2 / 3, rel=0.05)
 
 
 def test_core_slope_and_bow(tmp_path, monkeypatch):
