@@ -16,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import ROOT, Session, deck, environment, report  # noqa: E402
+from sasket.bench import ROOT, Session, deck, environment, report, solve  # noqa: E402
 from sasket.measure import check_alive, loop_gain, loop_margins     # noqa: E402
 from sasket.netlist import break_net, drivers, node_name            # noqa: E402
 from sasket.spice import read_table                                 # noqa: E402
@@ -60,17 +60,13 @@ def probe_loop(env, name, chain, net, instances, sample):
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
-        # Plain Newton from the nodeset wandered for minutes on the
-        # extracted core at slow_cold before gmin stepping took over.
-        session.command("option noopiter")
-        session.command("op")
+        solve(session, "op", lambda session: None)
         check_alive([float(env["SIGNOFF_TEMP"])], [session.value("v(vout)")])
         runs = {}
         for kind, (volts, amps) in {"v": (1, 0), "i": (0, 1)}.items():
             session.command(f"alterparam loop_v={volts}")
             session.command(f"alterparam loop_i={amps}")
-            session.command("reset")
-            session.command("ac dec 40 10 1g")
+            solve(session, "ac dec 40 10 1g", lambda session: None)
             table = folder / f"{name}_{kind}.txt"
             session.command(f"wrdata {table.name} v({forward}) v({back}) i({source})")
             runs[kind] = read_table(table, [f"v({forward})", f"v({back})", f"i({source})"])

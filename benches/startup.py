@@ -23,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np                                                    # noqa: E402
 
-from sasket.bench import Session, deck, environment, report          # noqa: E402
+from sasket.bench import Session, deck, environment, report, solve   # noqa: E402
 from sasket.measure import (check_alive, held_start_error,            # noqa: E402
                             powerup_error, worst_error)
 from sasket.spice import read_table                                   # noqa: E402
@@ -57,13 +57,11 @@ T_HELD_READ = T_RELEASE + 30e-6
 PARTIAL_STEP = 0.065
 
 
-# Each solution starts in gmin stepping, as in the transfer and trim benches.
 def operating_point(env, name, guess):
     session = Session(deck(f"startup: operating point from VBP = {guess}", env,
                            CIRCUIT.format(guess=guess)), env["SIGNOFF_DIR"], name)
     try:
-        session.command("option noopiter")
-        session.command("op")
+        solve(session, "op", lambda session: None)
         return {probe: session.value(probe) for probe in ("v(vout)", "v(xb.xdut.vbp)", "i(vsup)")}
     finally:
         session.close()
@@ -78,9 +76,7 @@ def transient(env, name, title, body, tran, probes):
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
-        session.command("option noopiter")
-        session.command("option abstol=1e-15 chgtol=1e-17")
-        session.command(tran)
+        solve(session, tran, lambda session: session.command("option abstol=1e-15 chgtol=1e-17"))
         session.command(f"wrdata {name}.txt {' '.join(probes)}")
     finally:
         session.close()

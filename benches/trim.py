@@ -16,11 +16,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import Session, deck, environment, report          # noqa: E402
+from sasket.bench import Session, deck, environment, report, solve   # noqa: E402
 from sasket.measure import (check_alive, choose_code,                  # noqa: E402
                             ideal_vout, temperature_error)
-from sasket.spice import (DC_OPTIONS, FALLBACK, SpiceError,           # noqa: E402
-                          check_tight, tolerances)
+from sasket.spice import DC_OPTIONS, check_tight, tolerances         # noqa: E402
 
 BODY = """
 VSUP  SUP 0 {vdd}
@@ -46,17 +45,15 @@ def set_code(session, code, vdd):
 
 # Each operating point starts afresh from the live nodeset.  Following on
 # from the last solution, one stalled for over 20 minutes at fast_hot where
-# a fresh start converged in 4 s.  reset keeps the mismatch draw but drops
-# the code and the options, so both are set again.
+# a fresh start converged in 4 s.
 def vout_at(session, temp, code, vdd):
     """VOUT of one operating point at the tight tolerances, solved as a DC state."""
-    session.command("reset")
-    session.command(DC_OPTIONS)
-    set_code(session, code, vdd)
-    session.command(f"option temp={temp:g}")
-    reply = session.command("op")
-    if FALLBACK.search(reply):
-        raise SpiceError(f"op at {temp:g} C was solved as a transient, not as a DC state")
+    def setup(session):
+        session.command(DC_OPTIONS)
+        set_code(session, code, vdd)
+        session.command(f"option temp={temp:g}")
+
+    solve(session, "op", setup)
     check_tight(tolerances(session.command("option")))
     return session.value("v(vout)")
 

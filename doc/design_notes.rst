@@ -260,3 +260,33 @@ buffer loop at fast_hot. The failed trim sample was not run again with the
 extracted core. The macro's configuration therefore simulates the
 schematic core, linearity stays open, and the extracted macro is listed in
 signoff/pending.
+
+24. Pivots, held states and the cold ramp
+-----------------------------------------
+
+The failures of note 23 were run one at a time with the core extracted.
+The held start-up state, the buffer's loop-gain operating point at fast_hot
+and the typical held state met "singular matrix" in gmin stepping on
+resistor-string and compensation nodes, while the same held deck with the
+extracted coupling capacitors deleted converged: the capacitors, open in
+DC, change the sparse matrix's pattern and with it the pivots that the
+solver picks at its default pivrel of 1e-3. With pivrel 0.1 in the macro's
+options the loop-gain point at fast_hot (60.2 deg) and the typical held
+state converged. The held-VDD point at slow_cold still failed, because with
+VBP at VDD the strings carry only junction leakage and the point is nearly
+singular. The start-up bench therefore starts each held state from zero
+node voltages (uic) with VBP on its level, holds it for 5 µs and judges the
+hold by VBP just before the release, not at the first step, where the
+supply charging the mirror gates pulls VBP 0.45 V off for a nanosecond.
+The 1 ms ramp at fast_cold, which stopped on "timestep too small" at 467 µs
+on the schematic core as well, finished with abstol 1e-15 A and chgtol
+1e-17 C in the start-up transients, a thousand times below ngspice's
+defaults, as the core passes through picoampere currents while it starts;
+a 0.2 µs step limit also finished it, and the trapezoidal method did not.
+Single runs with the extracted core then met startup at typ (0.0097 mV),
+slow_cold (0.156 mV), fast_cold and slow_hot, stability at slow_cold and
+fast_hot, core_loop at slow_cold, the supply sweep at typ and slow_cold
+(0.454 mV), powerup at slow_hot (0.414 mV), the kick at slow_cold and two
+trim samples at each of typ, slow_cold and fast_hot. The start-up fault
+failed startup at typ, slow_hot and fast_cold (held-VDD error 585, 781 and
+461 mV) and powerup at slow_hot (775 mV).

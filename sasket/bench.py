@@ -10,7 +10,7 @@ from pathlib import Path
 
 from sasket.measure import MeasureError
 from sasket.netlist import NetlistError
-from sasket.spice import FATAL, SpiceError
+from sasket.spice import FALLBACK, FATAL, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 MARK = "@@sasket-done@@"
@@ -111,6 +111,42 @@ class Session:
             self.process.wait()
         self.log.close()
         return self.process.returncode
+
+
+# The two starts of an operating point.  gmin stepping from the start
+# (noopiter) avoids the plain Newton run that wandered for minutes, or into
+# NaN, from the live nodeset; on the extracted core it failed in 1 of 36
+# trim samples and at one corner of the core loop, where plain Newton then
+# dynamic gmin stepping converged.
+STARTS = ("option noopiter", None)
+
+
+def solve(session, analysis, setup):
+    """Run one analysis whose operating point is solved as a DC state.
+
+    Each start resets the circuit, which keeps its mismatch draw and its
+    alterparam values but drops option and alter commands, so setup(session)
+    sets them again.  The operating point is tried from gmin stepping first
+    and from plain Newton second; a start that fails or falls back to a
+    transient is dropped, and when both are dropped the bench stops.
+    Returns the analysis's reply.
+    """
+    misses = []
+    for start in STARTS:
+        session.command("reset")
+        setup(session)
+        if start:
+            session.command(start)
+        try:
+            reply = session.command(analysis)
+        except SpiceError as problem:
+            misses.append(f"{start or 'plain Newton'}: {str(problem).splitlines()[0]}")
+            continue
+        if FALLBACK.search(reply):
+            misses.append(f"{start or 'plain Newton'}: solved as a transient, not as a DC state")
+            continue
+        return reply
+    raise SpiceError(f"{analysis}: no operating point from either start; " + "; ".join(misses))
 
 
 def report(name, compute):

@@ -16,14 +16,13 @@ FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation inte
 
 # DC solutions feeding linearity and trim converge to reltol times their
 # value, so the configuration's 1e-4 leaves steps of tens of uV in a sweep.
-# noopiter sends an operating point straight to gmin stepping.  The plain
-# Newton start from the live nodeset failed at these tolerances on the
-# extracted core, and so did the first point of every DC sweep, which does
-# not start from the nodeset, so the benches solve one operating point per
-# temperature.
+# The first point of a DC sweep does not start from the live nodeset and
+# failed at these tolerances on the extracted core, so the benches solve one
+# operating point per temperature (sasket.bench.solve in the command
+# benches).
 DC_RELTOL = 1e-6
 DC_VNTOL = 1e-9
-DC_OPTIONS = f"option reltol={DC_RELTOL:g} vntol={DC_VNTOL:g} noopiter"
+DC_OPTIONS = f"option reltol={DC_RELTOL:g} vntol={DC_VNTOL:g}"
 ANALYSES = ("op", "dc", "ac", "tran", "noise")
 
 # ngspice falls back to a transient when Newton, gmin and source stepping

@@ -4,7 +4,7 @@
 
 import pytest
 
-from sasket.bench import Session, environment
+from sasket.bench import Session, environment, solve
 from sasket.spice import (DC_OPTIONS, SpiceError, check_tight, deck_tolerances, outward_sweep,
                           read_table, tolerances)
 
@@ -153,3 +153,45 @@ def test_outward_sweeps_join_once_at_their_start():
 def test_outward_sweeps_that_do_not_fit_fail(cold, hot):
     with pytest.raises(SpiceError):
         outward_sweep(cold, hot)
+
+
+class ScriptedSession:
+    """Stands in for ngspice: each analysis gives the next scripted reply or error."""
+
+    def __init__(self, replies):
+        self.replies = list(replies)
+        self.commands = []
+
+    def command(self, line):
+        self.commands.append(line)
+        if line.split()[0] == "op":
+            reply = self.replies.pop(0)
+            if isinstance(reply, Exception):
+                raise reply
+            return reply
+        return ""
+
+
+def test_solve_falls_back_to_plain_newton_once():
+    session = ScriptedSession([SpiceError("op: Timestep too small"), "v(vout) = 0.596\n"])
+    reply = solve(session, "op", lambda s: s.command("option temp=25"))
+    assert reply == "v(vout) = 0.596\n"
+    assert session.commands == ["reset", "option temp=25", "option noopiter", "op",
+                                "reset", "option temp=25", "op"]
+
+
+def test_solve_takes_the_first_start_that_converges():
+    session = ScriptedSession(["first\n", "second\n"])
+    assert solve(session, "op", lambda s: None) == "first\n"
+    assert session.commands.count("op") == 1
+
+
+@pytest.mark.parametrize("replies", [
+    [SpiceError("op: Timestep too small"), SpiceError("op: Timestep too small")],
+    ["Note: Transient op started\n", SpiceError("op: singular")],
+    [SpiceError("op: singular"), "  Note: Transient op started\n"],
+])
+def test_solve_fails_when_no_start_gives_a_dc_state(replies):
+    session = ScriptedSession(replies)
+    with pytest.raises(SpiceError, match="no operating point from either start"):
+        solve(session, "op", lambda s: None)
