@@ -23,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np                                                    # noqa: E402
 
-from sasket.bench import Session, deck, environment, report, solve   # noqa: E402
+from sasket.bench import STARTS, Session, deck, environment, report, solve  # noqa: E402
 from sasket.measure import (check_alive, held_start_error,            # noqa: E402
                             powerup_error, worst_error)
 from sasket.spice import read_table                                   # noqa: E402
@@ -57,11 +57,13 @@ T_HELD_READ = T_RELEASE + 30e-6
 PARTIAL_STEP = 0.065
 
 
-def operating_point(env, name, guess):
+# Source stepping does not start from the guess, so the solution from the
+# zero-current guess starts from gmin stepping or plain Newton alone.
+def operating_point(env, name, guess, starts=STARTS):
     session = Session(deck(f"startup: operating point from VBP = {guess}", env,
                            CIRCUIT.format(guess=guess)), env["SIGNOFF_DIR"], name)
     try:
-        solve(session, "op", lambda session: None)
+        solve(session, "op", lambda session: None, starts)
         return {probe: session.value(probe) for probe in ("v(vout)", "v(xb.xdut.vbp)", "i(vsup)")}
     finally:
         session.close()
@@ -88,7 +90,7 @@ def startup(env):
     vdd = float(env["SIGNOFF_VDD"])
     live = operating_point(env, "startup_live", "{vdd-0.5}")
     check_alive([temp], [live["v(vout)"]])
-    zero = operating_point(env, "startup_zero", "{vdd}")
+    zero = operating_point(env, "startup_zero", "{vdd}", STARTS[1:])
 
     # slow ramp
     time, supply, vout = transient(env, "startup_ramp", "1 ms supply ramp from 0 V",

@@ -290,3 +290,33 @@ fast_hot, core_loop at slow_cold, the supply sweep at typ and slow_cold
 trim samples at each of typ, slow_cold and fast_hot. The start-up fault
 failed startup at typ, slow_hot and fast_cold (held-VDD error 585, 781 and
 461 mV) and powerup at slow_hot (775 mV).
+
+25. Starts of an operating point
+--------------------------------
+
+The first clean-clone run of `.ci/run` with the extracted core in the
+macro's configuration (1802 s) met every built row except two that gave no
+value. The loop-gain benches reset the circuit before each AC analysis, and
+a reset drops option commands, so the AC's operating point ran without
+noopiter: plain Newton went to NaN at fast_hot in the core loop. One trim
+operating point of typ sample 5 (25 C, code 38) failed gmin and source
+stepping with noopiter and fell back to a transient, while plain Newton
+followed by ngspice's own stepping converged.
+
+sasket.bench.solve was added: it starts an operating point afresh after a
+reset, sets the options again, and on a failure or a transient fallback
+tries the next start. With gmin stepping first and plain Newton second, the
+second clean-clone run met trim_error in all 36 samples (worst 1.47 C at
+fast_hot, sample 11) and the core loop at four corners, but the core loop's
+operating points at typ, gmin stepping from the live nodeset, ran past
+signoff's 30-minute limit. The same operating point solved by source
+stepping alone (noopiter with gminsteps 0) took under a second, as did the
+auxiliary loop's at fast_cold, which had taken 15 minutes: source stepping
+ramps every source from zero, as a slow power-up does, and the start-up
+carries the core along. The starts are now source stepping, gmin stepping
+and plain Newton, in that order. At reltol 1e-6, source stepping failed in
+every trim point tried, so the trim bench starts from gmin stepping, and
+the start-up bench's solution from the zero-current guess does too, since
+source stepping would not start from that guess. Single runs then met the
+core loop at all five corners (worst 64.2 deg at fast_cold) and startup at
+typ (0.044 mV).

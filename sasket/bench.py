@@ -113,40 +113,42 @@ class Session:
         return self.process.returncode
 
 
-# The two starts of an operating point.  gmin stepping from the start
-# (noopiter) avoids the plain Newton run that wandered for minutes, or into
-# NaN, from the live nodeset; on the extracted core it failed in 1 of 36
-# trim samples and at one corner of the core loop, where plain Newton then
-# dynamic gmin stepping converged.
-STARTS = ("option noopiter", None)
+# The starts of an operating point, in the order tried, each with its name.
+# Source stepping ramps every source from zero, as a slow power-up does,
+# and solved the extracted macro in about a second where gmin stepping from
+# the live nodeset (noopiter) wandered for minutes at typ; gmin stepping and
+# then plain Newton followed by ngspice's own steps solved the few points
+# where source stepping failed.
+STARTS = (("source stepping", "option noopiter gminsteps=0"),
+          ("gmin stepping", "option noopiter"),
+          ("plain Newton", None))
 
 
-def solve(session, analysis, setup):
+def solve(session, analysis, setup, starts=STARTS):
     """Run one analysis whose operating point is solved as a DC state.
 
     Each start resets the circuit, which keeps its mismatch draw and its
     alterparam values but drops option and alter commands, so setup(session)
-    sets them again.  The operating point is tried from gmin stepping first
-    and from plain Newton second; a start that fails or falls back to a
-    transient is dropped, and when both are dropped the bench stops.
+    sets them again.  A start that fails or falls back to a transient is
+    dropped and the next is tried; when all are dropped the bench stops.
     Returns the analysis's reply.
     """
     misses = []
-    for start in STARTS:
+    for name, option in starts:
         session.command("reset")
         setup(session)
-        if start:
-            session.command(start)
+        if option:
+            session.command(option)
         try:
             reply = session.command(analysis)
         except SpiceError as problem:
-            misses.append(f"{start or 'plain Newton'}: {str(problem).splitlines()[0]}")
+            misses.append(f"{name}: {str(problem).splitlines()[0]}")
             continue
         if FALLBACK.search(reply):
-            misses.append(f"{start or 'plain Newton'}: solved as a transient, not as a DC state")
+            misses.append(f"{name}: solved as a transient, not as a DC state")
             continue
         return reply
-    raise SpiceError(f"{analysis}: no operating point from either start; " + "; ".join(misses))
+    raise SpiceError(f"{analysis}: no operating point from any start; " + "; ".join(misses))
 
 
 def report(name, compute):

@@ -172,26 +172,30 @@ class ScriptedSession:
         return ""
 
 
-def test_solve_falls_back_to_plain_newton_once():
-    session = ScriptedSession([SpiceError("op: Timestep too small"), "v(vout) = 0.596\n"])
+def test_solve_tries_each_start_once_in_order():
+    session = ScriptedSession([SpiceError("op: Timestep too small"),
+                               "  Note: Transient op started\n", "v(vout) = 0.596\n"])
     reply = solve(session, "op", lambda s: s.command("option temp=25"))
     assert reply == "v(vout) = 0.596\n"
-    assert session.commands == ["reset", "option temp=25", "option noopiter", "op",
+    assert session.commands == ["reset", "option temp=25", "option noopiter gminsteps=0", "op",
+                                "reset", "option temp=25", "option noopiter", "op",
                                 "reset", "option temp=25", "op"]
 
 
 def test_solve_takes_the_first_start_that_converges():
-    session = ScriptedSession(["first\n", "second\n"])
+    session = ScriptedSession(["first\n", "second\n", "third\n"])
     assert solve(session, "op", lambda s: None) == "first\n"
     assert session.commands.count("op") == 1
+    session = ScriptedSession([SpiceError("op: singular"), "second\n", "third\n"])
+    assert solve(session, "op", lambda s: None) == "second\n"
 
 
 @pytest.mark.parametrize("replies", [
-    [SpiceError("op: Timestep too small"), SpiceError("op: Timestep too small")],
-    ["Note: Transient op started\n", SpiceError("op: singular")],
-    [SpiceError("op: singular"), "  Note: Transient op started\n"],
+    [SpiceError("op: Timestep too small")] * 3,
+    ["Note: Transient op started\n", SpiceError("op: singular"), SpiceError("op: singular")],
+    [SpiceError("op: singular"), SpiceError("op: singular"), "  Note: Transient op started\n"],
 ])
 def test_solve_fails_when_no_start_gives_a_dc_state(replies):
     session = ScriptedSession(replies)
-    with pytest.raises(SpiceError, match="no operating point from either start"):
+    with pytest.raises(SpiceError, match="no operating point from any start"):
         solve(session, "op", lambda s: None)
