@@ -53,7 +53,8 @@ T_RAMP_READ = 1060e-6
 T_RELEASE = 5e-6
 T_HELD_READ = T_RELEASE + 30e-6
 
-# About half the live core current, from the supply current at t = 0
+# About half the live core current, read from the supply current just
+# before the release
 PARTIAL_STEP = 0.065
 
 

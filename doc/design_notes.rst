@@ -320,3 +320,14 @@ the start-up bench's solution from the zero-current guess does too, since
 source stepping would not start from that guess. Single runs then met the
 core loop at all five corners (worst 64.2 deg at fast_cold) and startup at
 typ (0.044 mV).
+
+A third clean-clone run, stopped after 27 minutes, showed the buffer loop's
+operating point at fast_hot still running after 15 minutes: source
+stepping failed there, and ngspice then ran its transient operating point,
+which it tries after failed stepping and which the benches reject anyway.
+Run alone, that source stepping failed in 23 s and gmin stepping then
+converged in 2 s. Every session of the command benches now deselects the
+transient operating point (optran with a zero step), so a failed start
+ends at once and the next is tried. Single runs then met stability at
+fast_hot (60.2 deg), the core loop at typ, startup at fast_hot (0.028 mV)
+and two trim samples at fast_hot.

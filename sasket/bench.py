@@ -73,6 +73,11 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command("set num_threads=1")
+        # A zero step deselects ngspice's transient operating point, which
+        # it otherwise runs after failed stepping: on the extracted macro
+        # that fallback ran for over 15 minutes where the next start of
+        # solve() took 2 s.  Its other fields are ngspice's defaults.
+        self.command("optran 1 1 1 0 10u 0")
 
     def command(self, line):
         """Run one command and return its output; any ngspice error stops the bench."""
