@@ -331,3 +331,8 @@ transient operating point (optran with a zero step), so a failed start
 ends at once and the next is tried. Single runs then met stability at
 fast_hot (60.2 deg), the core loop at typ, startup at fast_hot (0.028 mV)
 and two trim samples at fast_hot.
+
+The final sources passed a clean-clone run of `.ci/run` with an empty HOME
+in 1339 s, every macro bench simulating the extracted core. The start-up
+bench on the schematic core at fast_cold, whose ramp had stopped before
+note 24, then read 0.031 mV in a single run.

@@ -117,11 +117,13 @@ short run or by reading the benches.
      - aux_phase_margin worst 71.4 deg at fast_cold
    * - 3
      - The linearity row is measured on the schematic core.
-     - The transfer bench prints the schematic deviation as
-       deviation_schematic_mv and never deviation_mv, so the row stays
-       open until the core is drawn and extracted.
-     - linearity listed in signoff/pending; worst schematic deviation
-       0.90 mV at typ
+     - While the core was not drawn, the transfer bench printed the
+       schematic deviation under another name and the row stayed open; the
+       macro's benches now simulate the extracted core and the bench prints
+       deviation_mv.
+     - ``signoff run`` linearity with the core extracted, worst 0.764 mV at
+       fast_hot; worst schematic deviation of the first circuit 0.90 mV at
+       typ
 
 2.1 Open after the review
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -141,7 +143,8 @@ the requirements, the plan and the kit notes. Each finding below was fixed
 in the plan and then in the circuit. Results named ``make block-runs`` come
 from one run of that target on the schematic netlists; results named
 ``signoff run`` come from one whole ``signoff run signoff/sasket.toml`` with
-the core extracted. Figures are the worst over the corners the row names.
+the core extracted, from the clean-clone run of ``.ci/run`` named in the
+README's results. Figures are the worst over the corners the row names.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +162,9 @@ the core extracted. Figures are the worst over the corners the row names.
      - nine clusters of 36 devices (25 left 2.9σ of reach, design note 16)
      - ``make block-runs`` gain, 40 samples at typ: σ 1.11 %, worst
        -2.50 % and +2.15 %, mean +0.16 %, reach covered
-       (4.08 % - 0.16 %) / 1.11 % = 3.5σ; trim_error 0.17 to 1.65 C in 32 of 36 samples of the last whole run on the schematic (the other four were still running), and 0.21 to 1.47 C in 35 of 36 with the core extracted
+       (4.08 % - 0.16 %) / 1.11 % = 3.5σ; trim_error 0.17 to 1.65 C in 32 of 36 samples of a whole run on
+       the schematic core (the other four were still running when it was
+       read), and 0.21 to 1.47 C in all 36 with the core extracted
    * - 11
      - The collector leakage bends ΔVBE at the hot end, 249 µV at 5 nA per
        device.
@@ -167,7 +172,8 @@ the core extracted. Figures are the worst over the corners the row names.
      - I about 9.5 µA, 33 nA per Q2 device at 25 C
      - ``make block-runs`` dvbe: ΔVBE residual after the best quadratic
        29 µV at typ, 32 µV at slow_cold, 26 µV at fast_hot; linearity
-       with the core extracted 0.656, 0.623 and 0.764 mV at typ, slow_cold and fast_hot (open, see 3.2)
+       with the core extracted 0.656, 0.623 and 0.764 mV at typ,
+       slow_cold and fast_hot
    * - 12
      - An rhigh correction moved the untrimmed gain by -1.45 % to +0.6 %
        over the resistor corners.
@@ -188,16 +194,19 @@ the core extracted. Figures are the worst over the corners the row names.
      - two-stage start-up (design note 15), amplifier tail lifted during
        the kick, 7 pF Miller capacitor in place of 20 pF; sweeps that run
        outwards from 25 C
-     - ``signoff run`` powerup worst 0.414 mV at slow_hot with the core extracted; startup from a 1 ms ramp, a zero
-       current start and VBP held at VDD, at 0 V and at the partly started
-       level at most 0.099 mV at four corners on the schematic; the ramp stops at fast_cold (open); trim with no sample lost in 35 of 36 samples with the core extracted and in every sample that finished on the schematic; the start-up
-       fault judged against powerup and startup (the powerup entry; the startup entry waits for the startup row)
+     - ``signoff run`` with the core extracted: powerup worst 0.414 mV
+       at slow_hot; startup from a 1 ms ramp, a zero-current start and VBP
+       held at VDD, at 0 V and at the partly started level, at most
+       0.117 mV at every corner, worst at slow_cold (design notes 24 and
+       25); trim with no sample lost in all 36 samples; the start-up fault
+       caught by powerup and by startup, each at four of the five corners
    * - 15
      - A large kick overshoots and rings although the small-signal margin
        is 56 to 63 degrees.
      - erodes kick_settling
      - settling time printed
-     - ``signoff run`` kick: settle_us at most 0.34 µs at fast_hot with the core extracted
+     - ``signoff run`` kick: settle_us at most 0.34 µs at fast_hot with
+       the core extracted
    * - 16
      - Schematics typed out by a general writer cannot be read as circuits.
      - not reviewable
@@ -223,7 +232,8 @@ the core extracted. Figures are the worst over the corners the row names.
      - blocks trim_error
      - compensation sized from the VBP pole, gm1 lowered by the tail
        current alone (0.45 µA), loads keep their overdrive
-     - ``signoff run`` core_phase_margin at least 64.2 deg at every corner (extracted at four, schematic at slow_cold); ``make block-runs``
+     - ``signoff run`` core_phase_margin at least 64.2 deg at every corner
+       with the core extracted; ``make block-runs``
        offsets, 12 samples at typ gave σ 0.25 mV for the loop amplifier,
        1.22 mV for the buffer, 0.12 % and 0.14 % for the M2 and M3 current
        ratios; amp_headroom at slow_cold left the pair 92 mV and 89 mV above
@@ -290,10 +300,10 @@ locked corners only.
 3.2 Open after the revision
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Some operating points of the macro at reltol 1e-6, or in the start-up
-bench's held states, stall for tens of minutes or fall back to a transient
-solution, on the schematic core as with the core extracted (design notes 20
-and 23). One trim operating point at typ took 21 minutes on the schematic
-before it converged. Linearity with the core extracted and startup are
-listed in signoff/pending with their figures, and the macro's configuration
-simulates the schematic core until the extracted macro converges.
+The operating points of the macro at reltol 1e-6 and the start-up bench's
+held states, which stalled or fell back to transients with the core
+extracted (design notes 20 and 23), are solved by the starts of design
+notes 24 and 25, and every built row was met with the core extracted in
+the run named above. The stretch row linearity_stretch (0.5 mV) is missed
+at all three of its corners, worst 0.764 mV at fast_hot; it is a stretch
+goal and not a limit. The model rows wait for the Verilog-A model.

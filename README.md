@@ -27,33 +27,45 @@ tapped rppd divider. Six trim pins set the gain within ±4 % in steps near
 ## 1. Results
 
 The macro's rows are judged by `signoff run signoff/sasket.toml`, whose
-benches simulate the whole macro with the PTAT core as its schematic. The
-table below gives the worst figure of each row over its locked corners.
-Figures marked E come from one clean-clone run of `.ci/run` that simulated
-the macro with the core extracted, before the last bench changes; figures
-marked S come from `signoff sim` runs of single benches on the final
-schematic sources (transfer, trim, stability, startup, powerup, current, kick, line,
-core_loop at slow_cold) or from the whole run of `make test` that was still running. No whole run of the final sources finished before this table
-was written. The drawn core is signed off by `signoff run
-signoff/ptat_core.toml` (section 1.1).
+benches simulate the whole macro with the PTAT core extracted from its
+drawn layout (`make extracted`) and the start-up, buffer and trim network as
+schematics. The table below gives the worst figure of each row over its
+locked corners. Column E comes from one clean-clone run of `.ci/run` on
+these sources with an empty HOME (1339 s, rows met as listed), in which
+every macro bench simulated the extracted core. Column S comes from the
+schematic core, before the macro took the extracted one: `signoff sim`
+runs of single benches at each corner, and a whole run of `make test` for
+trim_error that was read while four of its 36 samples were still running.
 
-| Row | Limit | Worst | Corner | Run | Status |
+| Row | Limit | Worst, core extracted (E) | Corner (E) | Worst, schematic core (S) | Status |
 |---|---|---|---|---|---|
-| function_typ, VOUT slope at code 32 | 1.92 to 2.08 mV/K | 2.0003 mV/K | typ | S, E | met |
-| function_corners, VOUT at 25 C | 575 to 620 mV | 594.85 to 597.75 mV | slow_cold, fast_hot | S, E | met |
-| linearity, deviation from the fitted line | ≤ 1.0 mV, core extracted | 0.764 mV (E), 0.766 mV (S) | fast_hot | E, S | open, see signoff/pending |
-| trim_error, after a 25 C trim | ≤ 2.5 C | 1.65 C in 32 of 36 samples (S, the other four still running), 1.47 C in 35 of 36 (E) | typ, fast_hot | S, E | met in every sample that finished |
-| loop_ugf | ≥ 1 MHz | 1.45 MHz | slow_hot | S | met |
-| phase_margin | ≥ 55 deg | 60.1 deg | fast_hot | S | met |
-| kick_settling | ≤ 1 mV | 0.009 mV, settled within 0.34 µs | typ, fast_hot | S, E | met |
-| supply_shift | ≤ 2 mV | 0.454 mV (S), 0.456 mV (E) | slow_cold, -40 C | S, E | met |
-| powerup | ≤ 1 mV | 0.409 mV (S), 0.414 mV (E) | slow_hot | S, E | met |
-| supply_current | ≤ 120 µA | 113.1 µA | typ | S, E | met |
-| core_phase_margin | ≥ 55 deg | 64.2 deg | fast_cold | E, S | met |
-| startup | ≤ 1 mV | 0.099 mV at four corners | slow_cold | S | open, the 1 ms ramp stops at fast_cold |
-| aux_phase_margin (project row) | ≥ 55 deg | 97.3 deg | fast_cold | E, S | met |
-| buffer_gain_margin (project row) | ≥ 10 dB | 15.7 dB | fast_hot | S | met |
+| function_typ, VOUT slope at code 32 | 1.92 to 2.08 mV/K | 2.0003 mV/K | typ | 2.0003 mV/K | met |
+| function_corners, VOUT at 25 C | 575 to 620 mV | 594.85 to 597.76 mV | slow_cold, fast_hot | 594.85 to 597.75 mV | met |
+| linearity, deviation from the fitted line | ≤ 1.0 mV, core extracted | 0.764 mV | fast_hot | 0.766 mV | met |
+| trim_error, after a 25 C trim, 12 samples at each of three corners | ≤ 2.5 C | 1.47 C, all 36 samples | fast_hot, sample 11 | 1.65 C in 32 of 36 samples | met |
+| loop_ugf | ≥ 1 MHz | 1.45 MHz | slow_hot | 1.45 MHz | met |
+| phase_margin | ≥ 55 deg | 60.2 deg | fast_hot | 60.1 deg | met |
+| kick_settling | ≤ 1 mV | 0.0084 mV | typ | 0.009 mV | met |
+| supply_shift | ≤ 2 mV | 0.456 mV | fast_hot, 125 C | 0.454 mV | met |
+| powerup | ≤ 1 mV | 0.414 mV | slow_hot | 0.409 mV | met |
+| supply_current | ≤ 120 µA | 113.1 µA | typ | 113.1 µA | met |
+| core_phase_margin | ≥ 55 deg | 64.2 deg | fast_cold | 66.3 deg, run at slow_cold only | met |
+| startup | ≤ 1 mV | 0.117 mV | slow_cold | 0.099 mV at four corners before design note 24; 0.031 mV at fast_cold after it | met |
+| aux_phase_margin (project row) | ≥ 55 deg | 97.3 deg | fast_cold | not recorded | met |
+| buffer_gain_margin (project row) | ≥ 10 dB | 16.0 dB | fast_hot | 15.7 dB | met |
+| linearity_stretch (stretch goal) | ≤ 0.5 mV | 0.764 mV | fast_hot | 0.766 mV | missed, a stretch goal |
 | model_agreement, model_trim_error | | | | | open, model not built |
+
+In the same run (E) linearity read 0.656 mV at typ, 0.623 mV at slow_cold
+and 0.764 mV at fast_hot; trim_error was at most 1.02 C at typ, 0.85 C at
+slow_cold and 1.47 C at fast_hot, with no sample lost, and the untrimmed
+error at code 32, which has no limit, spread from 0.26 to 9.83 C over the
+36 samples; the kick settled to within 1 mV of its final value in at most
+0.34 µs (fast_hot); startup read at most 0.117 mV over the ramp, the
+zero-current start and the three held states at every corner. The planted
+start-up fault, the start-up's pull-down removed, was caught by powerup at
+four corners (460 to 775 mV) and by startup at four corners (461 to
+781 mV); at fast_hot both stayed within their limits.
 
 Every open item is listed with its reason in signoff/pending, which CI
 prints. The design failures met on the way, with their causes and fixes, are
@@ -76,18 +88,6 @@ signoff/ptat_core.toml` and from `make layout-rules`, both on the GDS that
 | LU.b, own measurement | 14.15 µm of margin (largest N+ to tie distance 5.85 µm) |
 | Spacing beside wide lines, own measurement | smallest margin 0.135 µm (Metal2); no place applies on Metal4, Metal5 or the 10 µm and TopMetal2 rules |
 | Planted layout fault (one R2 unit drawn into R1) | caught by LVS |
-
-One clean-clone run of `.ci/run` before the last changes simulated every
-macro bench with the extracted core. Linearity was met at its three corners
-(0.656 mV at typ, 0.623 mV at slow_cold and 0.764 mV at fast_hot), the slope
-was 2.0003 mV/K at typ, VOUT at 25 C lay between 594.85 and 597.76 mV,
-trim_error was met in 35 of 36 samples (worst 1.47 C at fast_hot), powerup
-worst 0.414 mV at slow_hot, the kick settled within 0.34 µs and the supply
-current was 113.1 µA at typ. In the same run the start-up transients held
-at VDD, the buffer's loop-gain operating point at slow_cold and fast_hot,
-one trim sample at fast_hot and the supply sweep at slow_cold, -40 C did
-not converge, so the macro's configuration simulates the schematic core
-until they do, and linearity stays open.
 
 ## 2. Blocks
 
@@ -132,7 +132,8 @@ scripts/extracted_netlist.py puts selft=0 on each npn13G2 instance, as the
 schematic has it, because the extraction carries the device geometry but not
 this model switch. signoff/ptat_core.toml names that netlist with its
 `extracted` key, and signoff checks that it matches the schematic. The
-macro's configuration still simulates the schematic core (section 1).
+macro's configuration, signoff/sasket.toml, names the same netlist, so every
+macro bench simulates the extracted core (section 1).
 
 ## 3. Use
 
