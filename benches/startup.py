@@ -105,7 +105,7 @@ def startup(env):
     held_supply = {}
     for state, level in levels.items():
         time, vbp, vout, current = transient(
-            env, f"startup_held_{state}", f"VBP held at {level:.4f} V, released at 1 us",
+            env, f"startup_held_{state}", f"VBP held at {level:.4f} V, released at 5 us",
             HELD.format(level=f"{level:.6f}"), "tran 20n 36u 0 20n uic",
             ["v(xb.xdut.vbp)", "v(vout)", "i(vsup)"])
         errors[f"held_{state}_error_mv"] = held_start_error(
