@@ -60,13 +60,13 @@ def probe_loop(env, name, chain, net, instances, sample):
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
-        solve(session, "op", lambda session: None)
+        solve(session, "op")
         check_alive([float(env["SIGNOFF_TEMP"])], [session.value("v(vout)")])
         runs = {}
         for kind, (volts, amps) in {"v": (1, 0), "i": (0, 1)}.items():
             session.command(f"alterparam loop_v={volts}")
             session.command(f"alterparam loop_i={amps}")
-            solve(session, "ac dec 40 10 1g", lambda session: None)
+            solve(session, "ac dec 40 10 1g")
             table = folder / f"{name}_{kind}.txt"
             session.command(f"wrdata {table.name} v({forward}) v({back}) i({source})")
             runs[kind] = read_table(table, [f"v({forward})", f"v({back})", f"i({source})"])

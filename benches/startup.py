@@ -23,7 +23,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np                                                    # noqa: E402
 
-from sasket.bench import STARTS, Session, deck, environment, report, solve  # noqa: E402
+from sasket.bench import (FROM_GUESS, STARTS, Session, deck, environment,  # noqa: E402
+                          report, solve)
 from sasket.measure import (check_alive, held_start_error,            # noqa: E402
                             powerup_error, worst_error)
 from sasket.spice import read_table                                   # noqa: E402
@@ -58,13 +59,13 @@ T_HELD_READ = T_RELEASE + 30e-6
 PARTIAL_STEP = 0.065
 
 
-# Source stepping does not start from the guess, so the solution from the
-# zero-current guess starts from gmin stepping or plain Newton alone.
+# The solution from the zero-current guess takes only the starts that
+# begin from that guess.
 def operating_point(env, name, guess, starts=STARTS):
     session = Session(deck(f"startup: operating point from VBP = {guess}", env,
                            CIRCUIT.format(guess=guess)), env["SIGNOFF_DIR"], name)
     try:
-        solve(session, "op", lambda session: None, starts)
+        solve(session, "op", starts=starts)
         return {probe: session.value(probe) for probe in ("v(vout)", "v(xb.xdut.vbp)", "i(vsup)")}
     finally:
         session.close()
@@ -74,12 +75,19 @@ def operating_point(env, name, guess, starts=STARTS):
 # abstol and chgtol a thousand times below ngspice's defaults: at the
 # defaults the 1 ms ramp at fast_cold stopped on "timestep too small" at
 # 467 us, as the core began to conduct.
+# A uic run has no operating point to start, so it runs once; the starts of
+# solve() would only repeat it.
 def transient(env, name, title, body, tran, probes):
     session = Session(deck(f"startup: {title}", env, body), env["SIGNOFF_DIR"], name)
+    tolerances = "option abstol=1e-15 chgtol=1e-17"
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
-        solve(session, tran, lambda session: session.command("option abstol=1e-15 chgtol=1e-17"))
+        if tran.split()[-1] == "uic":
+            session.command(tolerances)
+            session.command(tran)
+        else:
+            solve(session, tran, lambda session: session.command(tolerances))
         session.command(f"wrdata {name}.txt {' '.join(probes)}")
     finally:
         session.close()
@@ -91,7 +99,7 @@ def startup(env):
     vdd = float(env["SIGNOFF_VDD"])
     live = operating_point(env, "startup_live", "{vdd-0.5}")
     check_alive([temp], [live["v(vout)"]])
-    zero = operating_point(env, "startup_zero", "{vdd}", STARTS[1:])
+    zero = operating_point(env, "startup_zero", "{vdd}", FROM_GUESS)
 
     # slow ramp
     time, supply, vout = transient(env, "startup_ramp", "1 ms supply ramp from 0 V",

@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import STARTS, Session, deck, environment, report, solve  # noqa: E402
+from sasket.bench import FROM_GUESS, Session, deck, environment, report, solve  # noqa: E402
 from sasket.measure import (check_alive, choose_code,                  # noqa: E402
                             ideal_vout, temperature_error)
 from sasket.spice import DC_OPTIONS, check_tight, tolerances         # noqa: E402
@@ -45,8 +45,7 @@ def set_code(session, code, vdd):
 
 # Each operating point starts afresh from the live nodeset.  Following on
 # from the last solution, one stalled for over 20 minutes at fast_hot where
-# a fresh start converged in 4 s.  Source stepping failed at reltol 1e-6 in
-# every trim point tried, so the points start from gmin stepping.
+# a fresh start converged in 4 s.
 def vout_at(session, temp, code, vdd):
     """VOUT of one operating point at the tight tolerances, solved as a DC state."""
     def setup(session):
@@ -54,7 +53,7 @@ def vout_at(session, temp, code, vdd):
         set_code(session, code, vdd)
         session.command(f"option temp={temp:g}")
 
-    solve(session, "op", setup, STARTS[1:])
+    solve(session, "op", setup, FROM_GUESS)
     check_tight(tolerances(session.command("option")))
     return session.value("v(vout)")
 

@@ -128,8 +128,12 @@ STARTS = (("source stepping", "option noopiter gminsteps=0"),
           ("gmin stepping", "option noopiter"),
           ("plain Newton", None))
 
+# The starts that begin from the nodeset guess; source stepping ignores it,
+# and failed at reltol 1e-6 in every trim point tried.
+FROM_GUESS = STARTS[1:]
 
-def solve(session, analysis, setup, starts=STARTS):
+
+def solve(session, analysis, setup=None, starts=STARTS):
     """Run one analysis whose operating point is solved as a DC state.
 
     Each start resets the circuit, which keeps its mismatch draw and its
@@ -141,7 +145,8 @@ def solve(session, analysis, setup, starts=STARTS):
     misses = []
     for name, option in starts:
         session.command("reset")
-        setup(session)
+        if setup:
+            setup(session)
         if option:
             session.command(option)
         try:

@@ -4,7 +4,7 @@
 
 import pytest
 
-from sasket.bench import Session, environment, solve
+from sasket.bench import FROM_GUESS, Session, environment, solve
 from sasket.spice import (DC_OPTIONS, SpiceError, check_tight, deck_tolerances, outward_sweep,
                           read_table, tolerances)
 
@@ -184,8 +184,8 @@ def test_solve_tries_each_start_once_in_order():
 
 def test_solve_takes_the_first_start_that_converges():
     session = ScriptedSession(["first\n", "second\n", "third\n"])
-    assert solve(session, "op", lambda s: None) == "first\n"
-    assert session.commands.count("op") == 1
+    assert solve(session, "op") == "first\n"
+    assert session.commands == ["reset", "option noopiter gminsteps=0", "op"]
     session = ScriptedSession([SpiceError("op: singular"), "second\n", "third\n"])
     assert solve(session, "op", lambda s: None) == "second\n"
 
@@ -199,3 +199,9 @@ def test_solve_fails_when_no_start_gives_a_dc_state(replies):
     session = ScriptedSession(replies)
     with pytest.raises(SpiceError, match="no operating point from any start"):
         solve(session, "op", lambda s: None)
+
+
+def test_solve_from_the_guess_skips_source_stepping():
+    session = ScriptedSession([SpiceError("op: singular"), "second\n"])
+    assert solve(session, "op", starts=FROM_GUESS) == "second\n"
+    assert session.commands == ["reset", "option noopiter", "op", "reset", "op"]
