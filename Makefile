@@ -2,7 +2,10 @@
 # Makefile    Sasket netlists, simulations, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
+# PDK_ROOT comes from the environment: the folder that holds the kit.
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: export the folder that holds ihp-sg13g2)
+endif
 PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
