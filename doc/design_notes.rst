@@ -332,7 +332,12 @@ ends at once and the next is tried. Single runs then met stability at
 fast_hot (60.2 deg), the core loop at typ, startup at fast_hot (0.028 mV)
 and two trim samples at fast_hot.
 
-The final sources passed a clean-clone run of `.ci/run` with an empty HOME
-in 1339 s, every macro bench simulating the extracted core. The start-up
-bench on the schematic core at fast_cold, whose ramp had stopped before
-note 24, then read 0.031 mV in a single run.
+A clean-clone run of `.ci/run` with an empty HOME then passed in 1339 s,
+every macro bench simulating the extracted core, with startup at most
+0.117 mV. The start-up bench on the schematic core at fast_cold, whose ramp
+had stopped before note 24, then read 0.031 mV in a single run. The held
+states, which start with uic and have no operating point, were then taken
+out of solve(), whose starts only repeated them; held at VDD, slow_cold
+read 0.231 mV in place of 0.117 mV, the slow tail of the recovery read
+30 µs after the release on another time-step path. The final clean-clone
+run passed in 1498 s, with startup at most 0.231 mV.

@@ -197,9 +197,9 @@ README's results. Figures are the worst over the corners the row names.
      - ``signoff run`` with the core extracted: powerup worst 0.414 mV
        at slow_hot; startup from a 1 ms ramp, a zero-current start and VBP
        held at VDD, at 0 V and at the partly started level, at most
-       0.117 mV at every corner, worst at slow_cold (design notes 24 and
+       0.231 mV at every corner, worst at slow_cold (design notes 24 and
        25); trim with no sample lost in all 36 samples; the start-up fault
-       caught by powerup and by startup, each at four of the five corners
+       caught by powerup at four corners and by startup at all five
    * - 15
      - A large kick overshoots and rings although the small-signal margin
        is 56 to 63 degrees.

@@ -31,7 +31,7 @@ benches simulate the whole macro with the PTAT core extracted from its
 drawn layout (`make extracted`) and the start-up, buffer and trim network as
 schematics. The table below gives the worst figure of each row over its
 locked corners. Column E comes from one clean-clone run of `.ci/run` on
-these sources with an empty HOME (1339 s, rows met as listed), in which
+these sources with an empty HOME (1498 s, rows met as listed), in which
 every macro bench simulated the extracted core. Column S comes from the
 schematic core, before the macro took the extracted one: `signoff sim`
 runs of single benches at each corner, and a whole run of `make test` for
@@ -50,7 +50,7 @@ trim_error that was read while four of its 36 samples were still running.
 | powerup | ≤ 1 mV | 0.414 mV | slow_hot | 0.409 mV | met |
 | supply_current | ≤ 120 µA | 113.1 µA | typ | 113.1 µA | met |
 | core_phase_margin | ≥ 55 deg | 64.2 deg | fast_cold | 66.3 deg, run at slow_cold only | met |
-| startup | ≤ 1 mV | 0.117 mV | slow_cold | 0.099 mV at four corners before design note 24; 0.031 mV at fast_cold after it | met |
+| startup | ≤ 1 mV | 0.231 mV | slow_cold | 0.099 mV at four corners before design note 24; 0.031 mV at fast_cold after it | met |
 | aux_phase_margin (project row) | ≥ 55 deg | 97.3 deg | fast_cold | not recorded | met |
 | buffer_gain_margin (project row) | ≥ 10 dB | 16.0 dB | fast_hot | 15.7 dB | met |
 | linearity_stretch (stretch goal) | ≤ 0.5 mV | 0.764 mV | fast_hot | 0.766 mV | missed, a stretch goal |
@@ -61,11 +61,11 @@ and 0.764 mV at fast_hot; trim_error was at most 1.02 C at typ, 0.85 C at
 slow_cold and 1.47 C at fast_hot, with no sample lost, and the untrimmed
 error at code 32, which has no limit, spread from 0.26 to 9.83 C over the
 36 samples; the kick settled to within 1 mV of its final value in at most
-0.34 µs (fast_hot); startup read at most 0.117 mV over the ramp, the
+0.34 µs (fast_hot); startup read at most 0.231 mV over the ramp, the
 zero-current start and the three held states at every corner. The planted
 start-up fault, the start-up's pull-down removed, was caught by powerup at
-four corners (460 to 775 mV) and by startup at four corners (461 to
-781 mV); at fast_hot both stayed within their limits.
+four corners (460 to 775 mV; fast_hot read 0.015 mV) and by startup at all
+five (1.70 mV at fast_hot, 461 to 781 mV at the others).
 
 Every open item is listed with its reason in signoff/pending, which CI
 prints. The design failures met on the way, with their causes and fixes, are
