@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 namespace eval mos {
-    variable klayout_path $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
     variable prefix       ptat_
 
     # Kit PCell geometry, turned so that every gate runs along x
@@ -27,28 +26,6 @@ namespace eval mos {
     variable strap_width  0.30
     variable cells        [dict create]
     variable devices      [dict create]
-
-    # KLayout makes the PCells one after another, turns each and moves the
-    # lower left corner of its anchor layer to the origin.
-    variable pcell_script {
-import pya
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-library = pya.Library.library_by_name("SG13_dev")
-for spec in specs.split("|"):
-    name, pcell, values, rotation, anchor = spec.split(",")
-    declaration = library.layout().pcell_declaration(pcell)
-    parameters = dict(item.split("=") for item in values.split(";"))
-    variant = layout.add_pcell_variant(library, declaration.id(), parameters)
-    cell = layout.create_cell(name)
-    cell.insert(pya.CellInstArray(variant, pya.Trans(int(rotation) // 90, False, 0, 0)))
-    cell.flatten(True)
-    layer, datatype = (int(value) for value in anchor.split("/"))
-    box = cell.bbox_per_layer(layout.layer(layer, datatype))
-    cell.transform(pya.Trans(-box.left, -box.bottom))
-layout.write(path)
-}
 }
 
 # ----------------------------------------------------------------------------
@@ -120,8 +97,6 @@ proc mos::transistor {name type w l ng} {
 
 # Core PCells
 proc mos::make_cells {folder} {
-    variable klayout_path
-    variable pcell_script
     variable prefix
     set specs [list \
         [transistor mirror     pmos 40   10   4] \
@@ -141,17 +116,7 @@ proc mos::make_cells {folder} {
         [list ${prefix}rz   rppd "w=1u;l=30u;b=4"       90 128/0] \
         [list ${prefix}cc   cmim "w=68.3u;l=68.3u"      0  36/0] \
         [list ${prefix}ca   cmim "w=8u;l=8u"            0  36/0]]
-    file mkdir $folder
-    set script [file join $folder devices.py]
-    set path   [file join $folder devices.gds]
-    set handle [open $script w]
-    puts $handle $pcell_script
-    close $handle
-    set joined [join [lmap spec $specs {join $spec ","}] "|"]
-    set ::env(KLAYOUT_PATH) $klayout_path
-    exec -ignorestderr klayout -zz -r $script -rd specs=$joined -rd path=$path
-    gds readonly true
-    gds read $path
+    pcell::make $folder devices $specs
 }
 
 proc mos::height {cell} {

@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here bipolar_array.tcl]
+source [file join $here pcells.tcl]
 source [file join $here resistor_rows.tcl]
 source [file join $here mos_devices.tcl]
 

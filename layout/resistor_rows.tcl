@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 namespace eval resistor {
-    variable klayout_path $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
     variable unit_cell    ptat_rppd
     variable rsil_cell    ptat_rsil
     variable unit_w       1.0
@@ -21,22 +20,6 @@ namespace eval resistor {
     variable r1_level     2
     variable vss_level    3
     variable level_step   0.8
-
-    # KLayout makes one PCell variant and writes it, flattened, as cell NAME.
-    variable pcell_script {
-import pya
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-library = pya.Library.library_by_name("SG13_dev")
-declaration = library.layout().pcell_declaration(pcell)
-parameters = dict(item.split("=") for item in values.split(";"))
-variant = layout.add_pcell_variant(library, declaration.id(), parameters)
-top = layout.create_cell(name)
-top.insert(pya.CellInstArray(variant, pya.Trans(int(rotation) // 90, False, 0, 0)))
-top.flatten(True)
-layout.write(path)
-}
 }
 
 proc resistor::box_paint {layer x1 y1 x2 y2} {
@@ -52,21 +35,6 @@ proc resistor::exit_box {layer x1 y1 x2 y2} {
 # Unit cells from the kit's PCells
 # ----------------------------------------------------------------------------
 
-proc resistor::pcell {folder pcell name values rotation} {
-    variable klayout_path
-    variable pcell_script
-    set script [file join $folder pcell.py]
-    set path   [file join $folder $name.gds]
-    set handle [open $script w]
-    puts $handle $pcell_script
-    close $handle
-    set ::env(KLAYOUT_PATH) $klayout_path
-    exec -ignorestderr klayout -zz -r $script -rd pcell=$pcell -rd name=$name \
-        -rd values=$values -rd rotation=$rotation -rd path=$path
-    gds readonly true
-    gds read $path
-}
-
 # The rsil section is turned to lie along the row. Its near contact sits
 # 0.2 um right of the cell origin and its far contact rsil_l + 0.2 um left.
 proc resistor::make_cells {folder} {
@@ -76,9 +44,8 @@ proc resistor::make_cells {folder} {
     variable unit_l
     variable rsil_w
     variable rsil_l
-    file mkdir $folder
-    pcell $folder rppd $unit_cell "w=${unit_w}u;l=${unit_l}u;b=0" 0
-    pcell $folder rsil $rsil_cell "w=${rsil_w}u;l=${rsil_l}u" 90
+    pcell::make $folder $unit_cell [list [list $unit_cell rppd "w=${unit_w}u;l=${unit_l}u;b=0" 0]]
+    pcell::make $folder $rsil_cell [list [list $rsil_cell rsil "w=${rsil_w}u;l=${rsil_l}u" 90]]
 }
 
 # ----------------------------------------------------------------------------
