@@ -14,9 +14,9 @@ CELLS    := ptat_core startup dfc_buffer trim_network
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 
-.PHONY: all schematics netlist layout extracted layout-png layout-rules transfer test signoff block-runs crossings clean
+.PHONY: all schematics netlist layout extracted model layout-png plots layout-rules transfer test signoff block-runs crossings clean
 
-all: netlist extracted
+all: netlist extracted model
 
 # ----------------------------------------------------------------------------
 # Schematics and netlists
@@ -75,10 +75,26 @@ LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
 layout-png: $(LAYDIR)/ptat_core.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd lyp=$(LYP) -rd png=doc/plots/ptat_core_layout.png
 
+# Datasheet curves from one run folder of the macro's configuration
+RUN ?= build/signoff/sasket
+
+plots:
+	$(PYTHON) scripts/plots.py $(RUN) doc/plots
+
 # Own measurements of two of the kit's layout rules on the drawn core
 layout-rules: $(LAYDIR)/ptat_core.gds
 	$(PYTHON) scripts/latchup.py $<
 	$(PYTHON) scripts/wide_spacing.py $<
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+model: build/model/sasket.osdi
+
+build/model/sasket.osdi: model/sasket.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Simulation, tests and sign-off
@@ -86,15 +102,15 @@ layout-rules: $(LAYDIR)/ptat_core.gds
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-transfer: netlist
+transfer: netlist model
 	signoff sim signoff/sasket.toml transfer --corner typ
 	$(PYTHON) -m sasket.table build/signoff/sasket.sim.transfer/spec/transfer/typ
 
-test: netlist extracted layout-rules
+test: netlist extracted model layout-rules
 	$(PYTHON) -m pytest -q tests
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-signoff: netlist extracted
+signoff: netlist extracted model
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # Block runs of the design review; their printed results are recorded in

@@ -16,18 +16,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import FROM_GUESS, Session, deck, environment, report, solve  # noqa: E402
+from sasket.bench import MACRO, Session, dc_point, deck, environment, report  # noqa: E402
 from sasket.measure import (check_alive, choose_code,                  # noqa: E402
                             ideal_vout, temperature_error)
-from sasket.spice import DC_OPTIONS, check_tight, tolerances         # noqa: E402
-
-BODY = """
-VSUP  SUP 0 {vdd}
-VSMP  SMP 0 {vdd}
-XB    SUP VOUT SMP bench_top
-.nodeset v(xb.xdut.vbp)={vdd-0.5}
-"""
-
 
 # A mismatch sample can lie beyond the reach of the trim and still be
 # alive; it is measured, and fails its row, rather than stopping the bench.
@@ -37,25 +28,8 @@ TEMP_TRIM = 25.0
 MID_CODE = 32
 
 
-def set_code(session, code, vdd):
-    for bit in range(6):
-        level = vdd if code >> bit & 1 else 0.0
-        session.command(f"alter @v.xb.vb{bit}[dc] = {level}")
-
-
-# Each operating point starts afresh from the live nodeset.  Following on
-# from the last solution, one stalled for over 20 minutes at fast_hot where
-# a fresh start converged in 4 s.
 def vout_at(session, temp, code, vdd):
-    """VOUT of one operating point at the tight tolerances, solved as a DC state."""
-    def setup(session):
-        session.command(DC_OPTIONS)
-        set_code(session, code, vdd)
-        session.command(f"option temp={temp:g}")
-
-    solve(session, "op", setup, FROM_GUESS)
-    check_tight(tolerances(session.command("option")))
-    return session.value("v(vout)")
+    return dc_point(session, temp, code, vdd, {"vout": "v(vout)"})["vout"]
 
 
 # The untrimmed error is only reported, and a gain error is largest at an
@@ -75,7 +49,7 @@ def sweep(session, code, vdd, name, temps):
 
 def trim(env):
     vdd = float(env["SIGNOFF_VDD"])
-    session = Session(deck("trim: code search at 25 C and sweeps", env, BODY),
+    session = Session(deck("trim: code search at 25 C and sweeps", env, MACRO),
                       env["SIGNOFF_DIR"], "trim")
     try:
         def vout_at_code(code):

@@ -341,3 +341,20 @@ out of solve(), whose starts only repeated them; held at VDD, slow_cold
 read 0.231 mV in place of 0.117 mV, the slow tail of the recovery read
 30 µs after the release on another time-step path. The final clean-clone
 run passed in 1498 s, with startup at most 0.231 mV.
+
+26. Model's ΔVBE from the kit's temperature term alone
+-------------------------------------------------------
+
+The first Verilog-A model took the emission coefficient and its temperature
+term from the kit's VBIC card (nf = 1.018, tnf = 1.5e-4 per K) and only the
+ratio error from the pair's ΔVBE at 25 C. Against the macro at typ, core
+extracted and code 32, it read 0.64 mV high at -40 C and 2.46 mV low at
+125 C, against the model_agreement limit of 1 mV. The pair in the macro gave
+ΔVBE 47 µV under the model's at -40 C and 190 µV over it at 125 C, because
+the base current and the collector-substrate leakage of the low-density Q2
+devices add to the card's own term. The emission coefficient at tnom stays
+the kit's, and the model bench now takes the linear and quadratic
+temperature terms from the pair's ΔVBE at -40, 25 and 125 C of the same run
+(170.8 ppm/K at typ against the card's 150). The model bench at typ then
+read 0.429 mV of agreement, most of it at 125 C, where the buffer offset has
+grown from 0.084 mV at 25 C to 0.203 mV and the model keeps its 25 C value.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from sasket.measure import MeasureError
 from sasket.netlist import NetlistError
-from sasket.spice import FALLBACK, FATAL, SpiceError
+from sasket.spice import DC_OPTIONS, FALLBACK, FATAL, SpiceError, check_tight, tolerances
 
 ROOT = Path(__file__).resolve().parent.parent
 MARK = "@@sasket-done@@"
@@ -159,6 +159,40 @@ def solve(session, analysis, setup=None, starts=STARTS):
             continue
         return reply
     raise SpiceError(f"{analysis}: no operating point from any start; " + "; ".join(misses))
+
+
+# ----------------------------------------------------------------------------
+# Operating points of the macro
+# ----------------------------------------------------------------------------
+
+# The macro in its fixture, sampling switch closed, with the live nodeset
+MACRO = """
+VSUP  SUP 0 {vdd}
+VSMP  SMP 0 {vdd}
+XB    SUP VOUT SMP bench_top
+.nodeset v(xb.xdut.vbp)={vdd-0.5}
+"""
+
+def set_code(session, code, vdd):
+    """Trim pins of the bench fixture XB to one code."""
+    for bit in range(6):
+        level = vdd if code >> bit & 1 else 0.0
+        session.command(f"alter @v.xb.vb{bit}[dc] = {level}")
+
+
+# Each operating point starts afresh from the live nodeset.  Following on
+# from the last solution, one stalled for over 20 minutes at fast_hot where
+# a fresh start converged in 4 s.
+def dc_point(session, temp, code, vdd, probes):
+    """Named values of one operating point at the tight tolerances, solved as a DC state."""
+    def setup(session):
+        session.command(DC_OPTIONS)
+        set_code(session, code, vdd)
+        session.command(f"option temp={temp:g}")
+
+    solve(session, "op", setup, FROM_GUESS)
+    check_tight(tolerances(session.command("option")))
+    return {name: session.value(expression) for name, expression in probes.items()}
 
 
 def report(name, compute):

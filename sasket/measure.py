@@ -15,7 +15,7 @@ class MeasureError(ValueError):
     """A figure cannot be taken from the data given."""
 
 
-def _finite_pairs(x, y, least=3):
+def finite_pairs(x, y, least=3):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.ndim != 1 or x.shape != y.shape:
@@ -35,7 +35,7 @@ def _finite_pairs(x, y, least=3):
 
 def fit_line(temps_c, vout_v):
     """Least-squares line through VOUT(T): slope (V/K), offset (V at 0 C), worst residual (V)."""
-    temps, vout = _finite_pairs(temps_c, vout_v)
+    temps, vout = finite_pairs(temps_c, vout_v)
     slope, offset = np.polyfit(temps, vout, 1)
     residual = vout - (slope * temps + offset)
     return float(slope), float(offset), float(np.max(np.abs(residual)))
@@ -43,14 +43,14 @@ def fit_line(temps_c, vout_v):
 
 def quadratic_residual(temps_c, values):
     """Worst residual after the least-squares quadratic in temperature."""
-    temps, values = _finite_pairs(temps_c, values, least=4)
+    temps, values = finite_pairs(temps_c, values, least=4)
     residual = values - np.polyval(np.polyfit(temps, values, 2), temps)
     return float(np.max(np.abs(residual)))
 
 
 def value_at(temps_c, vout_v, temp_c):
     """VOUT at one temperature, linear between sweep points, never extrapolated."""
-    temps, vout = _finite_pairs(temps_c, vout_v, least=2)
+    temps, vout = finite_pairs(temps_c, vout_v, least=2)
     order = np.argsort(temps)
     temps, vout = temps[order], vout[order]
     if not temps[0] <= temp_c <= temps[-1]:
@@ -94,7 +94,7 @@ def check_alive(temps_c, vout_v, reach=0.04):
 
 def temperature_error(temps_c, vout_v):
     """Worst reading error in C, with the reading taken as VOUT / 2.0 mV/K - 273.15."""
-    temps, vout = _finite_pairs(temps_c, vout_v, least=1)
+    temps, vout = finite_pairs(temps_c, vout_v, least=1)
     error = (vout - ideal_vout(temps)) / SLOPE_IDEAL
     worst = int(np.argmax(np.abs(error)))
     return float(error[worst])
@@ -210,7 +210,7 @@ SAMPLE_SHARE = 4.0 / 14.0     # charge share of the sampling capacitor
 
 
 def _record(time_s, value, least=3):
-    time, value = _finite_pairs(time_s, value, least=least)
+    time, value = finite_pairs(time_s, value, least=least)
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not rise")
     return time, value
@@ -288,7 +288,7 @@ def kick_figures(time_s, vout_v, t_kick, settle=(2e-6, 4e-6), band=1e-3, hold=5e
 
 def line_shift(vdd_v, vout_v, temp_c):
     """VOUT movement over a supply sweep, with a live output at every point."""
-    vdd, vout = _finite_pairs(vdd_v, vout_v)
+    vdd, vout = finite_pairs(vdd_v, vout_v)
     for value in (np.min(vout), np.max(vout)):
         check_alive([temp_c], [value])
     return float(np.max(vout) - np.min(vout)) * 1e3
