@@ -1,0 +1,553 @@
+Sasket datasheet
+================
+
+1. Description
+--------------
+
+Sasket is a temperature-sensor macro for IHP SG13G2. Its output is
+proportional to absolute temperature at 2.0 mV/K, which gives 466.3 mV at
+-40 C, 596.3 mV at 25 C and 796.3 mV at 125 C, and it drives the sampling
+capacitor of an ADC directly.
+
+A PTAT core forces the ΔVBE of an npn13G2 pair with a 1:8 emitter ratio
+(36 and 288 devices) across R1 and mirrors the current into R2, which gives
+VPTAT at 0.8 mV/K. A three-stage buffer with damping-factor-control (DFC)
+compensation amplifies VPTAT by 2.5 through a tapped rppd divider. Six trim
+pins select the divider tap and set the gain within ±4 % in steps near
+0.13 %. A static start-up circuit removes the zero-current state of the core.
+Sasket has no clock and no logic.
+
+The block diagram below shows the four cells.
+
+::
+
+                 VA, VB  ┌─────────┐  KICK
+            ┌───────────►│ startup ├──────────┐
+            │            └────┬────┘          │
+            │          VBP    ▼               ▼
+            │            ┌─────────────────────────┐  VPTAT  ┌──────────────┐
+            └────────────┤        ptat_core        ├────────►│ INP          │
+                         │ 36:288 npn13G2, R1, R2, │   VBP   │  dfc_buffer  ├──┬──► VOUT ──┬── 10 pF
+                         │ mirror, loop amplifier  ├────────►│ (bias)       │  │            └── TG ── 4 pF
+                         └─────────────────────────┘         │ INN          │  │
+                                                             └──────▲───────┘  │
+                                                                 FB │  ┌───────┴──────┐
+                                                                    └──┤ trim_network │◄── TRIM0..TRIM5
+                                                                       └──────────────┘
+
+2. Pins
+-------
+
+The macro has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 62
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD
+     - supply
+     - 1.08 V to 1.32 V
+   * - VSS
+     - ground
+     - substrate and analog ground
+   * - VOUT
+     - analog output
+     - 2.0 mV/K × T into 10 pF plus a switched 4 pF sampling capacitor
+   * - TRIM0 to TRIM5
+     - digital inputs
+     - gain trim code, binary, TRIM5 most significant, code 32 nominal
+
+3. Operating conditions
+-----------------------
+
+Every figure of section 4 holds under the following conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.08 V to 1.32 V
+   * - Temperature
+     - -40 C to 125 C
+   * - Load on VOUT
+     - 10 pF to VSS, plus a 4 pF sampling capacitor connected through an
+       SG13G2 CMOS transmission gate
+   * - Sampling capacitor
+     - discharged to 0 V before each sample
+   * - TRIM0 to TRIM5
+     - static logic levels, 0 V or VDD
+
+The trim pins drive only gates in the trim network and draw no DC current.
+A change of code moves VOUT by one or more steps, so the code must not
+change while VOUT is being sampled.
+
+4. Electrical characteristics
+-----------------------------
+
+Each row below is a row of the specification, a row of the project (marked
+as such) or the drawn core's own row. A row of the specification carries
+the specification's limit, and the other rows carry the project's. The
+typical figure is taken at the typ corner (tt, 1.20 V, 25 C), and for a row
+with samples it is the worst sample there. The worst figure is the worst
+over the row's corners. Figures come from two runs on the same sources:
+
+- Run E is one clean-clone run of the CI script ``.ci/run`` with an empty
+  HOME, which took 1498 s. Every macro bench in it simulated the PTAT core
+  extracted from its drawn layout, with the start-up, buffer and trim
+  network as schematics.
+- Run C is one whole ``signoff run signoff/ptat_core.toml`` on the GDS that
+  ``make layout`` writes.
+
+Benches that sweep temperature run at typ, slow_cold and fast_hot, and the
+others at all five corners (typ, slow_cold, slow_hot, fast_cold and
+fast_hot), which Architecture, section 5 describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 12 12 12 15 7 7
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Corner of worst
+     - Source
+     - Run
+     - Status
+   * - function_typ, VOUT slope at code 32
+     - 1.92 to 2.08 mV/K
+     - 2.0003 mV/K
+     - 2.0003 mV/K
+     - typ
+     - extracted core
+     - E
+     - met
+   * - function_corners, VOUT at 25 C, code 32
+     - 575 to 620 mV
+     - not recorded
+     - 594.85 mV and 597.76 mV
+     - slow_cold and fast_hot
+     - extracted core
+     - E
+     - met
+   * - linearity, deviation from the best-fit line over -40 to 125 C
+     - ≤ 1.0 mV
+     - 0.656 mV
+     - 0.764 mV
+     - fast_hot
+     - extracted core
+     - E
+     - met
+   * - linearity_stretch, the same deviation (stretch)
+     - ≤ 0.5 mV
+     - 0.656 mV
+     - 0.764 mV
+     - fast_hot
+     - extracted core
+     - E
+     - missed
+   * - trim_error, after a one-point trim at 25 C, 12 samples a corner
+     - ≤ 2.5 C
+     - 1.02 C
+     - 1.47 C
+     - fast_hot, sample 11
+     - extracted core
+     - E
+     - met
+   * - untrimmed_error, at code 32, 12 samples a corner (reported)
+     - none
+     - not recorded
+     - 9.83 C (least 0.26 C)
+     - not recorded
+     - extracted core
+     - E
+     - reported
+   * - loop_ugf, buffer loop unity crossing
+     - ≥ 1 MHz
+     - not recorded
+     - 1.45 MHz
+     - slow_hot
+     - extracted core
+     - E
+     - met
+   * - phase_margin, buffer loop
+     - ≥ 55 deg
+     - not recorded
+     - 60.2 deg
+     - fast_hot
+     - extracted core
+     - E
+     - met
+   * - buffer_gain_margin, buffer loop (project row)
+     - ≥ 10 dB
+     - not recorded
+     - 16.0 dB
+     - fast_hot
+     - extracted core
+     - E
+     - met
+   * - kick_settling, VOUT error 2 µs after the sampling kick
+     - ≤ 1 mV
+     - 0.0084 mV
+     - 0.0084 mV
+     - typ
+     - extracted core
+     - E
+     - met
+   * - supply_shift, VOUT across 1.08 to 1.32 V at -40, 25 and 125 C
+     - ≤ 2 mV
+     - not recorded
+     - 0.456 mV
+     - fast_hot, 125 C
+     - extracted core
+     - E
+     - met
+   * - powerup, VOUT error 20 µs after a 10 µs supply ramp
+     - ≤ 1 mV
+     - not recorded
+     - 0.414 mV
+     - slow_hot
+     - extracted core
+     - E
+     - met
+   * - supply_current, settled, code 32, load connected
+     - ≤ 120 µA
+     - 113.1 µA
+     - 113.1 µA
+     - typ
+     - extracted core
+     - E
+     - met
+   * - core_phase_margin, PTAT core loop
+     - ≥ 55 deg
+     - not recorded
+     - 64.2 deg
+     - fast_cold
+     - extracted core
+     - E
+     - met
+   * - aux_phase_margin, regulated-cascode loop (project row)
+     - ≥ 55 deg
+     - not recorded
+     - 97.3 deg
+     - fast_cold
+     - extracted core
+     - E
+     - met
+   * - startup, VOUT error after a slow ramp and from each held state
+     - ≤ 1 mV
+     - not recorded
+     - 0.231 mV
+     - slow_cold
+     - extracted core
+     - E
+     - met
+   * - core_slope, VPTAT slope of the core alone
+     - 0.768 to 0.832 mV/K
+     - 0.7994 mV/K
+     - 0.8029 mV/K
+     - fast_hot
+     - extracted core
+     - C
+     - met
+   * - model_agreement, model against transistors over -40 to 125 C
+     - ≤ 1.0 mV
+     - not yet run
+     - not yet run
+     - typ only
+     - model
+     - none
+     - open
+   * - model_trim_error, mean plus 3σ after trim, 40 samples
+     - ≤ 2.5 C
+     - not yet run
+     - not yet run
+     - typ only
+     - model
+     - none
+     - open
+   * - core_area, PTAT core bounding box (reported)
+     - none
+     - not yet run
+     - not yet run
+     - none
+     - layout
+     - none
+     - open
+
+In run E the trim error was at most 0.85 C at slow_cold, and no sample was
+lost at any corner. The untrimmed error spans the 36 samples of all three
+corners. The drawn core's bounding box is given in section 7.
+
+5. Trim
+-------
+
+5.1 Code to gain
+~~~~~~~~~~~~~~~~
+
+The feedback divider runs from VOUT to VSS through 14 coarse rppd units
+below the taps, a fine string of one pad unit and 63 step units that holds
+the 64 taps, 16 fine pad units and 21 coarse units above (Architecture,
+section 3.4). A six-level NMOS switch tree connects the tap of the code to
+FB, which is a gate, so the switches carry no DC current. Tap k lies at
+R_below = 14 R_c + (64 − k) R_f, and the gain is R_total / R_below with
+R_total = 35 R_c + 80 R_f. Code 32 gives exactly 2.5 whatever the ratio of
+the units, and VOUT rises with the code.
+
+The table below gives the nominal gain computed from the unit resistances
+that xschem/trim_network.py states, R_c = 4.46 kΩ (w = 0.5 µm, l = 8.5 µm)
+and R_f = 87 Ω (w = 2.3 µm, l = 0.5 µm), so R_total = 163.06 kΩ. These
+values contain the end resistance of each unit as the kit's rppd model
+gives it at its nominal sheet resistance. The wiring and the switches are
+left out. The step is the gain's rise from the code below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 18 16 16 18
+
+   * - Code
+     - TRIM5 to TRIM0
+     - R_below (kΩ)
+     - Gain
+     - From 2.5
+     - Step
+   * - 0
+     - 000000
+     - 68.008
+     - 2.3977
+     - −4.09 %
+     - none
+   * - 16
+     - 010000
+     - 66.616
+     - 2.4478
+     - −2.09 %
+     - 0.131 %
+   * - 31
+     - 011111
+     - 65.311
+     - 2.4967
+     - −0.13 %
+     - 0.133 %
+   * - 32
+     - 100000
+     - 65.224
+     - 2.5000
+     - 0
+     - 0.133 %
+   * - 33
+     - 100001
+     - 65.137
+     - 2.5033
+     - +0.13 %
+     - 0.134 %
+   * - 48
+     - 110000
+     - 63.832
+     - 2.5545
+     - +2.18 %
+     - 0.136 %
+   * - 63
+     - 111111
+     - 62.527
+     - 2.6078
+     - +4.31 %
+     - 0.139 %
+
+The steps grow from 0.128 % at code 1 to 0.139 % at code 63.
+
+5.2 Trim procedure
+~~~~~~~~~~~~~~~~~~
+
+Sasket is trimmed at one temperature. At 25 C the code whose VOUT lies
+nearest 596.3 mV (2.0 mV/K × 298.15 K) is chosen. VOUT rises with the code,
+so a binary search finds the two codes that bracket 596.3 mV, and the
+nearer of the two is kept. The trim bench of section 4 trims each sample
+this way.
+
+A one-point trim pins the transfer line through 0 K and removes every error
+proportional to temperature. It does not remove a constant offset at the
+ΔVBE node, which leaves an error that grows away from 25 C (Architecture,
+section 4.3).
+
+6. Application notes
+--------------------
+
+6.1 Sampling load
+~~~~~~~~~~~~~~~~~
+
+When the ADC connects its discharged 4 pF capacitor, the charge on VOUT
+shares at once, and VOUT drops by about VOUT × 4/14 (170 mV at 25 C, 229 mV
+at 125 C) before the buffer restores it. The output stage sources the
+recovery current. In run E VOUT settled to within 1 mV of its final value
+in at most 0.34 µs (fast_hot), well inside the 2 µs of the kick_settling
+row, and its error at 2 µs was at most 0.0084 mV.
+
+Note that the recovery overshoots. In the kick curves of section 10 VOUT
+falls by 118 mV (slow_cold) to 219 mV (fast_hot), rises 66 mV to 95 mV
+above its final value about 35 ns after the switch closes, and rings for
+about 0.3 µs before it settles.
+
+The sampling capacitor must be discharged to 0 V before each sample, as the
+specification states. A capacitor left charged above VOUT would instead pull
+VOUT upward against the output stage's sink, which no bench covers. The
+switch should stay closed for at least 2 µs before the ADC takes its
+sample, because the settling is verified at 2 µs.
+
+6.2 Output wiring
+~~~~~~~~~~~~~~~~~
+
+The 10 pF of the load includes the wire from VOUT to the ADC input and any
+capacitance the ADC adds besides its sampling capacitor. The wire must be
+kept within that budget, because the output pole and the buffer's phase
+margin were verified with 10 pF.
+
+6.3 Supply
+~~~~~~~~~~
+
+The kick draws its charge (about 3.2 pC at 125 C) from VDD through the
+output stage within a fraction of a microsecond, so VDD should be decoupled
+close to the macro. The benches drive VDD through 1 Ω. The supply_shift row
+bounds the DC effect of VDD on VOUT. The rejection of supply ripple has not
+been simulated.
+
+VOUT is valid 20 µs after the end of a 10 µs supply ramp (the powerup
+row). Before then it can lie well above its final value, up to 0.93 V at
+fast_hot in the power-up curve of section 10, so readings taken during
+power-up must be discarded.
+
+7. Layout and area
+------------------
+
+The PTAT core is drawn by a Magic Tcl script and extracted for every macro
+bench. Its bounding box is 229.5 × 183.5 µm (42,097 µm²). The array of
+18 × 18 npn13G2 with its ring of 76 dummies takes 134.0 × 142.2 µm of it.
+R1, R2, the mirror and the loop amplifier are placed beside and above the
+array, and the two cap_cmim capacitors CC and CA lie over it. The picture
+below is generated from the GDS.
+
+.. figure:: plots/ptat_core_layout.png
+
+   PTAT core layout, drawn by layout/ptat_core.tcl.
+
+The start-up, the buffer and the trim network are not drawn yet, so the
+area of the whole macro is an estimate. scripts/area_estimate.py sums the
+device areas in the schematic netlists (MOS W × L, resistor body w × l for
+each leg, cap_cmim w × l, npn13G2 at the kit cell's 6.70 × 7.11 µm). It
+scales the MOS and resistor area of the undrawn cells by the drawn core's
+own ratio of layout area to MOS and resistor area, taken outside the
+bipolar array. The array is left out because it is abutted kit cells and
+packs far denser than the rest, and the core's capacitors are left out
+because CC and CA lie over the array. The undrawn cells' capacitors are
+counted at their plate area. The following table lists the sums.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Cell
+     - MOS (µm²)
+     - Resistors (µm²)
+     - cap_cmim (µm²)
+     - npn13G2 (µm²)
+   * - ptat_core
+     - 6,053
+     - 402
+     - 4,729
+     - 15,434
+   * - startup
+     - 147
+     - 0
+     - 0
+     - 0
+   * - dfc_buffer
+     - 588
+     - 0
+     - 1,331
+     - 0
+   * - trim_network
+     - 18
+     - 241
+     - 86
+     - 0
+
+Outside its array the drawn core has 23,042 µm² for 6,455 µm² of MOS and
+resistors, a ratio of 3.57. The undrawn cells hold 993 µm² of MOS and
+resistors, which gives about 3,550 µm² when drawn, and 1,418 µm² of
+capacitors. The macro is therefore estimated at 47,000 µm². The estimate
+leaves out the wiring between the cells and to the pins. It may be low for
+the trim network, whose 126 minimum-length switches take their area from
+contacts and spacing rather than from their gates. The ratio of the whole
+core's bounding box to all its device areas (1.58) was not used, because
+the dense array and the capacitors over it lower it.
+
+8. Behavioural model
+--------------------
+
+model/sasket.va is a Verilog-A model of the macro, compiled by OpenVAF, with
+the pins VDD, VSS, VOUT and TRIM0 to TRIM5. It takes its parameters from the
+block benches and computes the output as follows::
+
+    dVBE  = n(T) · kT/q · ln(8 · (1 + dQ))
+    VPTAT = A_core(T) · (dVBE + VOS_core)
+    VOUT  = G(code) · (VPTAT + VOS_buffer)
+
+Here n(T) is the emission coefficient of the npn13G2, dQ the mismatch of
+the 1:8 saturation-current ratio, A_core(T) the core's gain from ΔVBE to
+VPTAT, and G(code) the divider gain of section 5.1. VOUT is driven through
+an output resistance with a first-order response.
+
+Figures: not yet run.
+
+9. Checks not met or not run
+----------------------------
+
+The following items are open.
+
+- linearity_stretch is missed. Run E read 0.764 mV at fast_hot against the
+  stretch goal of 0.5 mV. The row is a stretch goal and gates nothing.
+- model_agreement and model_trim_error have no figures here, because no
+  run of the model bench is recorded yet.
+- The trim_population curve of section 10 is not drawn yet, for the same
+  reason.
+- core_area has not been reported by a run of the macro's configuration.
+- The macro's area is an estimate (section 7), because only the core is
+  drawn.
+
+10. Curves
+----------
+
+The curves below are drawn by scripts/plots.py (``make plots``) from one run
+folder, build/plots_run, in which ``signoff sim signoff/sasket.toml`` ran
+the transfer, kick, powerup and stability benches at typ, slow_cold and
+fast_hot with the PTAT core extracted. Its figures at these corners agree
+with those of run E.
+
+.. figure:: plots/transfer.png
+
+   VOUT over temperature at code 32 and its deviation from each corner's
+   least-squares line, extracted core.
+
+.. figure:: plots/kick.png
+
+   VOUT as the discharged 4 pF capacitor is connected, and its distance
+   from the final value, extracted core.
+
+.. figure:: plots/powerup.png
+
+   VDD and VOUT during and after the 10 µs supply ramp, extracted core.
+
+.. figure:: plots/loop_gain.png
+
+   Buffer loop gain with the sampling switch open and closed, extracted
+   core.
+
+The trim population of the model, the error after trim over temperature for
+every sample, is drawn as plots/trim_population.png from a run folder that
+holds the model bench's population at typ.

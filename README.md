@@ -111,7 +111,8 @@ The PTAT core is drawn by layout/ptat_core.tcl, one Magic script that
 sources a procedure file for each part: the bipolar array
 (layout/bipolar_array.tcl), the interdigitated R1 and R2 row
 (layout/resistor_rows.tcl) and the MOS devices and capacitors
-(layout/mos_devices.tcl). The picture below is generated from the GDS by
+(layout/mos_devices.tcl). The kit's MOS, resistor and capacitor PCells are
+written by KLayout through one procedure (layout/pcells.tcl). The picture below is generated from the GDS by
 scripts/layout_png.py (`make layout-png`).
 
 ![PTAT core layout](doc/plots/ptat_core_layout.png)
@@ -134,6 +135,23 @@ this model switch. signoff/ptat_core.toml names that netlist with its
 `extracted` key, and signoff checks that it matches the schematic. The
 macro's configuration, signoff/sasket.toml, names the same netlist, so every
 macro bench simulates the extracted core (section 1).
+
+### 2.1 Behavioural model
+
+model/sasket.va is a Verilog-A model of the macro for an SoC's own
+simulations, compiled by OpenVAF (`make model` writes
+build/model/sasket.osdi, which ngspice loads with `osdi` or `pre_osdi`). It
+has the macro's pins and computes
+
+    ΔVBE  = n(T) · kT/q · ln(8 (1 + dQ)),   n(T) = nf (1 + tnf dT + tnf2 dT²)
+    VPTAT = K(T) · (ΔVBE + VOS_core),       K(T) = K0 (1 + tc1 dT + tc2 dT²)
+    VOUT  = (VPTAT + VOS_buffer) / tap(code)
+
+with an output resistance and a first-order response. Its defaults are
+nominal figures; benches/model.py sets every block parameter from
+operating points of the transistor macro at the corner and mismatch draw it
+runs in (section 1), and the datasheet, doc/datasheet.rst, gives the
+parameters and the model's figures.
 
 ## 3. Use
 
@@ -164,6 +182,8 @@ Further targets:
 |---|---|
 | `make layout` | draws the core into build/layout/ptat_core.gds |
 | `make extracted` | extracts the core for the macro benches |
+| `make model` | compiles the Verilog-A model with OpenVAF |
+| `make plots` | remakes the datasheet's curves in doc/plots from a run folder (`RUN=`, default build/signoff/sasket); needs matplotlib |
 | `make layout-rules` | the project's own measurements of LU.b and of the spacing beside wide lines on the drawn core, printed as margins |
 | `make block-runs` | the block runs of the design review, outside sign-off |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside sign-off |
