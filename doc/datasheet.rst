@@ -97,10 +97,11 @@ typical figure is taken at the typ corner (tt, 1.20 V, 25 C), and for a row
 with samples it is the worst sample there. The worst figure is the worst
 over the row's corners. Figures come from two runs on the same sources:
 
-- Run E is one clean-clone run of the CI script ``.ci/run`` with an empty
-  HOME, which took 1498 s. Every macro bench in it simulated the PTAT core
-  extracted from its drawn layout, with the start-up, buffer and trim
-  network as schematics.
+- Run R is one whole ``signoff run signoff/sasket.toml --release``, whose
+  spec check took 1402 s on 8 cores. Every macro bench in it simulated the
+  PTAT core extracted from its drawn layout, with the start-up, buffer and
+  trim network as schematics, and the model bench set the model's
+  parameters from operating points of that macro (section 8).
 - Run C is one whole ``signoff run signoff/ptat_core.toml`` on the GDS that
   ``make layout`` writes.
 
@@ -126,15 +127,15 @@ fast_hot), which Architecture, section 5 describes.
      - 2.0003 mV/K
      - typ
      - extracted core
-     - E
+     - R
      - met
    * - function_corners, VOUT at 25 C, code 32
      - 575 to 620 mV
-     - not recorded
+     - 596.39 mV
      - 594.85 mV and 597.76 mV
      - slow_cold and fast_hot
      - extracted core
-     - E
+     - R
      - met
    * - linearity, deviation from the best-fit line over -40 to 125 C
      - ≤ 1.0 mV
@@ -142,7 +143,7 @@ fast_hot), which Architecture, section 5 describes.
      - 0.764 mV
      - fast_hot
      - extracted core
-     - E
+     - R
      - met
    * - linearity_stretch, the same deviation (stretch)
      - ≤ 0.5 mV
@@ -150,7 +151,7 @@ fast_hot), which Architecture, section 5 describes.
      - 0.764 mV
      - fast_hot
      - extracted core
-     - E
+     - R
      - missed
    * - trim_error, after a one-point trim at 25 C, 12 samples a corner
      - ≤ 2.5 C
@@ -158,39 +159,39 @@ fast_hot), which Architecture, section 5 describes.
      - 1.47 C
      - fast_hot, sample 11
      - extracted core
-     - E
+     - R
      - met
    * - untrimmed_error, at code 32, 12 samples a corner (reported)
      - none
-     - not recorded
+     - 8.60 C
      - 9.83 C (least 0.26 C)
-     - not recorded
+     - fast_hot
      - extracted core
-     - E
+     - R
      - reported
    * - loop_ugf, buffer loop unity crossing
      - ≥ 1 MHz
-     - not recorded
+     - 1.73 MHz
      - 1.45 MHz
      - slow_hot
      - extracted core
-     - E
+     - R
      - met
    * - phase_margin, buffer loop
      - ≥ 55 deg
-     - not recorded
+     - 64.3 deg
      - 60.2 deg
      - fast_hot
      - extracted core
-     - E
+     - R
      - met
    * - buffer_gain_margin, buffer loop (project row)
      - ≥ 10 dB
-     - not recorded
+     - 18.2 dB
      - 16.0 dB
      - fast_hot
      - extracted core
-     - E
+     - R
      - met
    * - kick_settling, VOUT error 2 µs after the sampling kick
      - ≤ 1 mV
@@ -198,23 +199,23 @@ fast_hot), which Architecture, section 5 describes.
      - 0.0084 mV
      - typ
      - extracted core
-     - E
+     - R
      - met
    * - supply_shift, VOUT across 1.08 to 1.32 V at -40, 25 and 125 C
      - ≤ 2 mV
-     - not recorded
+     - 0.307 mV
      - 0.456 mV
      - fast_hot, 125 C
      - extracted core
-     - E
+     - R
      - met
    * - powerup, VOUT error 20 µs after a 10 µs supply ramp
      - ≤ 1 mV
-     - not recorded
+     - 0.011 mV
      - 0.414 mV
      - slow_hot
      - extracted core
-     - E
+     - R
      - met
    * - supply_current, settled, code 32, load connected
      - ≤ 120 µA
@@ -222,33 +223,33 @@ fast_hot), which Architecture, section 5 describes.
      - 113.1 µA
      - typ
      - extracted core
-     - E
+     - R
      - met
    * - core_phase_margin, PTAT core loop
      - ≥ 55 deg
-     - not recorded
+     - 65.6 deg
      - 64.2 deg
      - fast_cold
      - extracted core
-     - E
+     - R
      - met
    * - aux_phase_margin, regulated-cascode loop (project row)
      - ≥ 55 deg
-     - not recorded
+     - 100.8 deg
      - 97.3 deg
      - fast_cold
      - extracted core
-     - E
+     - R
      - met
    * - startup, VOUT error after a slow ramp and from each held state
      - ≤ 1 mV
-     - not recorded
+     - 0.034 mV
      - 0.231 mV
      - slow_cold
      - extracted core
-     - E
+     - R
      - met
-   * - core_slope, VPTAT slope of the core alone
+   * - core_slope, VPTAT slope of the core alone (project row)
      - 0.768 to 0.832 mV/K
      - 0.7994 mV/K
      - 0.8029 mV/K
@@ -256,32 +257,32 @@ fast_hot), which Architecture, section 5 describes.
      - extracted core
      - C
      - met
-   * - model_agreement, model against transistors over -40 to 125 C
+   * - model_agreement, model against the transistors over -40 to 125 C
      - ≤ 1.0 mV
-     - not yet run
-     - not yet run
+     - 0.429 mV
+     - 0.429 mV
      - typ only
-     - model
-     - none
-     - open
+     - model and extracted core
+     - R
+     - met
    * - model_trim_error, mean plus 3σ after trim, 40 samples
      - ≤ 2.5 C
-     - not yet run
-     - not yet run
+     - 1.51 C
+     - 1.51 C (worst sample 1.86 C)
      - typ only
      - model
-     - none
-     - open
+     - R
+     - met
    * - core_area, PTAT core bounding box (reported)
      - none
-     - not yet run
-     - not yet run
+     - 42,097 µm²
+     - 42,097 µm²
      - none
      - layout
-     - none
-     - open
+     - R
+     - reported
 
-In run E the trim error was at most 0.85 C at slow_cold, and no sample was
+In run R the trim error was at most 0.85 C at slow_cold, and no sample was
 lost at any corner. The untrimmed error spans the 36 samples of all three
 corners. The drawn core's bounding box is given in section 7.
 
@@ -385,14 +386,14 @@ section 4.3).
 When the ADC connects its discharged 4 pF capacitor, the charge on VOUT
 shares at once, and VOUT drops by about VOUT × 4/14 (170 mV at 25 C, 229 mV
 at 125 C) before the buffer restores it. The output stage sources the
-recovery current. In run E VOUT settled to within 1 mV of its final value
-in at most 0.34 µs (fast_hot), well inside the 2 µs of the kick_settling
-row, and its error at 2 µs was at most 0.0084 mV.
+recovery current. In run R VOUT settled to within 1 mV of its final value
+in 0.21 µs (fast_cold) to 0.34 µs (fast_hot), well inside the 2 µs of the
+kick_settling row, and its error at 2 µs was at most 0.0084 mV.
 
 Note that the recovery overshoots. In the kick curves of section 10 VOUT
-falls by 118 mV (slow_cold) to 219 mV (fast_hot), rises 66 mV to 95 mV
-above its final value about 35 ns after the switch closes, and rings for
-about 0.3 µs before it settles.
+falls by 118 mV (slow_cold) to 219 mV (fast_hot), rises 61 mV (fast_cold)
+to 113 mV (slow_hot) above its final value 32 ns to 51 ns after the switch
+closes, and rings for about 0.3 µs before it settles.
 
 The sampling capacitor must be discharged to 0 V before each sample, as the
 specification states. A capacitor left charged above VOUT would instead pull
@@ -490,49 +491,165 @@ the dense array and the capacitors over it lower it.
 8. Behavioural model
 --------------------
 
-model/sasket.va is a Verilog-A model of the macro, compiled by OpenVAF, with
-the pins VDD, VSS, VOUT and TRIM0 to TRIM5. It takes its parameters from the
-block benches and computes the output as follows::
+model/sasket.va is a Verilog-A model of the macro for simulations of the
+SoC around it. It is compiled by OpenVAF (``make model`` writes
+build/model/sasket.osdi, which ngspice loads with ``osdi`` or
+``pre_osdi``) and has the pins VDD, VSS, VOUT and TRIM0 to TRIM5. It
+computes the output as follows, with temperatures in kelvin and dT taken
+from tnom for n(T) and from tref for K(T)::
 
-    dVBE  = n(T) · kT/q · ln(8 · (1 + dQ))
-    VPTAT = A_core(T) · (dVBE + VOS_core)
-    VOUT  = G(code) · (VPTAT + VOS_buffer)
+    ΔVBE  = n(T) · kT/q · ln(8 · (1 + dQ)),  n(T) = nf (1 + tnf dT + tnf2 dT²)
+    VPTAT = K(T) · (ΔVBE + VOS_core),          K(T) = K0 (1 + tc1 dT + tc2 dT²)
+    VOUT  = (VPTAT + VOS_buffer) / tap(code),  tap(code) = tap_first - code · tap_step
 
-Here n(T) is the emission coefficient of the npn13G2, dQ the mismatch of
-the 1:8 saturation-current ratio, A_core(T) the core's gain from ΔVBE to
-VPTAT, and G(code) the divider gain of section 5.1. VOUT is driven through
-an output resistance with a first-order response.
+The output follows this value through a first-order response with the time
+constant tau and drives VOUT through rout. The supply draws idd. A trim
+pin above half of VDD reads as 1.
 
-Figures: not yet run.
+The model bench (benches/model.py) takes the parameters from operating
+points of the transistor macro, core extracted, at the corner and mismatch
+draw that it runs in. At -40, 25 and 125 C it reads ΔVBE (Q1 against Q2),
+the loop amplifier's offset (VB - VA), the core gain VPTAT / (VB - VE2)
+and the buffer offset (FB - VPTAT), and at 25 C it reads every tap of the
+string against VOUT. nf stays the kit's, and its temperature terms, dQ and
+the quadratic K(T) pass exactly through the three temperatures. The offsets
+are taken at 25 C, where the trim is made. The tap line is fitted over the
+64 taps, and tap_first is then set so that the chosen code has the
+string's own ratio. The model then chooses the code at 25 C as the trim
+bench does, and sweeps -40 to 125 C. The following table gives every
+parameter with its default and its value at typ in run R.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 18 20
+
+   * - Parameter
+     - Meaning
+     - Default
+     - typ, run R
+   * - ratio
+     - emitter area ratio of Q2 to Q1
+     - 8
+     - 8
+   * - area_error
+     - dQ, error of that ratio, with the mirror's ratio error
+     - 0
+     - 1.127 %
+   * - nf, tnom
+     - emission coefficient at tnom, the kit's
+     - 1.018, 27 C
+     - 1.018, 27 C
+   * - tnf
+     - linear temperature term of n
+     - 1.5e-4 /K
+     - 170.8e-6 /K
+   * - tnf2
+     - quadratic temperature term of n
+     - 0
+     - 0.054e-6 /K²
+   * - core_gain, tref
+     - K0, (I3/I1)(R2/R1) at tref
+     - 4.386, 25 C
+     - 4.3579, 25 C
+   * - gain_tc1
+     - linear temperature term of K
+     - 0
+     - -169.8e-6 /K
+   * - gain_tc2
+     - quadratic temperature term of K
+     - 0
+     - 0.042e-6 /K²
+   * - core_offset
+     - VOS_core, loop amplifier offset at the ΔVBE node
+     - 0
+     - 0.064 mV
+   * - buffer_offset
+     - VOS_buffer, at the buffer input
+     - 0
+     - 0.084 mV
+   * - tap_first
+     - R_below / R_total at code 0
+     - 0.41667
+     - 0.41707
+   * - tap_step
+     - fall of R_below / R_total per code
+     - 5.09e-4
+     - 5.324e-4
+   * - rout
+     - output resistance
+     - 1 Ω
+     - default
+   * - tau
+     - time constant of the output
+     - 0.11 µs
+     - default
+   * - idd
+     - supply current
+     - 113 µA
+     - default
+
+The kit's VBIC card gives tnf = 1.5e-4 /K. The pair in the macro rises
+faster, because the base current and the collector-substrate leakage of
+the low-density Q2 devices add to the card's own term, and a model with the
+card's term alone read 2.46 mV under the macro at 125 C. The temperature
+terms are therefore read from the pair. rout, tau and idd are not set by
+the bench. tau is the time constant of the buffer loop's lowest unity
+crossing (1.45 MHz at slow_hot), idd is the supply_current figure, and
+rout is a nominal 1 Ω. The model's transient response has not been
+compared with the transistors, so it suits the DC value of VOUT and not the
+kick.
+
+The model and the macro, swept at the model's code (32 at typ) in 10 C
+steps, agree within 0.429 mV in run R (model_agreement). Most of the
+difference lies at 125 C, where the buffer offset has grown from 0.084 mV
+at 25 C to 0.203 mV and the model keeps its 25 C value.
+
+At each of the 40 mismatch samples at typ, the same bench takes the
+sample's parameters from its own draw and reports the model's error after
+the 25 C trim over -40 to 125 C. The mean plus three sigma is 1.51 C
+(model_trim_error, limit 2.5 C), the worst sample reads 1.86 C, and the
+chosen codes run from 15 to 48. The buffer offset spreads from -3.11 mV to
+1.89 mV over the samples (σ 0.97 mV), the loop amplifier offset from
+-0.16 mV to 0.46 mV (σ 0.14 mV), and dQ from -2.20 % to 4.81 %
+(σ 1.78 %). The curve of section 10 shows every sample.
+
+A planted fault checks that the model row sees a circuit slip: MP2, one
+device of the buffer's input pair, is drawn at w = 16 µm against 20 µm.
+The model bench then read a buffer offset of -11.86 mV at typ, chose code
+63 and gave 5.34 C after the trim, and over the population the mean plus
+three sigma rose to 11.2 C, so model_trim_error fails.
 
 9. Checks not met or not run
 ----------------------------
 
-The following items are open.
+The following items are not met or were not run.
 
-- linearity_stretch is missed. Run E read 0.764 mV at fast_hot against the
+- linearity_stretch is missed. Run R read 0.764 mV at fast_hot against the
   stretch goal of 0.5 mV. The row is a stretch goal and gates nothing.
-- model_agreement and model_trim_error have no figures here, because no
-  run of the model bench is recorded yet.
-- The trim_population curve of section 10 is not drawn yet, for the same
-  reason.
-- core_area has not been reported by a run of the macro's configuration.
 - The macro's area is an estimate (section 7), because only the core is
-  drawn.
+  drawn. The start-up, the buffer and the trim network are simulated as
+  schematics with estimated wire loads.
+- The model's transient response (rout, tau) is not compared with the
+  transistors (section 8).
+- The rejection of supply ripple has not been simulated (section 6.3).
 
 10. Curves
 ----------
 
-The curves below are drawn by scripts/plots.py (``make plots``) from one run
-folder, build/plots_run, in which ``signoff sim signoff/sasket.toml`` ran
-the transfer, kick, powerup and stability benches at typ, slow_cold and
-fast_hot with the PTAT core extracted. Its figures at these corners agree
-with those of run E.
+The curves below are drawn by scripts/plots.py (``make plots``) from the
+run folder of run R, build/signoff/sasket. The macro curves come from the
+transistor macro with the PTAT core extracted, and the trim population from
+the Verilog-A model.
 
 .. figure:: plots/transfer.png
 
    VOUT over temperature at code 32 and its deviation from each corner's
    least-squares line, extracted core.
+
+.. figure:: plots/trim_population.png
+
+   Error after the 25 C trim over temperature for each of the 40 mismatch
+   samples at typ, Verilog-A model with each sample's block parameters.
 
 .. figure:: plots/kick.png
 
@@ -547,7 +664,3 @@ with those of run E.
 
    Buffer loop gain with the sampling switch open and closed, extracted
    core.
-
-The trim population of the model, the error after trim over temperature for
-every sample, is drawn as plots/trim_population.png from a run folder that
-holds the model bench's population at typ.

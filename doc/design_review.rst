@@ -306,4 +306,7 @@ extracted (design notes 20 and 23), are solved by the starts of design
 notes 24 and 25, and every built row was met with the core extracted in
 the run named above. The stretch row linearity_stretch (0.5 mV) is missed
 at all three of its corners, worst 0.764 mV at fast_hot; it is a stretch
-goal and not a limit. The model rows wait for the Verilog-A model.
+goal and not a limit. The Verilog-A model met model_agreement (0.429 mV)
+and model_trim_error (1.51 C, mean plus three sigma of 40 samples) at typ
+in one whole release run of the macro's configuration, after the miss that
+design note 26 records.

@@ -30,9 +30,11 @@ The macro's rows are judged by `signoff run signoff/sasket.toml`, whose
 benches simulate the whole macro with the PTAT core extracted from its
 drawn layout (`make extracted`) and the start-up, buffer and trim network as
 schematics. The table below gives the worst figure of each row over its
-locked corners. Column E comes from one clean-clone run of `.ci/run` on
-these sources with an empty HOME (1498 s, rows met as listed), in which
-every macro bench simulated the extracted core. Column S comes from the
+locked corners. Column E comes from one whole `signoff run
+signoff/sasket.toml --release` on these sources (spec check 1402 s on 8
+cores, every row met, verdict below), in which every macro bench simulated
+the extracted core and the model bench set the Verilog-A model's
+parameters from that macro. Column S comes from the
 schematic core, before the macro took the extracted one: `signoff sim`
 runs of single benches at each corner, and a whole run of `make test` for
 trim_error that was read while four of its 36 samples were still running.
@@ -54,7 +56,9 @@ trim_error that was read while four of its 36 samples were still running.
 | aux_phase_margin (project row) | ≥ 55 deg | 97.3 deg | fast_cold | not recorded | met |
 | buffer_gain_margin (project row) | ≥ 10 dB | 16.0 dB | fast_hot | 15.7 dB | met |
 | linearity_stretch (stretch goal) | ≤ 0.5 mV | 0.764 mV | fast_hot | 0.766 mV | missed, a stretch goal |
-| model_agreement, model_trim_error | | | | | open, model not built |
+| model_agreement, Verilog-A model against the macro over -40 to 125 C | ≤ 1 mV, typ | 0.429 mV (model against extracted core) | typ | not run | met |
+| model_trim_error, model error after trim, mean + 3σ of 40 samples | ≤ 2.5 C, typ | 1.51 C (model), worst sample 1.86 C | typ | not run | met |
+| core_area (reported) | none | 42,097 µm² (drawn core) | | | reported |
 
 In the same run (E) linearity read 0.656 mV at typ, 0.623 mV at slow_cold
 and 0.764 mV at fast_hot; trim_error was at most 1.02 C at typ, 0.85 C at
@@ -67,11 +71,19 @@ start-up fault, the start-up's pull-down removed, was caught by powerup at
 four corners (460 to 775 mV; fast_hot read 0.015 mV) and by startup at all
 five (1.70 mV at fast_hot, 461 to 781 mV at the others).
 
-Every open item is listed with its reason in signoff/pending, which CI
-prints. The design failures met on the way, with their causes and fixes, are
-in doc/design_notes.rst, and the review of the plan with the run that covers
-each finding, the block runs and the corner crossings are in
-doc/design_review.rst.
+The planted buffer fault, one device of the buffer's input pair drawn at
+w = 16 µm against 20 µm, gave a buffer offset of -11.86 mV to the model
+bench and failed model_trim_error (11.2 C). The release run ended in
+SIGNOFF PASS, with all three planted faults of the configuration caught.
+
+The datasheet, doc/datasheet.rst, gives every row with its typical and
+worst figure, the trim codes, application notes for the ADC load, the area
+and the model's parameters, with its curves in doc/plots (`make plots`).
+signoff/pending, which CI prints, is empty, because every part of the
+specification is built and every binding row is met. The design failures
+met on the way, with their causes and fixes, are in doc/design_notes.rst,
+and the review of the plan with the run that covers each finding, the
+block runs and the corner crossings are in doc/design_review.rst.
 
 ### 1.1 Drawn and extracted core
 
@@ -156,8 +168,8 @@ parameters and the model's figures.
 ## 3. Use
 
 On a fresh machine of this kind, two commands set up what the project needs
-beyond the installed EDA tools (ngspice, xschem, Magic, netgen, KLayout and
-the IHP SG13G2 kit under PDK_ROOT):
+beyond the installed EDA tools (ngspice, OpenVAF, xschem, Magic, netgen,
+KLayout and the IHP SG13G2 kit under PDK_ROOT):
 
     apt-get update && apt-get install -y make patch
     python3 -m pip install pytest numpy klayout
@@ -183,7 +195,7 @@ Further targets:
 | `make layout` | draws the core into build/layout/ptat_core.gds |
 | `make extracted` | extracts the core for the macro benches |
 | `make model` | compiles the Verilog-A model with OpenVAF |
-| `make plots` | remakes the datasheet's curves in doc/plots from a run folder (`RUN=`, default build/signoff/sasket); needs matplotlib |
+| `make plots` | remakes the datasheet's curves in doc/plots from a run folder (`RUN=`, default build/signoff/sasket); needs matplotlib (`python3 -m pip install matplotlib`) |
 | `make layout-rules` | the project's own measurements of LU.b and of the spacing beside wide lines on the drawn core, printed as margins |
 | `make block-runs` | the block runs of the design review, outside sign-off |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside sign-off |
