@@ -19,7 +19,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import MACRO, Session, dc_point, deck, environment, report  # noqa: E402
+from sasket.bench import (MACRO, Session, dc_point, deck, environment, report,  # noqa: E402
+                          set_code)
 from sasket.measure import check_alive, choose_code, ideal_vout, temperature_error  # noqa: E402
 from sasket.model import (MID_CODE, TREF, agreement, block_figures, gain_curve,  # noqa: E402
                           model_card, pair_fit, tap_line)
@@ -58,7 +59,7 @@ def block_parameters(session, vdd):
         probes = dict(PROBES, **STRING) if temp == TREF else PROBES
         nodes = dc_point(session, temp, MID_CODE, vdd, probes)
         check_alive([temp], [nodes["vout"]], reach=DEAD)
-        points[temp] = dict(block_figures(nodes), vout=nodes["vout"])
+        points[temp] = block_figures(nodes)
         if temp == TREF:
             taps = np.array([nodes[name] for name in STRING]) / nodes["vout"]
             if abs(nodes[f"t{MID_CODE}"] - nodes["fb"]) > TAP_MATCH:
@@ -94,13 +95,12 @@ def model_session(folder, name, parameters, vdd):
     return Session(f"* {name}: Verilog-A model of the macro\n{body}.end\n", folder, name)
 
 
-def model_code(session, code, vdd):
-    for bit in range(6):
-        session.command(f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0.0}")
+# trim sources of the model deck
+MODEL_TRIM = "vt{bit} dc"
 
 
 def model_vout(session, temp, code, vdd):
-    model_code(session, code, vdd)
+    set_code(session, code, vdd, MODEL_TRIM)
     session.command(f"option temp={temp:g}")
     reply = session.command("op")
     if FALLBACK.search(reply):
@@ -112,7 +112,7 @@ SWEEP = np.arange(-40.0, 125.1, 5.0)
 
 
 def model_sweep(session, code, vdd):
-    model_code(session, code, vdd)
+    set_code(session, code, vdd, MODEL_TRIM)
     session.command("set wr_singlescale")
     session.command("set wr_vecnames")
     session.command(f"dc temp {SWEEP[0]:g} {SWEEP[-1]:g} 5")
@@ -166,7 +166,7 @@ def model(env):
             np.savetxt(folder / "macro_trimmed.txt", np.column_stack([MACRO_SWEEP, vout_macro]),
                        fmt="%.10e", header="temp v(vout)", comments=" ")
             check_alive(MACRO_SWEEP, vout_macro, reach=DEAD)
-            shared = np.isin(np.round(temps, 6), MACRO_SWEEP)
+            shared = np.isin(SWEEP, MACRO_SWEEP)
             figures["agreement_mv"] = agreement(temps[shared], vout_model[shared],
                                                 MACRO_SWEEP, vout_macro)
     finally:

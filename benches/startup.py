@@ -75,17 +75,17 @@ def operating_point(env, name, guess, starts=STARTS):
 # abstol and chgtol a thousand times below ngspice's defaults: at the
 # defaults the 1 ms ramp at fast_cold stopped on "timestep too small" at
 # 467 us, as the core began to conduct.
-# A uic run has no operating point to start, so it runs once; the starts of
-# solve() would only repeat it.
-def transient(env, name, title, body, tran, probes):
+# A run from held initial conditions (uic) has no operating point to
+# start, so it runs once; the starts of solve() would only repeat it.
+def transient(env, name, title, body, tran, probes, uic=False):
     session = Session(deck(f"startup: {title}", env, body), env["SIGNOFF_DIR"], name)
     tolerances = "option abstol=1e-15 chgtol=1e-17"
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
-        if tran.split()[-1] == "uic":
+        if uic:
             session.command(tolerances)
-            session.command(tran)
+            session.command(f"{tran} uic")
         else:
             solve(session, tran, lambda session: session.command(tolerances))
         session.command(f"wrdata {name}.txt {' '.join(probes)}")
@@ -114,8 +114,8 @@ def startup(env):
     for state, level in levels.items():
         time, vbp, vout, current = transient(
             env, f"startup_held_{state}", f"VBP held at {level:.4f} V, released at 5 us",
-            HELD.format(level=f"{level:.6f}"), "tran 20n 36u 0 20n uic",
-            ["v(xb.xdut.vbp)", "v(vout)", "i(vsup)"])
+            HELD.format(level=f"{level:.6f}"), "tran 20n 36u 0 20n",
+            ["v(xb.xdut.vbp)", "v(vout)", "i(vsup)"], uic=True)
         errors[f"held_{state}_error_mv"] = held_start_error(
             time, vbp, vout, level, T_RELEASE, T_HELD_READ, live["v(vout)"], temp)
         held_supply[state] = float(np.interp(T_RELEASE - 0.2e-6, time, current))

@@ -173,11 +173,12 @@ XB    SUP VOUT SMP bench_top
 .nodeset v(xb.xdut.vbp)={vdd-0.5}
 """
 
-def set_code(session, code, vdd):
-    """Trim pins of the bench fixture XB to one code."""
+
+def set_code(session, code, vdd, source="@v.xb.vb{bit}[dc]"):
+    """Trim sources to one code; by default those of the bench fixture XB."""
     for bit in range(6):
         level = vdd if code >> bit & 1 else 0.0
-        session.command(f"alter @v.xb.vb{bit}[dc] = {level}")
+        session.command(f"alter {source.format(bit=bit)} = {level}")
 
 
 # Each operating point starts afresh from the live nodeset.  Following on

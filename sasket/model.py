@@ -64,7 +64,7 @@ NODES = ("va", "vb", "ve2", "vptat", "fb", "vout")
 
 
 def block_figures(nodes):
-    """dVBE, core offset and gain, buffer offset and tap fraction of one point."""
+    """dVBE, core offset and gain, and buffer offset of one point."""
     missing = [name for name in NODES if name not in nodes]
     if missing:
         raise MeasureError(f"no voltage for {', '.join(missing)}")
@@ -78,7 +78,6 @@ def block_figures(nodes):
         "core_offset": vb - va,
         "core_gain": vptat / (vb - ve2),
         "buffer_offset": fb - vptat,
-        "tap": fb / vout,
     }
 
 

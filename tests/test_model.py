@@ -70,7 +70,6 @@ def test_block_figures_known_point():
     assert figures["core_offset"] == pytest.approx(0.2e-3, abs=1e-9)
     assert figures["core_gain"] == pytest.approx(0.2395 / 0.0546, rel=1e-9)
     assert figures["buffer_offset"] == pytest.approx(0.3e-3, abs=1e-9)
-    assert figures["tap"] == pytest.approx(0.2398 / 0.5995, rel=1e-9)
 
 
 def test_block_offsets_keep_their_sign():

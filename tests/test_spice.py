@@ -4,7 +4,7 @@
 
 import pytest
 
-from sasket.bench import FROM_GUESS, Session, environment, solve
+from sasket.bench import FROM_GUESS, Session, environment, set_code, solve
 from sasket.spice import (DC_OPTIONS, SpiceError, check_tight, deck_tolerances, outward_sweep,
                           read_table, tolerances)
 
@@ -205,3 +205,13 @@ def test_solve_from_the_guess_skips_source_stepping():
     session = ScriptedSession([SpiceError("op: singular"), "second\n"])
     assert solve(session, "op", starts=FROM_GUESS) == "second\n"
     assert session.commands == ["reset", "option noopiter", "op", "reset", "op"]
+
+
+def test_set_code_drives_each_bit_least_significant_first():
+    session = ScriptedSession([""] * 12)
+    set_code(session, 5, 1.2)
+    set_code(session, 32, 1.2, "vt{bit} dc")
+    assert session.commands[:6] == [f"alter @v.xb.vb{bit}[dc] = {level}" for bit, level in
+                                    enumerate([1.2, 0.0, 1.2, 0.0, 0.0, 0.0])]
+    assert session.commands[6:] == [f"alter vt{bit} dc = {level}" for bit, level in
+                                    enumerate([0.0] * 5 + [1.2])]
