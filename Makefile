@@ -102,7 +102,8 @@ build/model/sasket.osdi: model/sasket.va
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-transfer: netlist model
+# Every target that runs a bench builds what its configuration names.
+transfer: netlist extracted model
 	signoff sim signoff/sasket.toml transfer --corner typ
 	$(PYTHON) -m sasket.table build/signoff/sasket.sim.transfer/spec/transfer/typ
 

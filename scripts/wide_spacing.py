@@ -6,8 +6,8 @@
 
 X is the smallest space beside a wide line minus the rule's value, over
 every pair of edges that run parallel for longer than the rule's run.  A
-negative margin ends with exit status 1, an unreadable cell with exit
-status 2.
+negative margin ends with exit status 1; an unreadable cell, a cell with no
+metal and a cell in which no rule applies anywhere end with exit status 2.
 """
 
 import sys
@@ -58,7 +58,14 @@ def main(argv=None):
         print(f"wide_spacing: {stop}", file=sys.stderr)
         return 2
 
+    # An empty cell would pass every rule, so it is refused.
+    layers = sorted({layer for _, layer, _, _, _ in RULES})
+    if all(cell.region(layer).is_empty() for layer in layers):
+        print(f"wide_spacing: {cell.name} has no metal on {', '.join(layers)}", file=sys.stderr)
+        return 2
+
     broken = False
+    measured = 0
     for name, layer, wider, run, space in RULES:
         label = f"spacing_margin_{name}_um"
         metal = cell.region(layer)
@@ -78,6 +85,11 @@ def main(argv=None):
         print(f"    {pair.distance() * cell.dbu:.3f} um at ({centre.x:.3f}, {centre.y:.3f}) um, "
               f"run {run_length:.3f} um")
         broken = broken or margin < 0
+        measured += 1
+
+    if not measured:
+        print(f"wide_spacing: no rule applies anywhere in {cell.name}", file=sys.stderr)
+        return 2
     return 1 if broken else 0
 
 

@@ -196,6 +196,15 @@ def test_missing_or_garbled_gds_fails(tmp_path, capsys, script, name):
     assert "cannot be read" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("shapes", [
+    {ACTIV: [(0, 0, 5, 1)]},                              # no metal at all
+    {METAL1: [(0, 0, 0.2, 5), (0.5, 0, 0.7, 5)]},         # metal, nothing wide
+])
+def test_spacing_refuses_a_cell_it_cannot_measure(tmp_path, capsys, shapes):
+    assert wide_spacing.main([write_gds(tmp_path / "empty.gds", shapes)]) == 2
+    assert "wide_spacing:" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("script", ["latchup.py", "wide_spacing.py"])
 def test_command_line_exit_status(tmp_path, script):
     shapes = tie(add({}, ACTIV, (0, 0, 30, 4)), -2, 0, -1, 4)
