@@ -131,6 +131,9 @@ block-runs: netlist
 	signoff sim $(BLOCKS) mirror_pole --corner typ --schematic --out build/blocks/pole_typ
 	signoff sim $(BLOCKS) mirror_pole --corner slow_hot --schematic --out build/blocks/pole_slow_hot
 	signoff sim $(BLOCKS) amp_headroom --corner slow_cold --schematic --out build/blocks/headroom
+	signoff sim $(BLOCKS) trim_drift --corner typ --schematic --out build/blocks/trim_drift_typ
+	signoff sim $(BLOCKS) trim_drift --corner slow_cold --schematic --out build/blocks/trim_drift_slow_cold
+	signoff sim $(BLOCKS) trim_drift --corner fast_hot --schematic --out build/blocks/trim_drift_fast_hot
 
 # Corner crossings of the specification's ranges, run once outside CI; their
 # printed results are recorded in the design review document.

@@ -17,7 +17,7 @@ BITS = 6
 TAPS = 1 << BITS
 
 COARSE = "w=0.5u l=8.5u"         # 4.46 kOhm, the core's resistor unit
-FINE = "w=2.3u l=0.5u"           # 87 Ohm, 1.95 % of the coarse unit
+FINE = "w=8u l=2.405u"           # 87 Ohm, 1.95 % of the coarse unit, contact 10 %
 COARSE_BELOW = 14
 COARSE_ABOVE = 21
 FINE_ABOVE = 16
@@ -26,6 +26,7 @@ SWITCH = "w=1u l=0.13u ng=1"
 INVERTER_N = "w=0.5u l=0.13u ng=1"
 INVERTER_P = "w=1u l=0.13u ng=1"
 FLATTEN = "w=9.3u l=9.3u"        # 0.13 pF
+FLATTEN_FINE = "w=10.3u l=10.3u" # 0.16 pF
 
 # end diffusion length of the kit's MOS subcircuit
 DIFF_END = 0.34e-6
@@ -222,6 +223,16 @@ def draw_capacitors(sheet):
     sheet.stub(x, y - 30, -20, "OUT")
     sheet.stub(x, y + 30, 20, "FB")
     sheet.text(x + 30, y + 70, "cancels the FB pole of tap resistance and input gate")
+
+    # The wide fine units put about 0.23 pF on the middle of the string,
+    # which cost 3.5 degrees of buffer phase margin at fast_hot; a capacitor
+    # from OUT to the middle tap balances it as CF balances FB.
+    y += 200
+    sheet.instance("sg13g2_pr/cap_cmim.sym", x, y,
+                   f"name=CS model=cap_cmim spiceprefix=X {FLATTEN_FINE} m=1", flip=1)
+    sheet.stub(x, y - 30, -20, "OUT")
+    sheet.stub(x, y + 30, 20, tap(TAPS // 2))
+    sheet.text(x + 30, y + 70, "balances the fine string's capacitance to the substrate")
 
     sheet.text(x + 500, y - 150, "Wire loads", 0.35)
     loads = [("CW0", "FB", "20f", "tree root to buffer input, about 150 um"),
