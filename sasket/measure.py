@@ -48,6 +48,12 @@ def quadratic_residual(temps_c, values):
     return float(np.max(np.abs(residual)))
 
 
+def hot_end_deviation(temps_c, values, low_c=40.0, high_c=100.0, end_c=125.0):
+    """The value at end_c less the line through the values at low_c and high_c."""
+    low, high, end = (value_at(temps_c, values, temp) for temp in (low_c, high_c, end_c))
+    return end - (low + (high - low) * (end_c - low_c) / (high_c - low_c))
+
+
 def value_at(temps_c, vout_v, temp_c):
     """VOUT at one temperature, linear between sweep points, never extrapolated."""
     temps, vout = finite_pairs(temps_c, vout_v, least=2)

@@ -86,7 +86,8 @@ def dvbe():
     temps, values = outward_sweep(read_table(folder() / "dvbe_cold.txt", ["dvbe"]),
                                   read_table(folder() / "dvbe_hot.txt", ["dvbe"]))
     return {"dvbe_25c_mv": value_at(temps, values, 25.0) * 1e3,
-            "quadratic_residual_uv": quadratic_residual(temps, values) * 1e6}
+            "quadratic_residual_uv": quadratic_residual(temps, values) * 1e6,
+            "hot_deviation_uv": hot_end_deviation(temps, values) * 1e6}
 
 
 def kick():

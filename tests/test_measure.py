@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from sasket.measure import (MeasureError, check_alive, choose_code, fit_line, loop_gain,
-                            loop_margins, quadratic_residual, temperature_error, transfer_figures)
+from sasket.measure import (MeasureError, check_alive, choose_code, fit_line, hot_end_deviation,
+                            loop_gain, loop_margins, quadratic_residual, temperature_error, transfer_figures)
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 
@@ -374,3 +374,14 @@ def test_quadratic_residual_of_a_parabola_is_zero_and_of_a_cubic_is_its_bow():
     assert quadratic_residual(temps, 0.05 + cubic) == pytest.approx(20e-6, rel=0.1)
     with pytest.raises(MeasureError):
         quadratic_residual(temps[:3], cubic[:3])
+
+
+@pytest.mark.parametrize("bump", [30e-6, -30e-6])
+def test_hot_end_deviation_is_the_bump_above_the_line_through_40_and_100_c(bump):
+    temps = np.arange(-40.0, 125.1, 5.0)
+    line = 0.05 + 2e-4 * temps
+    values = line + bump * (temps == 125.0)
+    assert hot_end_deviation(temps, values) == pytest.approx(bump, abs=1e-12)
+    assert hot_end_deviation(temps, line) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        hot_end_deviation(temps[temps < 120], values[temps < 120])
