@@ -313,6 +313,21 @@ def powerup_error(time_s, vdd_v, vout_v, t_read, vout_live, temp_c):
     return _error_against_live(time, vout, t_read, vout_live, temp_c)
 
 
+def powerup_worst_error(time_s, vdd_v, vout_v, start, stop, vout_live, temp_c):
+    """Largest |VOUT error| over [start, stop] against the live reference of a supply ramp.
+
+    A ring that crosses the reference at one instant is still seen at its
+    peaks.  The checks are those of powerup_error.
+    """
+    time, vdd = _record(time_s, vdd_v)
+    _, vout = _record(time_s, vout_v)
+    if vdd[0] >= 0.1:
+        raise MeasureError(f"the supply ramp started at {vdd[0]:.3f} V, not below 0.1 V")
+    check_alive([temp_c], [vout_live])
+    _, window = _window(time, vout, start, stop)
+    return float(np.max(np.abs(window - vout_live))) * 1e3
+
+
 def held_start_error(time_s, vbp_v, vout_v, level_v, t_release, t_read, vout_live, temp_c,
                      tolerance=10e-3):
     """VOUT error at t_read against the live reference, after VBP was held at level_v.

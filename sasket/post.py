@@ -4,7 +4,8 @@
 """python3 -m sasket.post BENCH, run by signoff in the project root after each deck.
 
 Each reads the table its deck wrote in $SIGNOFF_DIR and prints `name = number`.
-A dead circuit or a stimulus that did not act ends with exit status 1.
+A dead circuit, a stimulus that did not act or an operating point that fell
+back to a transient ends with exit status 1.
 """
 
 import os
@@ -14,13 +15,11 @@ from pathlib import Path
 
 from sasket.bench import report
 from sasket.measure import (MeasureError, average_current, check_alive, fit_line,
-                            kick_figures, line_shift, powerup_error, quadratic_residual,
-                            transfer_figures, value_at)
+                            kick_figures, quadratic_residual, transfer_figures, value_at)
 from sasket.spice import (FALLBACK, SpiceError, check_tight, deck_tolerances, outward_sweep,
                           read_table)
 
 T_KICK = 5e-6                  # switch closes, benches/kick.sp
-T_RAMP_END = 11e-6             # supply ramp ends, benches/powerup.sp
 IDD_FLOOR = 20e-6              # core alone draws about 10 uA
 CORE_GAIN = 0.4                # VPTAT / VOUT at code 32
 CORE_DEAD = 0.25
@@ -55,11 +54,16 @@ def logged(name):
         raise SpiceError(f"{name} = {found[0]} is not a number") from None
 
 
+def dc_states():
+    """Stop if an operating point, a transient's own included, fell back to a transient."""
+    if FALLBACK.search(run_file("run.log")):
+        raise SpiceError("an operating point was solved as a transient, not as a DC state")
+
+
 def tight_checks():
     """Stop unless the deck ran at the tight tolerances and solved DC states."""
     check_tight(deck_tolerances(run_file("run.sp")))
-    if FALLBACK.search(run_file("run.log")):
-        raise SpiceError("an operating point was solved as a transient, not as a DC state")
+    dc_states()
 
 
 def transfer():
@@ -85,35 +89,26 @@ def core():
 def dvbe():
     temps, values = outward_sweep(read_table(folder() / "dvbe_cold.txt", ["dvbe"]),
                                   read_table(folder() / "dvbe_hot.txt", ["dvbe"]))
+    dc_states()
     return {"dvbe_25c_mv": value_at(temps, values, 25.0) * 1e3,
             "quadratic_residual_uv": quadratic_residual(temps, values) * 1e6}
 
 
 def kick():
     time, vout = read_table(folder() / "kick.txt", ["v(vout)"])
+    dc_states()
     check_alive([temperature()], [vout[-1]])
     return kick_figures(time, vout, T_KICK)
 
 
-def line():
-    vdd, vout = read_table(folder() / "line.txt", ["v(vout)"])
-    return {"shift_mv": line_shift(vdd, vout, temperature())}
-
-
-def powerup():
-    time, vdd, vout = read_table(folder() / "powerup.txt", ["v(sup)", "v(vout)"])
-    error = powerup_error(time, vdd, vout, T_RAMP_END + 20e-6, logged("live_v"), temperature())
-    return {"error_mv": error}
-
-
 def current():
     time, isup, vout = read_table(folder() / "current.txt", ["i(vsup)", "v(vout)"])
+    dc_states()
     check_alive([temperature()], [vout[-1]])
     return {"idd_ua": average_current(time, -isup, 10e-6, 20e-6, IDD_FLOOR)}
 
 
-BENCHES = {"transfer": transfer, "core": core, "dvbe": dvbe, "kick": kick, "line": line,
-           "powerup": powerup, "current": current}
+BENCHES = {"transfer": transfer, "core": core, "dvbe": dvbe, "kick": kick, "current": current}
 
 
 def main(argv):

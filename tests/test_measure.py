@@ -374,3 +374,67 @@ def test_quadratic_residual_of_a_parabola_is_zero_and_of_a_cubic_is_its_bow():
     assert quadratic_residual(temps, 0.05 + cubic) == pytest.approx(20e-6, rel=0.1)
     with pytest.raises(MeasureError):
         quadratic_residual(temps[:3], cubic[:3])
+
+
+# ----------------------------------------------------------------------------
+# Power-up window
+# ----------------------------------------------------------------------------
+
+from sasket.measure import powerup_worst_error                        # noqa: E402
+
+WINDOW = (31e-6, 41e-6)
+
+
+def window_record(bumps, live=0.5965):
+    # settled at live from 20 us, with Gaussian bumps (centre s, height V, width s)
+    time = np.linspace(0.0, 42e-6, 4201)
+    vdd = np.clip(1.2 * (time - 1e-6) / 10e-6, 0.0, 1.2)
+    vout = np.where(time < 20e-6, 0.3, live)
+    for centre, height, width in bumps:
+        vout = vout + height * np.exp(-0.5 * ((time - centre) / width) ** 2)
+    return time, vdd, vout
+
+
+def test_window_error_known_answer():
+    # a -0.6 mV trough at 36 us and a +0.25 mV peak at 33 us
+    time, vdd, vout = window_record([(36e-6, -0.6e-3, 0.5e-6), (33e-6, 0.25e-3, 0.5e-6)])
+    assert powerup_worst_error(time, vdd, vout, *WINDOW, 0.5965, 25.0) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_window_error_picks_the_worst_in_both_orders():
+    first = window_record([(33e-6, 0.4e-3, 0.3e-6), (38e-6, -0.7e-3, 0.3e-6)])
+    second = window_record([(33e-6, -0.7e-3, 0.3e-6), (38e-6, 0.4e-3, 0.3e-6)])
+    for record in (first, second):
+        assert powerup_worst_error(*record, *WINDOW, 0.5965, 25.0) == pytest.approx(0.7, rel=1e-3)
+
+
+def test_window_error_ignores_an_overshoot_just_outside():
+    # 8 mV overshoot peaking at 29 us, 0.1 us wide, is gone by 31 us
+    time, vdd, vout = window_record([(29e-6, 8e-3, 0.1e-6), (35e-6, 0.3e-3, 0.5e-6)])
+    assert powerup_worst_error(time, vdd, vout, *WINDOW, 0.5965, 25.0) == pytest.approx(0.3, rel=1e-3)
+    # the same overshoot inside the window is the figure
+    time, vdd, vout = window_record([(32e-6, 8e-3, 0.1e-6)])
+    assert powerup_worst_error(time, vdd, vout, *WINDOW, 0.5965, 25.0) == pytest.approx(8.0, rel=1e-3)
+
+
+def test_window_error_starts_at_its_edge():
+    # 1 mV at 31 us counts, 3 mV at the sample before does not
+    time = np.linspace(0.0, 42e-6, 43)
+    vdd = np.clip(1.2 * (time - 1e-6) / 10e-6, 0.0, 1.2)
+    vout = np.where(time < 31.5e-6, 0.5965 + 2e-3 * (31.5e-6 - time) / 1e-6, 0.5965)
+    assert powerup_worst_error(time, vdd, vout, *WINDOW, 0.5965, 25.0) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_window_error_dead_reference_or_bad_record_fails():
+    time, vdd, vout = window_record([])
+    assert powerup_worst_error(time, vdd, vout, *WINDOW, 0.5965, 25.0) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError, match="dead"):
+        powerup_worst_error(time, vdd, vout, *WINDOW, 0.0, 25.0)
+    with pytest.raises(MeasureError, match="not below 0.1 V"):
+        powerup_worst_error(time, vdd + 0.5, vout, *WINDOW, 0.5965, 25.0)
+    with pytest.raises(MeasureError, match="outside the record"):
+        powerup_worst_error(time[:3000], vdd[:3000], vout[:3000], *WINDOW, 0.5965, 25.0)
+    with pytest.raises(MeasureError):
+        powerup_worst_error(time, vdd, np.where(time > 35e-6, np.nan, vout), *WINDOW, 0.5965, 25.0)
+    with pytest.raises(MeasureError):
+        powerup_worst_error(time, vdd, vout[:-1], *WINDOW, 0.5965, 25.0)

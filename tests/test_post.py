@@ -93,11 +93,16 @@ def test_transfer_at_loose_tolerance_fails(tmp_path, monkeypatch):
     assert post.main(["transfer"]) == 1
 
 
-def write_kick(folder, droop_v=0.17):
+CLEAN_LOG = "Initial Transient Solution\n"
+FALLBACK_LOG = "Warning: source stepping failed\nNote: Transient op started\n"
+
+
+def write_kick(folder, droop_v=0.17, log=CLEAN_LOG):
     time = np.linspace(0.0, 20e-6, 4001)
     vout = 0.596 - droop_v * np.exp(-np.clip(time - 5e-6, 0.0, None) / 0.2e-6) * (time >= 5e-6)
     lines = [" time v(vout)"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, vout)]
     (folder / "kick.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(log)
 
 
 def test_kick_prints_settling_time(tmp_path, monkeypatch):
@@ -127,3 +132,56 @@ def test_logged_value_must_be_single_and_numeric(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("live_v = nan-ish\n")
     with pytest.raises(post.SpiceError):
         post.logged("live_v")
+
+
+def test_kick_from_a_transient_fallback_or_without_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    write_kick(tmp_path, log=FALLBACK_LOG)
+    assert post.main(["kick"]) == 1
+    write_kick(tmp_path)
+    assert post.main(["kick"]) == 0
+    (tmp_path / "run.log").unlink()
+    assert post.main(["kick"]) == 1
+
+
+def write_current(folder, idd_a, vout=0.5963, log=CLEAN_LOG):
+    time = np.linspace(0.0, 20e-6, 1001)
+    ripple = 5e-6 * np.sin(2 * np.pi * time / 1e-6)
+    lines = [" time i(vsup) v(vout)"] + [f" {t:.9e} {-(idd_a + r):.9e} {vout:.9e}"
+                                         for t, r in zip(time, ripple)]
+    (folder / "current.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(log)
+
+
+def test_current_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    write_current(tmp_path, 87.5e-6)
+    assert post.current()["idd_ua"] == pytest.approx(87.5, abs=1e-3)
+
+
+def test_current_from_a_transient_fallback_dead_or_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    write_current(tmp_path, 87.5e-6, log=FALLBACK_LOG)
+    assert post.main(["current"]) == 1
+    write_current(tmp_path, 87.5e-6, vout=0.331)
+    assert post.main(["current"]) == 1
+    write_current(tmp_path, 87.5e-6)
+    (tmp_path / "current.txt").unlink()
+    assert post.main(["current"]) == 1
+
+
+def test_dvbe_from_a_transient_fallback_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_transfer(tmp_path, lambda t: 0.18e-3 * (t + 273.15), table="dvbe", column="dvbe")
+    assert post.dvbe()["dvbe_25c_mv"] == pytest.approx(0.18 * 298.15, abs=1e-6)
+    write_transfer(tmp_path, lambda t: 0.18e-3 * (t + 273.15), table="dvbe", column="dvbe",
+                   log=FALLBACK_LOG)
+    assert post.main(["dvbe"]) == 1
+
+
+@pytest.mark.parametrize("bench", ["line", "powerup"])
+def test_line_and_powerup_are_command_benches(bench):
+    assert post.main([bench]) == 2

@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# test_benches.py    Line and power-up command benches
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sasket.measure import MeasureError
+from sasket.spice import SpiceError
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+FALLBACK = "Warning: gmin stepping failed\nNote: Transient op started\n"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+line = load("line")
+powerup = load("powerup")
+
+
+class FakeSession:
+    """Answers analyses from a list of replies and print from a function of the state."""
+
+    def __init__(self, replies, probe, folder=None, record=None):
+        self.replies = list(replies)
+        self.probe = probe
+        self.folder = folder
+        self.record = record
+        self.commands = []
+        self.supply = None
+
+    def command(self, text):
+        self.commands.append(text)
+        words = text.split()
+        if words[0] == "alter":
+            self.supply = float(text.split("=")[1])
+        if words[0] in ("op", "tran"):
+            reply = self.replies.pop(0)
+            if isinstance(reply, Exception):
+                raise reply
+            return reply
+        if words[0] == "wrdata" and self.record:
+            time, columns = self.record
+            names = " ".join(words[2:])
+            rows = [" ".join(f"{value:.9e}" for value in (t, *row)) for t, row in
+                    zip(time, zip(*columns))]
+            (Path(self.folder) / words[1]).write_text(f" time {names}\n" + "\n".join(rows) + "\n")
+        return ""
+
+    def value(self, expression):
+        return self.probe(self, expression)
+
+
+# ----------------------------------------------------------------------------
+# Line
+# ----------------------------------------------------------------------------
+
+def supply_vout(session, expression):
+    assert expression == "v(vout)"
+    return 0.5963 + 4e-3 * (session.supply - 1.2)
+
+
+def test_line_sweep_known_answer():
+    session = FakeSession(["ok\n"] * 13, supply_vout)
+    vout = line.sweep(session)
+    assert line.SUPPLIES[0] == 1.08 and line.SUPPLIES[-1] == 1.32 and len(line.SUPPLIES) == 13
+    assert np.ptp(vout) * 1e3 == pytest.approx(0.96, abs=1e-9)
+    assert session.commands[:4] == ["reset", "alter vsup dc=1.08", "option noopiter gminsteps=0",
+                                    "op"]
+
+
+def test_line_alter_is_set_again_after_each_reset():
+    session = FakeSession([FALLBACK, SpiceError("op: singular"), "ok\n"] + ["ok\n"] * 12,
+                          supply_vout)
+    line.sweep(session)
+    assert session.commands[:12] == ["reset", "alter vsup dc=1.08", "option noopiter gminsteps=0",
+                                     "op", "reset", "alter vsup dc=1.08", "option noopiter", "op",
+                                     "reset", "alter vsup dc=1.08", "op", "reset"]
+
+
+def test_line_point_from_a_transient_fallback_fails():
+    session = FakeSession(["ok\n"] * 5 + [FALLBACK] * 3, supply_vout)
+    with pytest.raises(SpiceError, match="no operating point from any start"):
+        line.sweep(session)
+
+
+# ----------------------------------------------------------------------------
+# Power-up
+# ----------------------------------------------------------------------------
+
+LIVE = 0.5965
+
+
+def ramp(trough_v=-0.5e-3):
+    # settles by 20 us, with a trough at 36 us and 0.2 mV left at 31 us
+    time = np.linspace(0.0, 42e-6, 2101)
+    supply = np.clip(1.2 * (time - 1e-6) / 10e-6, 0.0, 1.2)
+    vout = np.where(time < 20e-6, 0.2, LIVE + 0.2e-3)
+    vout = vout + trough_v * np.exp(-0.5 * ((time - 36e-6) / 0.4e-6) ** 2)
+    return time, [supply, vout, supply - 0.5, np.zeros_like(time)]
+
+
+def live_vout(session, expression):
+    assert expression == "v(vout)"
+    return LIVE
+
+
+def test_powerup_known_answer(tmp_path):
+    session = FakeSession(["ok\n", "ok\n"], live_vout, tmp_path, ramp())
+    figures = powerup.figures(*powerup.simulate(session, tmp_path), 25.0)
+    assert figures["error_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["error_31us_mv"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["live_mv"] == pytest.approx(596.5)
+    assert "tran 20n 42u 0 20n" in session.commands
+    assert powerup.WINDOW == pytest.approx((31e-6, 41e-6))
+
+
+@pytest.mark.parametrize("replies", [
+    [FALLBACK, FALLBACK, FALLBACK, "ok\n"],
+    ["ok\n", FALLBACK, SpiceError("tran: timestep too small"), FALLBACK],
+])
+def test_powerup_from_a_transient_fallback_fails(tmp_path, replies):
+    session = FakeSession(replies, live_vout, tmp_path, ramp())
+    with pytest.raises(SpiceError, match="no operating point from any start"):
+        powerup.simulate(session, tmp_path)
+
+
+def test_powerup_missing_or_garbled_record_fails(tmp_path):
+    session = FakeSession(["ok\n", "ok\n"], live_vout, tmp_path, None)
+    with pytest.raises(SpiceError, match="not written"):
+        powerup.simulate(session, tmp_path)
+    (tmp_path / "powerup.txt").write_text(" time v(sup) v(vout)\n 0 0 0\n 1e-6 x 0\n 2e-6 0 0\n")
+    session = FakeSession(["ok\n", "ok\n"], live_vout, tmp_path, None)
+    with pytest.raises(SpiceError, match="unreadable"):
+        powerup.simulate(session, tmp_path)
+
+
+def test_powerup_dead_reference_fails(tmp_path):
+    session = FakeSession(["ok\n", "ok\n"], lambda session, expression: 0.0, tmp_path, ramp())
+    with pytest.raises(MeasureError, match="dead"):
+        powerup.figures(*powerup.simulate(session, tmp_path), 25.0)
