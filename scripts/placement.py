@@ -12,11 +12,17 @@ a dummy, MOS and bipolar units with the same nets form one device, and
 resistor units form one device per chain.  The groups are named by kind
 (q bipolar, r resistor, m PMOS, ml NMOS).
 
-An unreadable drawing or a missing group ends with exit status 1.
+The netlist of the cell that signoff hands over ($SIGNOFF_NETLIST, or a
+second argument) must hold as many npn13G2 and poly resistor devices as the
+drawing, so the figures belong to the circuit being judged.  An unreadable
+drawing or netlist, a count that differs or a missing group ends with exit
+status 1.
 """
 
 import itertools
 import math
+import os
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -310,6 +316,45 @@ def groups(layout, top):
     return found
 
 
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+MODELS = {"npn": re.compile(r"^npn13g2$"), "res": re.compile(r"^(rppd|rsil|rhigh)$")}
+
+
+def netlist_counts(path):
+    """npn13G2 and poly resistor instances in a SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlacementError(f"netlist {path} does not exist")
+    counts = dict.fromkeys(MODELS, 0)
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        names = [word.lower() for word in words[1:] if "=" not in word]
+        for device, model in MODELS.items():
+            if names and model.match(names[-1]):
+                counts[device] += 1
+    if not any(counts.values()):
+        raise PlacementError(f"netlist {path} holds no npn13G2 or poly resistor")
+    return counts
+
+
+def check_netlist(layout, top, path):
+    drawn = dict.fromkeys(MODELS, 0)
+    for cell, _, _ in units(layout, top):
+        device = kind(layout, cell)
+        if device in drawn:
+            drawn[device] += 1
+    listed = netlist_counts(path)
+    for device in MODELS:
+        if drawn[device] != listed[device]:
+            raise PlacementError(f"the drawing holds {drawn[device]} {device} devices and the "
+                                 f"netlist {listed[device]}")
+
+
 def figures(layout, top):
     found = groups(layout, top)
     cover = flat(layout, top, MIM)
@@ -329,11 +374,14 @@ def figures(layout, top):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 scripts/placement.py GDS", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python3 scripts/placement.py GDS [NETLIST]", file=sys.stderr)
         return 2
+    netlist = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_NETLIST")
     try:
         layout, top = read(argv[0])
+        if netlist:
+            check_netlist(layout, top, netlist)
         result, found = figures(layout, top)
     except PlacementError as stop:
         print(f"placement: {stop}", file=sys.stderr)

@@ -105,3 +105,27 @@ def test_a_missing_group_fails(tmp_path):
     path = tmp_path / "units.gds"
     unit_layout(path)
     assert placement.main([str(path)]) == 1
+
+
+def test_netlist_counts_and_mismatch(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core A B VSS\n"
+                       "X1 A A VSS VSS npn13G2 Nx=1\nX2 B B VSS VSS npn13G2\n"
+                       "X3 A B VSS rppd w=1u l=5u\nX4 A VSS rsil l=47u w=1u\n"
+                       "X5 A B VSS VSS sg13_lv_nmos w=1u l=1u\n.ends\n")
+    assert placement.netlist_counts(netlist) == {"npn": 2, "res": 2}
+    path = tmp_path / "units.gds"
+    unit_layout(path)
+    layout, top = placement.read(path)
+    with pytest.raises(PlacementError, match="4 npn devices and the netlist 2"):
+        placement.check_netlist(layout, top, netlist)
+    assert placement.main([str(path), str(netlist)]) == 1
+
+
+def test_missing_or_empty_netlist_fails(tmp_path):
+    with pytest.raises(PlacementError):
+        placement.netlist_counts(tmp_path / "none.spice")
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt core A\n.ends\n")
+    with pytest.raises(PlacementError):
+        placement.netlist_counts(empty)
