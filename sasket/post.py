@@ -14,8 +14,9 @@ import sys
 from pathlib import Path
 
 from sasket.bench import report
-from sasket.measure import (MeasureError, average_current, check_alive, fit_line, hot_end_deviation,
-                            kick_figures, quadratic_residual, transfer_figures, value_at)
+from sasket.measure import (MeasureError, average_current, check_alive, fit_line,
+                            hot_end_deviation, kick_figures, quadratic_residual,
+                            transfer_figures, value_at)
 from sasket.spice import (FALLBACK, SpiceError, check_tight, deck_tolerances, outward_sweep,
                           read_table)
 

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from sasket.measure import (MeasureError, check_alive, choose_code, fit_line, hot_end_deviation,
-                            loop_gain, loop_margins, quadratic_residual, temperature_error, transfer_figures)
+                            loop_gain, loop_margins, quadratic_residual, temperature_error,
+                            transfer_figures)
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 
