@@ -88,8 +88,7 @@ def core():
 # The cluster current bends delta VBE at the hot end through the collector
 # leakage, which no linear resistor coefficient removes.
 def dvbe():
-    temps, values = outward_sweep(read_table(folder() / "dvbe_cold.txt", ["dvbe"]),
-                                  read_table(folder() / "dvbe_hot.txt", ["dvbe"]))
+    temps, values = read_table(folder() / "dvbe.txt", ["dvbe"])
     dc_states()
     return {"dvbe_25c_mv": value_at(temps, values, 25.0) * 1e3,
             "quadratic_residual_uv": quadratic_residual(temps, values) * 1e6,
