@@ -358,3 +358,18 @@ temperature terms from the pair's ΔVBE at -40, 25 and 125 C of the same run
 (170.8 ppm/K at typ against the card's 150). The model bench at typ then
 read 0.429 mV of agreement, most of it at 125 C, where the buffer offset has
 grown from 0.084 mV at 25 C to 0.203 mV and the model keeps its 25 C value.
+
+27. Phase margin lost to wide fine trim units
+---------------------------------------------
+
+The fine trim units were 2.3 × 0.5 µm of rppd, a third of whose 87 Ω was
+contact, so the network's gain drifted by +13.7 ppm/K at code 0 and
+-15.2 ppm/K at code 63 (typ, ``make block-runs`` trim_drift). Units of
+8 × 2.405 µm keep the 87 Ω at 25 C with the contact near 10 %, and brought
+the drift to +2.7 and -3.6 ppm/K. The wider units hold about 0.23 pF of
+substrate capacitance in the middle of the string, and stability at
+fast_hot (core extracted, other cells schematic) fell from 60.2 to
+56.7 deg, with 10 µm wide units to 54.9 deg. A capacitor of 0.16 pF
+(cap_cmim, 10.3 × 10.3 µm) from OUT to the middle tap T32 balances the
+string's capacitance as CF balances FB, and single stability runs then
+gave 62.1 deg at fast_hot and 63.7 to 69.9 deg at the other four corners.
