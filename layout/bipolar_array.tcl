@@ -14,19 +14,25 @@ namespace eval bipolar {
     variable cluster  6
     variable clusters 3
 
+    # Leakage rings around the clusters: 1, 2 or 3 (76, 160 or 252 devices).
+    # The schematic's QL array must have the same count.
+    variable rings    1
+
     # Track offsets from a device origin
     variable diode_x  1.50
+    variable leak_x   -1.50
     variable tie_x    -2.90
     variable a_y      2.45
 }
 
-# Outline of the whole array, dummies included
+# Outline of the whole array, leakage rings included
 proc bipolar::size {} {
     variable pitch_x
     variable pitch_y
     variable cluster
     variable clusters
-    set cells [expr {$cluster * $clusters + 2}]
+    variable rings
+    set cells [expr {$cluster * $clusters + 2 * $rings}]
     return [list [expr {$cells * $pitch_x}] [expr {$cells * $pitch_y}]]
 }
 
@@ -54,19 +60,20 @@ proc bipolar::load_kit {} {
 # Device array
 # ----------------------------------------------------------------------------
 
-# Net of the device at grid column and row, dummies on the outer ring
-proc bipolar::net_at {column row} {
+# Device at grid column and row: Q1, Q2 or QL on the outer rings
+proc bipolar::kind_at {column row} {
     variable cluster
     variable clusters
-    set last [expr {$cluster * $clusters + 1}]
-    if {$column == 0 || $row == 0 || $column == $last || $row == $last} {
-        return VSS
+    variable rings
+    set last [expr {$cluster * $clusters + 2 * $rings - 1}]
+    if {min($column, $row) < $rings || max($column, $row) > $last - $rings} {
+        return QL
     }
     set centre [expr {$clusters / 2}]
-    if {($column - 1) / $cluster == $centre && ($row - 1) / $cluster == $centre} {
-        return A
+    if {($column - $rings) / $cluster == $centre && ($row - $rings) / $cluster == $centre} {
+        return Q1
     }
-    return E2
+    return Q2
 }
 
 proc bipolar::place {column row name} {
@@ -93,12 +100,26 @@ proc bipolar::diode {x y} {
                    [expr {$x + $diode_x + 0.10}] [expr {$y + 0.10}]
 }
 
-# Dummy collector and base run left to the tie strip
-proc bipolar::dummy {x y} {
-    variable tie_x
-    set left [expr {$x + $tie_x + 0.15}]
-    box_paint m1 $left [expr {$y + 1.01}] [expr {$x - 0.90}] [expr {$y + 1.25}]
-    box_paint m1 $left [expr {$y - 1.26}] [expr {$x - 0.90}] [expr {$y - 1.02}]
+# Leakage device: collector and base joined on Metal1 left of the device,
+# emitter pad across to them on Metal2
+proc bipolar::leak {x y} {
+    variable leak_x
+    set lx [expr {$x + $leak_x}]
+    box_paint m1   [expr {$x - 1.75}] [expr {$y + 1.01}] [expr {$x - 0.90}] [expr {$y + 1.25}]
+    box_paint m1   [expr {$x - 1.75}] [expr {$y - 1.26}] [expr {$x - 0.90}] [expr {$y - 1.02}]
+    box_paint m1   [expr {$x - 1.75}] [expr {$y - 1.26}] [expr {$x - 1.25}] [expr {$y + 1.25}]
+    box_paint via1 [expr {$lx - 0.10}] [expr {$y - 0.10}] [expr {$lx + 0.10}] [expr {$y + 0.10}]
+    box_paint m2   [expr {$lx - 0.20}] [expr {$y - 0.785}] [expr {$x - 0.50}] [expr {$y + 0.77}]
+}
+
+# Leakage device up to the A track of its row
+proc bipolar::leak_riser {x y} {
+    variable leak_x
+    variable a_y
+    set lx [expr {$x + $leak_x}]
+    set ay [expr {$y + $a_y}]
+    box_paint m2   [expr {$lx - 0.20}] $y [expr {$lx + 0.20}] [expr {$ay + 0.25}]
+    box_paint via2 [expr {$lx - 0.10}] [expr {$ay - 0.10}] [expr {$lx + 0.10}] [expr {$ay + 0.10}]
 }
 
 # Emitter pad up to the Metal3 VSS line of the row
@@ -124,7 +145,8 @@ proc bipolar::tie {x y} {
 
 # Draws the array in cell NAME. Returns a dict from net to a list of exits,
 # each {layer x1 y1 x2 y2} in the cell's own microns. E2 lists its upper
-# bus first and its lower bus second.
+# bus first and its lower bus second, VSS its right bar first and its top
+# row line second.
 proc bipolar::array {name} {
     variable pitch_x
     variable pitch_y
@@ -132,33 +154,37 @@ proc bipolar::array {name} {
     variable origin_y
     variable cluster
     variable clusters
+    variable rings
     variable diode_x
+    variable leak_x
     variable tie_x
     variable a_y
 
+    if {$rings < 1 || $rings > 3} {
+        error "bipolar::rings is $rings, not 1, 2 or 3"
+    }
     load_kit
     load $name -silent
-    set last   [expr {$cluster * $clusters + 1}]
-    set first  [expr {$clusters / 2 * $cluster + 1}]
+    set last   [expr {$cluster * $clusters + 2 * $rings - 1}]
+    set first  [expr {$clusters / 2 * $cluster + $rings}]
     set final  [expr {$first + $cluster - 1}]
+    set inner  [expr {$last - $rings}]
     set width  [expr {($last + 1) * $pitch_x}]
     set height [expr {($last + 1) * $pitch_y}]
 
     # Devices
-    set count [dict create A 0 E2 0 VSS 0]
-    set prefix [dict create A Q1 E2 Q2 VSS QD]
+    set count [dict create Q1 0 Q2 0 QL 0]
     for {set row 0} {$row <= $last} {incr row} {
         for {set column 0} {$column <= $last} {incr column} {
-            set net [net_at $column $row]
-            set name_at [dict get $prefix $net]_[dict get $count $net]
-            dict incr count $net
-            lassign [place $column $row $name_at] x y
-            if {$net eq "VSS"} {
-                dummy $x $y
+            set kind [kind_at $column $row]
+            lassign [place $column $row ${kind}_[dict get $count $kind]] x y
+            dict incr count $kind
+            if {$kind eq "QL"} {
+                leak $x $y
             } else {
                 diode $x $y
+                emitter $x $y
             }
-            emitter $x $y
             tie $x $y
         }
     }
@@ -174,11 +200,11 @@ proc bipolar::array {name} {
     set bus_high [expr {$height + 1.00}]
     set q1_low   [expr {$first * $pitch_y}]
     set q1_high  [expr {($final + 1) * $pitch_y}]
-    for {set column 1} {$column < $last} {incr column} {
+    for {set column $rings} {$column <= $inner} {incr column} {
         set dx [expr {$column * $pitch_x + $origin_x + $diode_x}]
         set x1 [expr {$dx - 0.20}]
         set x2 [expr {$dx + 0.20}]
-        if {[net_at $column $first] eq "A"} {
+        if {[kind_at $column $first] eq "Q1"} {
             box_paint m2 $x1 $bus_low $x2 [expr {$q1_low - 0.20}]
             box_paint m2 $x1 [expr {$q1_low + 0.20}] $x2 [expr {$q1_high - 0.20}]
             box_paint m2 $x1 [expr {$q1_high + 0.20}] $x2 $bus_high
@@ -187,43 +213,63 @@ proc bipolar::array {name} {
         }
     }
 
+    # Leakage tracks on Metal2 down the ring columns
+    set leak_low  [expr {$origin_y - 0.785}]
+    set leak_high [expr {$last * $pitch_y + $origin_y + $a_y + 0.25}]
+    for {set column 0} {$column <= $last} {incr column} {
+        if {$column >= $rings && $column <= $inner} {
+            continue
+        }
+        set lx [expr {$column * $pitch_x + $origin_x + $leak_x}]
+        box_paint m2 [expr {$lx - 0.20}] $leak_low [expr {$lx + 0.20}] $leak_high
+    }
+
     # E2 buses above and below the array
-    set bus_left  [expr {$pitch_x + $origin_x + $diode_x - 0.20}]
-    set bus_right [expr {($last - 1) * $pitch_x + $origin_x + $diode_x + 0.20}]
+    set bus_left  [expr {$rings * $pitch_x + $origin_x + $diode_x - 0.20}]
+    set bus_right [expr {$inner * $pitch_x + $origin_x + $diode_x + 0.20}]
     box_paint m2 $bus_left $bus_low $bus_right 0.00
     box_paint m2 $bus_left $height $bus_right $bus_high
 
-    # VSS lines over the emitters, A tracks over Q1's rows
+    # VSS lines over the emitters. A tracks run over Q1's rows and the ring
+    # rows, and take the leakage devices of their row.
     set a_left    -1.50
     set a_right   [expr {$width - 0.60}]
     set vss_right [expr {$width + 1.50}]
+    set a_rows    {}
     for {set row 0} {$row <= $last} {incr row} {
         set y [expr {$row * $pitch_y + $origin_y}]
         box_paint m3 0.10 [expr {$y - 0.50}] $vss_right [expr {$y + 0.50}]
-        if {[net_at $first $row] ne "A"} {
+        if {[kind_at $first $row] eq "Q2"} {
             continue
         }
+        lappend a_rows $row
         set ay [expr {$y + $a_y}]
         box_paint m3 $a_left [expr {$ay - 0.25}] $a_right [expr {$ay + 0.25}]
-        for {set column 1} {$column < $last} {incr column} {
-            if {[net_at $column $row] ne "A"} {
-                continue
+        for {set column 0} {$column <= $last} {incr column} {
+            set x [expr {$column * $pitch_x + $origin_x}]
+            switch [kind_at $column $row] {
+                Q1 {
+                    set dx [expr {$x + $diode_x}]
+                    box_paint via2 [expr {$dx - 0.10}] [expr {$ay - 0.10}] [expr {$dx + 0.10}] [expr {$ay + 0.10}]
+                }
+                QL {
+                    leak_riser $x $y
+                }
             }
-            set dx [expr {$column * $pitch_x + $origin_x + $diode_x}]
-            box_paint via2 [expr {$dx - 0.10}] [expr {$ay - 0.10}] [expr {$dx + 0.10}] [expr {$ay + 0.10}]
         }
     }
 
     # A bar on the left, VSS bar on the right
-    set a_low  [expr {$first * $pitch_y + $origin_y + $a_y - 0.25}]
-    set a_high [expr {$final * $pitch_y + $origin_y + $a_y + 0.25}]
+    set a_low  [expr {[lindex $a_rows 0] * $pitch_y + $origin_y + $a_y - 0.25}]
+    set a_high [expr {[lindex $a_rows end] * $pitch_y + $origin_y + $a_y + 0.25}]
     box_paint m3 $a_left $a_low [expr {$a_left + 1.00}] $a_high
     box_paint m3 $width 0.00 $vss_right $height
 
-    set e2_top    [list metal2 $bus_left $height $bus_right $bus_high]
-    set e2_bottom [list metal2 $bus_left $bus_low $bus_right 0.00]
+    set top_y [expr {$last * $pitch_y + $origin_y}]
     return [dict create \
         A   [list [exit_box metal3 $a_left $a_low [expr {$a_left + 1.00}] $a_high]] \
-        E2  [list [exit_box {*}$e2_top] [exit_box {*}$e2_bottom]] \
-        VSS [list [exit_box metal3 $width 0.00 $vss_right $height]]]
+        E2  [list [exit_box metal2 $bus_left $height $bus_right $bus_high] \
+                  [exit_box metal2 $bus_left $bus_low $bus_right 0.00]] \
+        VSS [list [exit_box metal3 $width 0.00 $vss_right $height] \
+                  [exit_box metal3 0.10 [expr {$top_y - 0.50}] $vss_right [expr {$top_y + 0.50}]]]]
 }

@@ -421,13 +421,13 @@ proc mos::nulling_resistor {x y vbp_track} {
     set cz_y  [expr {$y + 0.50}]
 
     cut via1 $vbp_x $vbp_y
-    vertical m2 $vbp_x [expr {$vbp_y - 0.15}] [expr {$vbp_track + 0.15}]
+    vertical m2 $vbp_x [expr {min($vbp_y, $vbp_track) - 0.15}] [expr {max($vbp_y, $vbp_track) + 0.15}]
     cut via2 $vbp_x $vbp_track
     stack 1 5 $cz_x $cz_y
     return [dict create ends [list [list VBP $vbp_x $vbp_track]] cz [list $cz_x $cz_y]]
 }
 
-# MIM whose top plate rises on TopMetal1 to a Metal3 track. Returns the
+# MIM whose top plate runs on TopMetal1 to a Metal3 track. Returns the
 # outline of the Metal5 bottom plate.
 proc mos::capacitor {name cell x y side top_x top_y} {
     variable prefix

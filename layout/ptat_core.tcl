@@ -15,9 +15,10 @@ file mkdir $folder
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# The bipolar array sits at the origin with CC and CA over it. The resistor
-# row, the bias row, the input pair and the mirror row are stacked on its
-# right, and the other PMOS span the top over the array. Metal3 tracks run
+# The bipolar array sits at the origin. The resistor row, the bias row, the
+# input pair and the mirror row are stacked on its right, and the other PMOS
+# span the top over the array, with CA at their right end. RZ and CC lie
+# above the mirror row, clear of the array. Metal3 tracks run
 # in channels between the rows: C3 under the bias row, C2 above it, C1
 # above the input pair and H1 over the array and the mirror row. Straps of
 # the PMOS row enter H1 on Metal2 from above and those of the mirror row on
@@ -60,15 +61,14 @@ set risers {
 }
 set vdd_riser_x  [expr {$column_x + 11.20}]
 
+# No MIM may lie over the bipolar array, so CC keeps right of the VDD riser
+# and CA right of MC.
 set cc_side      68.30
-set cc_x         [expr {($array_width - $cc_side) / 2.0}]
-set cc_y         [expr {($array_height - $cc_side) / 2.0}]
-set cc_exit_x    [expr {$array_width / 2.0}]
+set cc_x         [expr {$vdd_riser_x + 2.00}]
+set cc_y         [expr {$pmos_y + 7.50}]
+set cc_exit_x    [expr {$cc_x + 4.00}]
 set ca_side      8.00
-set ca_x         4.00
-set ca_y         [expr {$array_height - 12.87}]
-set ca_exit_x    8.00
-set rz_x         [expr {$column_x + 48.50}]
+set ca_gap       3.00
 
 # ----------------------------------------------------------------------------
 # Channel helpers
@@ -193,12 +193,18 @@ if {[dict get $cascode right] > $array_width} {
     error [format "PMOS row ends at %.2f um, past the array" [dict get $cascode right]]
 }
 
-set rz [mos::nulling_resistor $rz_x $bias_y [dict get $c2 VBP]]
-attach c2 [dict get $rz ends]
+# RZ's VBP strap drops onto M1A's gate strap, so it meets no other strap
+# of the mirror row.
+set rz_x [expr {[mos::get M1A x] + $mos::gate_x + 0.28}]
+set rz [mos::nulling_resistor $rz_x $pmos_y [dict get $h1 VBP]]
+attach h1 [dict get $rz ends]
 
 set cc_plate [mos::capacitor CC cc $cc_x $cc_y $cc_side $cc_exit_x [dict get $h1 X]]
 attach h1 [list [list X $cc_exit_x [dict get $h1 X]]]
-set ca_plate [mos::capacitor CA ca $ca_x $ca_y $ca_side $ca_exit_x [dict get $h1 GAUX]]
+
+set ca_x      [expr {[dict get $cascode right] + $ca_gap}]
+set ca_exit_x [expr {$ca_x + 2.00}]
+set ca_plate [mos::capacitor CA ca $ca_x $pmos_y $ca_side $ca_exit_x [dict get $h1 GAUX]]
 attach h1 [list [list GAUX $ca_exit_x [dict get $h1 GAUX]]]
 
 # ----------------------------------------------------------------------------
@@ -256,13 +262,16 @@ foreach x [list [expr {$column_x + 0.225}] [expr {[dict get $bias right] - 0.225
 # CZ on Metal5 from the bottom plate to RZ
 lassign $cc_plate px1 py1 px2 py2
 lassign [dict get $rz cz] cz_x cz_y
-mos::rect m5 [expr {$px2 - 2.00}] [expr {$cz_y - 0.30}] [expr {$px2 - 0.60}] [expr {$py1 + 1.00}]
-mos::rect m5 [expr {$px2 - 2.00}] [expr {$cz_y - 0.30}] [expr {$cz_x + 0.30}] [expr {$cz_y + 0.30}]
+mos::vertical m5 $cz_x [expr {$cz_y - 0.30}] [expr {$py1 + 1.00}] 0.60
 
-# CA's bottom plate to the VSS line beneath it
+# CA's bottom plate down on Metal4 to the array's top VSS line
 lassign $ca_plate qx1 qy1 qx2 qy2
-set ca_row [expr {int(($qy1 + 1.00 - $bipolar::origin_y) / $bipolar::pitch_y) + 1}]
-mos::stack 3 5 [expr {($qx1 + $qx2) / 2.0}] [expr {$ca_row * $bipolar::pitch_y + $bipolar::origin_y}]
+lassign [exit_of $array VSS 1] vx1 vy1 vx2 vy2
+set ca_vss_x [expr {$qx2 - 2.00}]
+set ca_vss_y [expr {$qy1 + 1.60}]
+mos::via 3 $ca_vss_x [expr {($vy1 + $vy2) / 2.0}]
+mos::vertical m4 $ca_vss_x [expr {($vy1 + $vy2) / 2.0}] $ca_vss_y
+mos::via 4 $ca_vss_x $ca_vss_y
 
 # Tracks
 set reach [dict create A $right_edge B $right_edge VBP $right_edge VPTAT $right_edge]

@@ -112,6 +112,21 @@ keep the leakage bend small} 780 -180 0 0 0.2 0.2 {}
 N 750 0 750 -30 {lab=VSS}
 N 710 -30 710 -80 {lab=E2}
 N 710 -80 750 -80 {lab=E2}
+C {sg13g2_pr/npn13G2.sym} 540 -270 0 0 {name=QL[75:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+T {76 ring devices, leakage only,
+load A like Q2's leakage loads E2,
+self-heating off at zero current} 400 -400 0 0 0.2 0.2 {}
+N 560 -300 560 -320 {lab=A}
+N 500 -320 560 -320 {lab=A}
+N 500 -320 500 -270 {lab=A}
+N 500 -270 520 -270 {lab=A}
+N 500 -270 500 -220 {lab=A}
+N 500 -220 560 -220 {lab=A}
+N 560 -220 560 -240 {lab=A}
+N 460 -270 500 -270 {lab=A}
+C {lab_pin.sym} 460 -270 0 0 {name=l40 lab=A}
+N 560 -270 600 -270 {lab=VSS}
+C {lab_pin.sym} 600 -270 0 1 {name=l41 lab=VSS}
 C {sg13g2_pr/rppd.sym} 750 -440 0 1 {name=R1[3:0] model=rppd spiceprefix=X w=1u l=5u b=0 m=1 body=VSS}
 T {four core units,
 1.36 kOhm each} 780 -460 0 0 0.2 0.2 {}
