@@ -5,10 +5,10 @@
 """python3 scripts/area_estimate.py NETLIST_DIR CORE_GDS prints the macro area estimate.
 
 MOS and resistor areas of the undrawn cells are scaled by the drawn core's
-ratio of layout area to MOS and resistor area outside its bipolar array.
-The array is left out because it is abutted kit cells, and the capacitors
-because the core's lie over the array.  The undrawn cells' capacitors are
-counted at their plate area.
+ratio of layout area to device area outside its bipolar array.  The array
+is left out because it is abutted kit cells, one for each npn13G2 of the
+core's netlist, leakage devices included.  The undrawn cells' capacitors
+are counted at their plate area.
 """
 
 import re
@@ -20,9 +20,8 @@ import klayout.db as db
 CELLS = ("ptat_core", "startup", "dfc_buffer", "trim_network")
 CORE = "ptat_core"
 
-# kit npn13G2 cell outline and the drawn array, dummy ring included
+# kit npn13G2 cell outline
 NPN_CELL = (6.70, 7.11)
-ARRAY_CELLS = 20
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd", "rsil", "rhigh")
@@ -112,8 +111,8 @@ def main(argv):
 
     core_areas = cells[CORE]
     core_box = width * height
-    array = (ARRAY_CELLS * NPN_CELL[0]) * (ARRAY_CELLS * NPN_CELL[1])
-    core_devices = core_areas["mos"] + core_areas["resistor"]
+    array = core_areas["npn13G2"]
+    core_devices = core_areas["mos"] + core_areas["resistor"] + core_areas["cmim"]
     factor = (core_box - array) / core_devices
     others = [areas for name, areas in cells.items() if name != CORE]
     scaled = sum(areas["mos"] + areas["resistor"] for areas in others)
@@ -122,9 +121,9 @@ def main(argv):
 
     print()
     print(f"drawn core       {width:.1f} x {height:.1f} um = {core_box:.0f} um2")
-    print(f"bipolar array    {array:.0f} um2, {ARRAY_CELLS} x {ARRAY_CELLS} kit cells")
-    print(f"core outside it  {core_box - array:.0f} um2 on {core_devices:.0f} um2 of MOS "
-          f"and resistors, factor {factor:.2f}")
+    print(f"bipolar array    {array:.0f} um2, {array / (NPN_CELL[0] * NPN_CELL[1]):.0f} kit cells")
+    print(f"core outside it  {core_box - array:.0f} um2 on {core_devices:.0f} um2 of MOS, "
+          f"resistors and cap_cmim, factor {factor:.2f}")
     print(f"whole core       factor {core_box / sum(core_areas.values()):.2f} "
           f"on {sum(core_areas.values()):.0f} um2 of devices, not used")
     print(f"other cells      {scaled:.0f} um2 of MOS and resistors, {factor * scaled:.0f} um2 "
