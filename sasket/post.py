@@ -15,8 +15,7 @@ from pathlib import Path
 
 from sasket.bench import report
 from sasket.measure import (MeasureError, average_current, check_alive, fit_line,
-                            hot_end_deviation, kick_figures, quadratic_residual,
-                            transfer_figures, value_at)
+                            hot_end_deviation, kick_figures, quadratic_residual, value_at)
 from sasket.spice import (FALLBACK, SpiceError, check_tight, deck_tolerances, outward_sweep,
                           read_table)
 
@@ -67,13 +66,6 @@ def tight_checks():
     dc_states()
 
 
-def transfer():
-    temps, vout = read_table(folder() / "transfer.txt", ["v(vout)"])
-    tight_checks()
-    check_alive(temps, vout)
-    return transfer_figures(temps, vout)
-
-
 # A core far outside the trim's reach is measured and fails its row; only a
 # dead or latched core, a quarter or more off 0.8 mV/K x T, stops the bench.
 def core():
@@ -109,7 +101,7 @@ def current():
     return {"idd_ua": average_current(time, -isup, 10e-6, 20e-6, IDD_FLOOR)}
 
 
-BENCHES = {"transfer": transfer, "core": core, "dvbe": dvbe, "kick": kick, "current": current}
+BENCHES = {"core": core, "dvbe": dvbe, "kick": kick, "current": current}
 
 
 def main(argv):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_benches.py    Line and power-up command benches
+# test_benches.py    Line, power-up and transfer command benches
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from sasket.measure import MeasureError
-from sasket.spice import SpiceError
+from sasket.spice import SpiceError, read_table
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 FALLBACK = "Warning: gmin stepping failed\nNote: Transient op started\n"
@@ -24,6 +24,7 @@ def load(name):
 
 line = load("line")
 powerup = load("powerup")
+transfer = load("transfer")
 
 
 class FakeSession:
@@ -147,3 +148,58 @@ def test_powerup_dead_reference_fails(tmp_path):
     session = FakeSession(["ok\n", "ok\n"], lambda session, expression: 0.0, tmp_path, ramp())
     with pytest.raises(MeasureError, match="dead"):
         powerup.figures(*powerup.simulate(session, tmp_path), 25.0)
+
+
+# ----------------------------------------------------------------------------
+# Transfer
+# ----------------------------------------------------------------------------
+
+OPTIONS = "reltol (real) = 1e-06\nvntol (real) = 1e-09\n"
+
+
+class TransferSession(FakeSession):
+    """Keeps the temperature of the last option line and lists tight tolerances."""
+
+    temp = None
+
+    def command(self, text):
+        if text.startswith("option temp="):
+            self.temp = float(text.split("=")[1])
+        if text == "option":
+            self.commands.append(text)
+            return OPTIONS
+        return super().command(text)
+
+
+def ptat_vout(session, expression):
+    assert expression == "v(vout)"
+    return 2e-3 * (session.temp + 273.15) + 1e-6 * (session.temp == 125.0) * 300
+
+
+def test_transfer_sweep_known_answer(tmp_path):
+    session = TransferSession(["ok\n"] * 34, ptat_vout, tmp_path)
+    vout = transfer.sweep(session, 1.2)
+    assert len(transfer.TEMPS) == 34 and transfer.TEMPS[0] == -40 and transfer.TEMPS[-1] == 125
+    assert vout[0] == pytest.approx(0.4663) and vout[-1] == pytest.approx(0.7966)
+    figures = transfer.transfer_figures(transfer.TEMPS, vout)
+    assert figures["slope_mv_per_k"] == pytest.approx(2.0, abs=0.01)
+    assert 0.1 < figures["deviation_mv"] < 0.3
+    temps, table = read_table(tmp_path / "transfer.txt", ["v(vout)"])
+    assert np.allclose(temps, transfer.TEMPS) and np.allclose(table, vout)
+    assert "alter @v.xb.vb5[dc] = 1.2" in session.commands
+    assert "alter @v.xb.vb0[dc] = 0.0" in session.commands
+
+
+def test_transfer_point_takes_the_next_start(tmp_path):
+    session = TransferSession([FALLBACK, "ok\n"] + ["ok\n"] * 33, ptat_vout, tmp_path)
+    vout = transfer.sweep(session, 1.2)
+    assert session.commands.count("op") == 35
+    assert session.commands.count("option noopiter") == 34
+    assert session.commands.count("reset") == 35
+    assert vout[0] == pytest.approx(0.4663)
+
+
+def test_transfer_point_from_a_transient_fallback_fails(tmp_path):
+    session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 2, ptat_vout, tmp_path)
+    with pytest.raises(SpiceError, match="no operating point from any start"):
+        transfer.sweep(session, 1.2)

@@ -24,31 +24,14 @@ end
 
 
 def write_transfer(folder, vout, reltol="1e-6", log="Note: Starting dynamic gmin stepping\n",
-                   table="transfer", column="v(vout)"):
-    sweeps = {"": np.arange(-40.0, 125.1, 5.0)} if table in ("transfer", "dvbe") else \
+                   table="core", column="v(vptat)"):
+    sweeps = {"": np.arange(-40.0, 125.1, 5.0)} if table == "dvbe" else \
         {"_cold": np.arange(25.0, -40.1, -5.0), "_hot": np.arange(25.0, 125.1, 5.0)}
     for side, temps in sweeps.items():
         lines = [f" temp-sweep {column}"] + [f" {t:.6e} {v:.9e}" for t, v in zip(temps, vout(temps))]
         (folder / f"{table}{side}.txt").write_text("\n".join(lines) + "\n")
     (folder / "run.sp").write_text(RUN_DECK.format(reltol=reltol))
     (folder / "run.log").write_text(log)
-
-
-def test_transfer_known_answer(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_transfer(tmp_path, lambda t: 1.98e-3 * (t + 273.15))
-    figures = post.transfer()
-    assert figures["slope_mv_per_k"] == pytest.approx(1.98, abs=1e-6)
-    assert figures["vout_25c_mv"] == pytest.approx(590.337, abs=1e-3)
-    assert figures["deviation_mv"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_transfer_bow(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_transfer(tmp_path, lambda t: 2e-3 * (t + 273.15) + 0.9e-3 * ((t - 42.5) / 82.5) ** 2)
-    figures = post.transfer()
-    assert figures["slope_mv_per_k"] == pytest.approx(2.0, abs=1e-3)
-    assert figures["deviation_mv"] == pytest.approx(0.9 * 2 / 3, rel=0.05)
 
 
 def test_core_slope_and_bow(tmp_path, monkeypatch):
@@ -70,27 +53,28 @@ def test_core_out_of_reach_is_measured_and_dead_core_fails(tmp_path, monkeypatch
     assert post.main(["core"]) == 1
 
 
-def test_transfer_dead_or_missing_fails(tmp_path, monkeypatch):
+def test_missing_table_or_unknown_bench_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["transfer"]) == 1
-    write_transfer(tmp_path, lambda t: 0.0 * t)
-    assert post.main(["transfer"]) == 1
+    assert post.main(["core"]) == 1
+    assert post.main(["transfer"]) == 2
     assert post.main(["nobench"]) == 2
 
 
-def test_transfer_from_a_transient_fallback_fails(tmp_path, monkeypatch):
+def test_core_from_a_transient_fallback_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_transfer(tmp_path, lambda t: 1.98e-3 * (t + 273.15), log="Note: Transient op started\n")
-    assert post.main(["transfer"]) == 1
+    write_transfer(tmp_path, lambda t: 0.8e-3 * (t + 273.15), table="core", column="v(vptat)",
+                   log="Note: Transient op started\n")
+    assert post.main(["core"]) == 1
 
 
-def test_transfer_at_loose_tolerance_fails(tmp_path, monkeypatch):
+def test_core_at_loose_tolerance_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_transfer(tmp_path, lambda t: 1.98e-3 * (t + 273.15), reltol="1e-4")
-    assert post.main(["transfer"]) == 1
-    write_transfer(tmp_path, lambda t: 1.98e-3 * (t + 273.15))
+    write_transfer(tmp_path, lambda t: 0.8e-3 * (t + 273.15), table="core", column="v(vptat)",
+                   reltol="1e-4")
+    assert post.main(["core"]) == 1
+    write_transfer(tmp_path, lambda t: 0.8e-3 * (t + 273.15), table="core", column="v(vptat)")
     (tmp_path / "run.sp").unlink()
-    assert post.main(["transfer"]) == 1
+    assert post.main(["core"]) == 1
 
 
 CLEAN_LOG = "Initial Transient Solution\n"
