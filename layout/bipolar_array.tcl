@@ -16,7 +16,7 @@ namespace eval bipolar {
 
     # Leakage rings around the clusters: 1, 2 or 3 (76, 160 or 252 devices).
     # The schematic's QL array must have the same count.
-    variable rings    1
+    variable rings    2
 
     # Track offsets from a device origin
     variable diode_x  1.50
