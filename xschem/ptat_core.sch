@@ -90,9 +90,8 @@ N 1160 -740 1160 -640 {lab=C3}
 N 1160 -640 1160 -590 {lab=C3}
 N 1160 -640 1300 -640 {lab=C3}
 C {lab_wire.sym} 1300 -640 0 0 {name=l8 lab=C3}
-N 1300 -640 1500 -640 {lab=C3}
-N 1500 -640 1500 -420 {lab=C3}
-N 1500 -420 1540 -420 {lab=C3}
+N 1500 -420 1540 -420 {lab=A}
+C {lab_pin.sym} 1500 -420 0 0 {name=l35 lab=A}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -770 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=10u l=10u ng=1 m=1 as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {quarter unit, 1 uA PTAT
 bias for the amplifiers} 40 -690 0 0 0.2 0.2 {}
@@ -130,24 +129,24 @@ C {sg13g2_pr/rppd.sym} 1160 -340 0 0 {name=R2[36:0] model=rppd spiceprefix=X w=1
 T {37 core units} 1180 -285 0 0 0.2 0.2 {}
 N 1160 -310 1160 -270 {bus=true lab=R2N[1:36],VSS}
 C {lab_pin.sym} 1160 -270 0 0 {name=l12 lab=R2N[1:36],VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -560 0 1 {name=MC model=sg13_lv_pmos spiceprefix=X w=160u l=1u ng=16 m=1 as=3.34e-11 ad=3.04e-11 ps=0.00018668 pd=0.00016608 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {weak inversion, body at
-source, keeps GAUX in range} 1210 -625 0 0 0.2 0.2 {}
-N 1160 -590 1160 -560 {lab=C3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -560 0 1 {name=MC model=sg13_lv_nmos spiceprefix=X w=1.2u l=0.13u ng=1 m=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {short channel for a high VGS,
+puts GAUX near DA1} 1210 -625 0 0 0.2 0.2 {}
+N 1160 -560 1120 -560 {lab=VSS}
+C {lab_pin.sym} 1120 -560 0 0 {name=l34 lab=VSS}
 N 1200 -560 1300 -560 {lab=GAUX}
 C {lab_wire.sym} 1300 -560 0 0 {name=l9 lab=GAUX}
 N 1300 -560 1580 -560 {lab=GAUX}
 N 1160 -530 1160 -480 {lab=VPTAT}
 N 1160 -480 1240 -480 {lab=VPTAT}
 N 1240 -480 1300 -480 {lab=VPTAT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -420 0 1 {name=MA1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=20u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {strong inversion, high VGS
-keeps the tail low for
-GAUX range} 1830 -385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -420 0 1 {name=MA1 model=sg13_lv_nmos spiceprefix=X w=2u l=20u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {senses C3, low VGS
+keeps the tail saturated} 1830 -385 0 0 0.2 0.2 {}
 N 1800 -420 1750 -420 {lab=VSS}
 C {lab_pin.sym} 1750 -420 0 0 {name=l16 lab=VSS}
-N 1840 -420 1880 -420 {lab=A}
-C {lab_pin.sym} 1880 -420 0 1 {name=l17 lab=A}
+N 1840 -420 1880 -420 {lab=C3}
+C {lab_pin.sym} 1880 -420 0 1 {name=l17 lab=C3}
 N 1580 -390 1580 -340 {lab=TA}
 N 1800 -390 1800 -340 {lab=TA}
 N 1580 -340 1690 -340 {lab=TA}
@@ -155,12 +154,13 @@ N 1690 -340 1800 -340 {lab=TA}
 N 1690 -340 1690 -200 {lab=TA}
 C {lab_wire.sym} 1690 -200 0 0 {name=l18 lab=TA}
 N 1690 -200 1690 -60 {lab=TA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -420 0 0 {name=MA2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=20u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -420 0 0 {name=MA2 model=sg13_lv_nmos spiceprefix=X w=2u l=20u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to MA1} 1600 -370 0 0 0.2 0.2 {}
 N 1580 -420 1630 -420 {lab=VSS}
 C {lab_pin.sym} 1630 -420 0 1 {name=l15 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -770 0 0 {name=MA3 model=sg13_lv_pmos spiceprefix=X w=4u l=4u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {mirror load} 1820 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -770 0 0 {name=MA3 model=sg13_lv_pmos spiceprefix=X w=2.5u l=8u ng=1 m=1 as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {long load, its VSG
+puts DA1 near GAUX} 1820 -690 0 0 0.2 0.2 {}
 N 1800 -800 1800 -770 {lab=VDD}
 N 1620 -770 1690 -770 {lab=DA1}
 N 1690 -770 1760 -770 {lab=DA1}
@@ -173,19 +173,21 @@ N 1800 -600 1800 -450 {lab=DA1}
 N 1580 -740 1580 -660 {lab=GAUX}
 N 1580 -660 1580 -560 {lab=GAUX}
 N 1580 -560 1580 -450 {lab=GAUX}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -770 0 1 {name=MA4 model=sg13_lv_pmos spiceprefix=X w=4u l=4u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {mirror load} 1600 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -770 0 1 {name=MA4 model=sg13_lv_pmos spiceprefix=X w=2.5u l=8u ng=1 m=1 as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {matched to MA3} 1600 -690 0 0 0.2 0.2 {}
 N 1580 -800 1580 -770 {lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1670 -30 0 0 {name=MA5 model=sg13_lv_nmos spiceprefix=X w=5u l=20u ng=1 m=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.5 uA tail} 1710 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1670 -30 0 0 {name=MA5 model=sg13_lv_nmos spiceprefix=X w=2.5u l=20u ng=1 m=1 as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {0.25 uA tail, low gm keeps
+the crossing below the
+Miller zero} 1710 -160 0 0 0.2 0.2 {}
 N 1690 0 1690 -30 {lab=VSS}
 N 1650 -30 1650 -100 {lab=VBN}
-C {sg13g2_pr/cap_cmim.sym} 1690 -600 0 1 {name=CA model=cap_cmim spiceprefix=X w=8u l=8u m=1}
-T {dominant pole of
-the cascode loop} 1600 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1690 -600 0 1 {name=CA model=cap_cmim spiceprefix=X w=20u l=20u m=1}
+T {Miller capacitor across MC,
+splits the GAUX and C3 poles} 1600 -540 0 0 0.2 0.2 {}
 N 1580 -660 1690 -660 {lab=GAUX}
 N 1690 -660 1690 -630 {lab=GAUX}
-C {lab_pin.sym} 1690 -570 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 1690 -570 0 1 {name=l14 lab=C3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MN0 model=sg13_lv_nmos spiceprefix=X w=10u l=20u ng=1 m=1 as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {bias diode, 1 uA from M4} 40 -170 0 0 0.2 0.2 {}
 N 20 0 20 -30 {lab=VSS}
