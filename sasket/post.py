@@ -15,7 +15,7 @@ from pathlib import Path
 
 from sasket.bench import report
 from sasket.measure import (MeasureError, average_current, check_alive, fit_line,
-                            hot_end_deviation, kick_figures, quadratic_residual, value_at)
+                            kick_figures)
 from sasket.spice import (FALLBACK, SpiceError, check_tight, deck_tolerances, outward_sweep,
                           read_table)
 
@@ -77,16 +77,6 @@ def core():
     return {"slope_mv_per_k": slope * 1e3, "deviation_mv": deviation * 1e3}
 
 
-# The cluster current bends delta VBE at the hot end through the collector
-# leakage, which no linear resistor coefficient removes.
-def dvbe():
-    temps, values = read_table(folder() / "dvbe.txt", ["dvbe"])
-    dc_states()
-    return {"dvbe_25c_mv": value_at(temps, values, 25.0) * 1e3,
-            "quadratic_residual_uv": quadratic_residual(temps, values) * 1e6,
-            "hot_deviation_uv": hot_end_deviation(temps, values) * 1e6}
-
-
 def kick():
     time, vout = read_table(folder() / "kick.txt", ["v(vout)"])
     dc_states()
@@ -101,7 +91,7 @@ def current():
     return {"idd_ua": average_current(time, -isup, 10e-6, 20e-6, IDD_FLOOR)}
 
 
-BENCHES = {"core": core, "dvbe": dvbe, "kick": kick, "current": current}
+BENCHES = {"core": core, "kick": kick, "current": current}
 
 
 def main(argv):

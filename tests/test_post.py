@@ -25,8 +25,7 @@ end
 
 def write_transfer(folder, vout, reltol="1e-6", log="Note: Starting dynamic gmin stepping\n",
                    table="core", column="v(vptat)"):
-    sweeps = {"": np.arange(-40.0, 125.1, 5.0)} if table == "dvbe" else \
-        {"_cold": np.arange(25.0, -40.1, -5.0), "_hot": np.arange(25.0, 125.1, 5.0)}
+    sweeps = {"_cold": np.arange(25.0, -40.1, -5.0), "_hot": np.arange(25.0, 125.1, 5.0)}
     for side, temps in sweeps.items():
         lines = [f" temp-sweep {column}"] + [f" {t:.6e} {v:.9e}" for t, v in zip(temps, vout(temps))]
         (folder / f"{table}{side}.txt").write_text("\n".join(lines) + "\n")
@@ -155,19 +154,6 @@ def test_current_from_a_transient_fallback_dead_or_missing_fails(tmp_path, monke
     write_current(tmp_path, 87.5e-6)
     (tmp_path / "current.txt").unlink()
     assert post.main(["current"]) == 1
-
-
-def test_dvbe_from_a_transient_fallback_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_transfer(tmp_path, lambda t: 0.18e-3 * (t + 273.15), table="dvbe", column="dvbe")
-    assert post.dvbe()["dvbe_25c_mv"] == pytest.approx(0.18 * 298.15, abs=1e-6)
-    assert post.dvbe()["hot_deviation_uv"] == pytest.approx(0.0, abs=1e-6)
-    bump = lambda t: 0.18e-3 * (t + 273.15) + 40e-6 * (t == 125.0)
-    write_transfer(tmp_path, bump, table="dvbe", column="dvbe")
-    assert post.dvbe()["hot_deviation_uv"] == pytest.approx(40.0, abs=1e-6)
-    write_transfer(tmp_path, lambda t: 0.18e-3 * (t + 273.15), table="dvbe", column="dvbe",
-                   log=FALLBACK_LOG)
-    assert post.main(["dvbe"]) == 1
 
 
 @pytest.mark.parametrize("bench", ["line", "powerup"])
