@@ -373,3 +373,59 @@ fast_hot (core extracted, other cells schematic) fell from 60.2 to
 (cap_cmim, 10.3 × 10.3 µm) from OUT to the middle tap T32 balances the
 string's capacitance as CF balances FB, and single stability runs then
 gave 62.1 deg at fast_hot and 63.7 to 69.9 deg at the other four corners.
+
+28. Hot-end linearity and leakage devices on node A
+---------------------------------------------------
+
+The release run missed the stretch row linearity_stretch at fast_hot with
+0.764 mV against 0.5 mV. The block run dvbe (schematic core) put ΔVBE
+113.4 µV above the line through its 40 C and 100 C values at 125 C at
+fast_hot and 118.5 µV at typ, about half of it from collector-substrate
+leakage: each of Q2's 288 devices leaks into the substrate at 33 to 42 nA of
+device current, and Q1's branch carried only its own 36 devices' leakage.
+Leakage-only npn13G2 devices, with collector, base and emitter on node A,
+load Q1's branch as Q2's devices load E2. Three counts were tried, each in
+single transfer runs with the core extracted:
+
+- The 76 ring dummies on A, at no area: 0.514 mV at typ, 0.468 mV at
+  slow_cold and 0.636 mV at fast_hot. dvbe read 99.1 µV at fast_hot.
+- A second ring, 160 devices: 0.358 mV at typ, 0.297 mV at slow_cold and
+  0.494 mV at fast_hot. The plain transfer deck lost one of its 34
+  operating points at fast_hot (15 C) to a transient, where plain Newton
+  from the live nodeset converged at once, so the transfer bench became a
+  command bench that solves every point by the starts of solve().
+- A third ring, 252 devices, cancels the first-order term, but neither the
+  schematic nor the extracted macro found a DC state: gmin stepping ran
+  for over 16 minutes at the first temperature of the transfer, and the
+  core bench fell back to a transient at every corner.
+
+The core keeps two rings (160 devices), the smallest count that met the
+row, and grew from 42,097 µm² to 59,870 µm² with CC and CA moved off the
+array (design review, section 4). A scratch deck also put the buffer's
+offset 49 µV above the same kind of line at 125 C (fast_hot), the second
+lever of the plan, which was not needed.
+
+29. Regulated cascode out of saturation
+---------------------------------------
+
+The auxiliary amplifier of M3's regulated cascode had its input device MA2
+98.6 mV out of saturation at typ and 111.3 mV at slow_cold, and M3's drain
+sat 24.5 to 32.0 mV above node A (``make block-runs`` m3_drain, schematic).
+With a PMOS series device, MA2's drain lies one VSG of MC below node C3,
+and the kit's long NMOS gives only about 0.30 V of VGS - VDSAT against the
+0.40 V that MC needs at 4 µA at slow_cold, so no sizing of the pair or of MC
+reaches a margin. A PMOS pair has no headroom between A and VDD at
+1.08 V. MC became an NMOS (1.2/0.13 µm, body at VSS), so the amplifier's
+output sits at VPTAT plus its VGS, 0.67 to 0.88 V. The loop's sign
+changed, so MA1 now senses C3 and MA2 senses A, and CA (20 × 20 µm) became
+a Miller capacitor from GAUX to C3, because C3 is the high-impedance node.
+The kit's NMOS gm/gds stays near 55 to 80 at 0.2 µA whatever the length,
+so a 0.4 V difference between DA1 and GAUX left C3 7 to 8 mV below A at
+fast_hot; the mirror MA3 and MA4 (2.5/8 µm) and a short, narrow MC centre
+DA1 on GAUX. The tail MA5 was already in triode at the hot end of
+slow_cold (-138 mV), and now runs at 0.25 µA with at least 40 mV of margin.
+At 0.5 µA the right-half-plane zero gm(MC)/CA lay near the crossing, and a
+20 nA step into C3 undershot by 12 % at typ; at 0.25 µA it undershot by
+2.6 % at typ and 3.4 % at fast_hot (a scratch deck, not a bench of the
+project). m3_drain then gave MA2 at least 131.7 mV of margin and M3's drain
+within -4.56 to +4.39 mV of A over the three corners.
