@@ -22,7 +22,7 @@ from sasket.measure import hot_end_deviation, quadratic_residual, value_at  # no
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 MID_CODE = 32
-PROBE = {"dvbe": "v(xb.xdut.va) - v(xb.xdut.xcore.e2)"}
+PROBE = {"dvbe": "v(xb.xdut.va)-v(xb.xdut.xcore.e2)"}
 
 
 def dvbe(env):
