@@ -101,21 +101,21 @@ proc mos::make_cells {folder} {
     set specs [list \
         [transistor mirror     pmos 40   10   4] \
         [transistor bias_pmos  pmos 10   10   1] \
-        [transistor cascode    pmos 160  1    16] \
+        [transistor cascode    nmos 1.2  0.13 1] \
         [transistor load       pmos 24   12   2] \
         [transistor stage      pmos 24   2    2] \
         [transistor source     pmos 20   0.5  2] \
-        [transistor aux_load   pmos 4    4    1] \
+        [transistor aux_load   pmos 2.5  8    1] \
         [transistor pair       nmos 9    36   1] \
         [transistor bias_diode nmos 10   20   1] \
         [transistor tail       nmos 4.5  20   1] \
         [transistor kick       nmos 0.3  10   1] \
-        [transistor aux_tail   nmos 5    20   1] \
-        [transistor aux_pair   nmos 0.5  20   1] \
+        [transistor aux_tail   nmos 2.5  20   1] \
+        [transistor aux_pair   nmos 2    20   1] \
         [transistor sink       nmos 4    8    1] \
         [list ${prefix}rz   rppd "w=1u;l=30u;b=4"       90 128/0] \
         [list ${prefix}cc   cmim "w=68.3u;l=68.3u"      0  36/0] \
-        [list ${prefix}ca   cmim "w=8u;l=8u"            0  36/0]]
+        [list ${prefix}ca   cmim "w=20u;l=20u"          0  36/0]]
     pcell::make $folder devices $specs
 }
 
@@ -178,7 +178,8 @@ proc mos::gate_ys {name} {
     return $ys
 }
 
-# Gate contacts and Metal1 bar
+# Gate contacts and Metal1 bar. A gate shorter than 0.3 um gets a tab of
+# 0.3 um, so that the poly still encloses its contact by 0.07 um.
 proc mos::gate_bar {name} {
     variable tab_left
     variable cut_left
@@ -186,8 +187,9 @@ proc mos::gate_bar {name} {
     variable bar_right
     set x [get $name x]
     set l [get $name length]
+    set half [expr {max($l, 0.30) / 2.0}]
     foreach centre [gate_ys $name] {
-        rect poly [expr {$x + $tab_left}] [expr {$centre - $l / 2.0}] [expr {$x - 0.10}] [expr {$centre + $l / 2.0}]
+        rect poly [expr {$x + $tab_left}] [expr {$centre - $half}] [expr {$x - 0.10}] [expr {$centre + $half}]
         rect pc [expr {$x + $cut_left}] [expr {$centre - 0.08}] [expr {$x + $cut_left + 0.16}] [expr {$centre + 0.08}]
     }
     set ys [gate_ys $name]
@@ -364,13 +366,6 @@ proc mos::pmos_row {x y below vdd_track} {
     return $row
 }
 
-# MC has its body at its source, in a well of its own on C3
-proc mos::cascode_device {x y below} {
-    set row [row $x $y n C3 {{MC cascode C3 VPTAT GAUX}} {} $below]
-    well $x [dict get $row right] [dict get $row low] [dict get $row high]
-    return $row
-}
-
 proc mos::well {x1 x2 low high} {
     rect nwell [expr {$x1 - 0.60}] [expr {$low - 0.60}] [expr {$x2 + 0.60}] [expr {$high + 0.60}]
 }
@@ -391,17 +386,19 @@ proc mos::input_pair {x y above below} {
     return [row $x $y p VSS $devices $above $below]
 }
 
-# Bias, tails, kick and sink mirror
+# Bias, tails, kick and sink mirror, then the cascode amplifier and MC at
+# the right end beside CA
 proc mos::bias_row {x y above below} {
     set devices {
-        {MN0 bias_diode VSS VBN  VBN}
-        {MN1 tail       VSS TL   VBN}
-        {MK  kick       VSS TL   KICK}
-        {MA5 aux_tail   VSS TA   VBN}
-        {MA1 aux_pair   TA  DA1  A}
-        {MA2 aux_pair   TA  GAUX C3}
-        {MN9 sink       VSS D9   D9}
-        {MN2 sink       VSS VBP  D9}
+        {MN0 bias_diode VSS   VBN  VBN}
+        {MN1 tail       VSS   TL   VBN}
+        {MK  kick       VSS   TL   KICK}
+        {MN9 sink       VSS   D9   D9}
+        {MN2 sink       VSS   VBP  D9}
+        {MA5 aux_tail   VSS   TA   VBN}
+        {MA1 aux_pair   TA    DA1  C3}
+        {MA2 aux_pair   TA    GAUX A}
+        {MC  cascode    VPTAT C3   GAUX}
     }
     return [row $x $y p VSS $devices $above $below]
 }

@@ -17,13 +17,13 @@ file mkdir $folder
 
 # The bipolar array sits at the origin. The resistor row, the bias row, the
 # input pair and the mirror row are stacked on its right, and the other PMOS
-# span the top over the array, with CA at their right end. RZ and CC lie
-# above the mirror row, clear of the array. Metal3 tracks run
-# in channels between the rows: C3 under the bias row, C2 above it, C1
-# above the input pair and H1 over the array and the mirror row. Straps of
-# the PMOS row enter H1 on Metal2 from above and those of the mirror row on
-# Metal2 from below, right of the array, so the two never meet. The lower
-# channels rise into H1 on Metal4.
+# span the top over the array. CA lies right of the bias row, beside MC and
+# the amplifier's pair, and RZ and CC lie above the mirror row, all clear of
+# the array. Metal3 tracks run in channels between the rows: C3 under the
+# bias row, C2 above it, C1 above the input pair and H1 over the array and
+# the mirror row. Straps of the PMOS row enter H1 on Metal2 from above and
+# those of the mirror row on Metal2 from below, right of the array, so the
+# two never meet. The lower channels rise into H1 on Metal4.
 lassign [bipolar::size] array_width array_height
 
 set column_x     [expr {$array_width + 4.10}]
@@ -33,11 +33,11 @@ set bias_y       13.80
 set pair_y       43.50
 set pitch        0.70
 
-set c3_tracks    {TA}
+set c3_tracks    {VPTAT TA}
 set c2_tracks    {VBP D9 KICK C3 A GAUX DA1 VBN TL}
 set c1_tracks    {X D1 B A}
 set h1_tracks    {A B VBP C3 VBN D1 X S7 S9 D9 DA1 GAUX VPTAT}
-set c3_y         12.30
+set c3_y         11.60
 set c2_y         36.20
 set c1_y         82.00
 set h1_y         [expr {$array_height + 2.13}]
@@ -62,12 +62,12 @@ set risers {
 set vdd_riser_x  [expr {$column_x + 11.20}]
 
 # No MIM may lie over the bipolar array, so CC keeps right of the VDD riser
-# and CA right of MC.
+# and CA right of the bias row.
 set cc_side      68.30
 set cc_x         [expr {$vdd_riser_x + 2.00}]
 set cc_y         [expr {$pmos_y + 7.50}]
 set cc_exit_x    [expr {$cc_x + 4.00}]
-set ca_side      8.00
+set ca_side      20.00
 set ca_gap       3.00
 
 # ----------------------------------------------------------------------------
@@ -156,7 +156,7 @@ set h1 [heights $h1_y $h1_tracks]
 
 set bias [mos::bias_row $column_x $bias_y $c2 $c3]
 foreach item [dict get $bias ends] {
-    attach [expr {[lindex $item 0] eq "TA" ? "c3" : "c2"}] [list $item]
+    attach [expr {[dict exists $c3 [lindex $item 0]] ? "c3" : "c2"}] [list $item]
 }
 
 set pair [mos::input_pair $column_x $pair_y $c1 [dict create TL [dict get $c2 TL]]]
@@ -183,14 +183,10 @@ foreach item [dict get $pmos ends] {
     }
 }
 
-# MC's well keeps 2 um from the VDD well (NW.b1)
-set cascode [mos::cascode_device [expr {[dict get $pmos right] + 3.20}] $pmos_y $h1]
-attach h1 [dict get $cascode ends]
-
 # Stop if the PMOS row runs past the array, where its straps from above
 # would meet those of the mirror row from below.
-if {[dict get $cascode right] > $array_width} {
-    error [format "PMOS row ends at %.2f um, past the array" [dict get $cascode right]]
+if {[dict get $pmos right] > $array_width} {
+    error [format "PMOS row ends at %.2f um, past the array" [dict get $pmos right]]
 }
 
 # RZ's VBP strap drops onto M1A's gate strap, so it meets no other strap
@@ -202,10 +198,10 @@ attach h1 [dict get $rz ends]
 set cc_plate [mos::capacitor CC cc $cc_x $cc_y $cc_side $cc_exit_x [dict get $h1 X]]
 attach h1 [list [list X $cc_exit_x [dict get $h1 X]]]
 
-set ca_x      [expr {[dict get $cascode right] + $ca_gap}]
+set ca_x      [expr {[dict get $bias right] + $ca_gap}]
 set ca_exit_x [expr {$ca_x + 2.00}]
-set ca_plate [mos::capacitor CA ca $ca_x $pmos_y $ca_side $ca_exit_x [dict get $h1 GAUX]]
-attach h1 [list [list GAUX $ca_exit_x [dict get $h1 GAUX]]]
+set ca_plate [mos::capacitor CA ca $ca_x $bias_y $ca_side $ca_exit_x [dict get $c2 GAUX]]
+attach c2 [list [list GAUX $ca_exit_x [dict get $c2 GAUX]]]
 
 # ----------------------------------------------------------------------------
 # Wiring between blocks
@@ -228,6 +224,11 @@ foreach item $risers {
     riser $x $y $top
     attach h1 [list [list $net $x $top]]
 }
+
+# MC's source taps the VPTAT riser
+set vptat_x [expr {$column_x + 0.30}]
+mos::via 3 $vptat_x [dict get $c3 VPTAT]
+attach c3 [list [list VPTAT $vptat_x [dict get $c3 VPTAT]]]
 
 # A from the array's left bar
 lassign [exit_of $array A] x1 y1 x2 y2
@@ -264,14 +265,15 @@ lassign $cc_plate px1 py1 px2 py2
 lassign [dict get $rz cz] cz_x cz_y
 mos::vertical m5 $cz_x [expr {$cz_y - 0.30}] [expr {$py1 + 1.00}] 0.60
 
-# CA's bottom plate down on Metal4 to the array's top VSS line
+# CA's bottom plate up on Metal4 to the C3 track in C2
 lassign $ca_plate qx1 qy1 qx2 qy2
-lassign [exit_of $array VSS 1] vx1 vy1 vx2 vy2
-set ca_vss_x [expr {$qx2 - 2.00}]
-set ca_vss_y [expr {$qy1 + 1.60}]
-mos::via 3 $ca_vss_x [expr {($vy1 + $vy2) / 2.0}]
-mos::vertical m4 $ca_vss_x [expr {($vy1 + $vy2) / 2.0}] $ca_vss_y
-mos::via 4 $ca_vss_x $ca_vss_y
+set ca_c3_x   [expr {$qx2 - 2.00}]
+set ca_c3_y   [expr {$qy2 - 1.60}]
+set ca_track  [dict get $c2 C3]
+mos::via 4 $ca_c3_x $ca_c3_y
+mos::vertical m4 $ca_c3_x $ca_c3_y $ca_track
+mos::via 3 $ca_c3_x $ca_track
+attach c2 [list [list C3 $ca_c3_x $ca_track]]
 
 # Tracks
 set reach [dict create A $right_edge B $right_edge VBP $right_edge VPTAT $right_edge]
