@@ -133,11 +133,12 @@ The drawn core has the following parts.
 
 | Part | Arrangement |
 |---|---|
-| Q1, Q2 | 18 × 18 npn13G2 from the kit's cell, nine 6 × 6 clusters with Q1's at the centre, a ring of 76 dummies, a substrate tie beside every device |
+| Q1, Q2 | 18 × 18 npn13G2 from the kit's cell, nine 6 × 6 clusters with Q1's at the centre, a substrate tie beside every device |
+| QL | two rings of 160 npn13G2 around the clusters with collector, base and emitter on node A, so that their collector-substrate leakage loads Q1's branch as Q2's own loads E2 |
 | R1, R2 | one row of 41 rppd units (w = 1 µm, l = 5 µm), R1's four spread so that both centroids fall on the row's middle, a dummy at each end; the rsil section of R1 along the row |
 | M1 to M3 | one common-centroid row M1A M2A M3 M2B M1B with a dummy at each end |
 | ML1, ML2 | loop amplifier pair, four fingers each, interleaved ABBAABBA |
-| CC, CA | Miller and cascode-loop capacitors, cap_cmim; CC lies over the array |
+| CC, RZ, CA | loop amplifier's Miller capacitor and nulling resistor, and the regulated cascode's Miller capacitor, cap_cmim, placed beside the array so that no MIM covers a matched device |
 
 The core's own configuration simulates its extracted netlist: `make
 extracted` runs `signoff extract` on the drawn core and
