@@ -310,3 +310,101 @@ goal and not a limit. The Verilog-A model met model_agreement (0.429 mV)
 and model_trim_error (1.51 C, mean plus three sigma of 40 samples) at typ
 in one whole release run of the macro's configuration, after the miss that
 design note 26 records.
+
+4. Findings on the signed-off macro
+-----------------------------------
+
+The signed-off macro was read again as a whole: its circuits and benches,
+its drawn core and extraction, and its model and datasheet. The cases
+below concern the circuit, the benches and the drawn core, and each was
+fixed. Results named ``make block-runs`` come from single runs of that
+target's benches on the schematic netlists; results named CI come from the
+clean-clone run of ``.ci/run`` that the README's results name, with the
+core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 22
+     - Only the transfer and core posts rejected an operating point that
+       fell back to a transient; a half-started point at slow_cold read
+       331 mV where 466 mV is right.
+     - a row judged on a false state
+     - every post checks its log for the fallback; line, powerup, transfer
+       and the dvbe block run are command benches that solve each point
+       by the starts of solve()
+     - tests/test_post.py (kick, current and core with a fallback log)
+       and tests/test_benches.py (line, powerup and transfer with
+       fallback replies), each of which must fail
+   * - 23
+     - The auxiliary amplifier's MA2 was 98.6 mV out of saturation at typ
+       and M3's drain sat 24.5 to 32.0 mV above node A.
+     - erodes linearity and trim margin
+     - NMOS series device MC, inputs swapped, CA as a Miller capacitor
+       from GAUX to C3 (design note 29)
+     - ``make block-runs`` m3_drain at slow_cold, typ and fast_hot: MA2
+       margin 273.4, 203.5 and 131.7 mV; M3's drain within 2.70 to 4.39,
+       -1.13 to 0.03 and -4.56 to -3.38 mV of A; aux_phase_margin in CI
+   * - 24
+     - Start-up was never simulated with mismatch.
+     - a start-up failure in silicon
+     - the project's row startup_mismatch, the startup bench over 8
+       fixed-seed samples at slow_cold and slow_hot
+     - that row in CI
+   * - 25
+     - powerup was read at one instant, 3 µs from a failing reading.
+     - passes on timing, not on margin
+     - the largest error from 30 to 40 µs after the ramp starts; the
+       tail boost was not kept after the release, because the window
+       left more than half of the limit free
+     - powerup at every corner in CI; tests/test_measure.py and
+       tests/test_benches.py with known windows
+   * - 26
+     - The fine trim units were a third contact, so codes 0 and 63
+       drifted by about ±14 ppm/K.
+     - erodes trim_error far from mid-code
+     - fine units 8 × 2.405 µm (contact near 10 %) and a 0.16 pF capacitor
+       from OUT to the middle tap (design note 27)
+     - ``make block-runs`` trim_drift at codes 0, 32 and 63: +13.7, -0.4
+       and -15.2 ppm/K before and +2.7, -0.4 and -3.6 ppm/K after at typ;
+       +12.3, -3.3 and -19.7 before and +0.2, -3.3 and -7.0 after at
+       fast_hot
+   * - 32
+     - No check looked at placement; R1 bunched at one end of its row
+       passed DRC, LVS and extraction.
+     - the matching clause unguarded
+     - scripts/placement.py traces the matched groups, their dummies and
+       their MIM cover from the GDS, as the placement bench of
+       signoff/ptat_core.toml with rows of the project's own
+     - the planted fault resistor_r1_bunched is caught by r_centroid
+       (36.9 µm against 0.5 µm); every centroid distance reads 0 µm on
+       the drawn core
+   * - 33
+     - CC covered all of Q1 and 22 % of Q2, and CA one Q2 device.
+     - systematic ratio error, uneven coupling into A and B
+     - CC, RZ and CA moved beside the array
+     - q_mim_coverage and mim_coverage_spread read 0 in
+       ``signoff run signoff/ptat_core.toml``
+   * - 34
+     - scripts/wide_spacing.py passed a cell with no metal.
+     - a check that cannot fail on empty input
+     - a cell with no metal, or with no place where a rule applies, ends
+       with exit status 2
+     - tests/test_layout_rules.py, two cells that must fail
+
+4.1 Hot-end linearity
+~~~~~~~~~~~~~~~~~~~~~
+
+The stretch row linearity_stretch was missed at 0.764 mV at fast_hot. Two
+rings of leakage-only npn13G2 devices on node A (160 devices) load Q1's
+branch with collector-substrate leakage as Q2's devices load E2. Design
+note 28 records the three counts tried. The block run dvbe (schematic)
+put ΔVBE at 125 C 118.5 µV above the line through its 40 C and 100 C
+values at typ and 113.4 µV at fast_hot before the change, and 85.0 µV at
+typ after it.
