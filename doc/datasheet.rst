@@ -427,11 +427,13 @@ power-up must be discarded.
 ------------------
 
 The PTAT core is drawn by a Magic Tcl script and extracted for every macro
-bench. Its bounding box is 229.5 × 183.5 µm (42,097 µm²). The array of
-18 × 18 npn13G2 with its ring of 76 dummies takes 134.0 × 142.2 µm of it.
-R1, R2, the mirror and the loop amplifier are placed beside and above the
-array, and the two cap_cmim capacitors CC and CA lie over it. The picture
-below is generated from the GDS.
+bench. Its bounding box is 242.9 × 246.5 µm (59,870 µm²). The array of
+18 × 18 npn13G2 with its two rings of 160 leakage devices on node A is
+22 × 22 kit cells, 147.4 × 156.4 µm. R1, R2, the mirror and the loop
+amplifier are placed beside and above the array, and the three cap_cmim
+capacitors (CC with its nulling resistor RZ, and CA) lie beside it, so that
+no MIM covers a matched device. The picture below is generated from the
+GDS.
 
 .. figure:: plots/ptat_core_layout.png
 
@@ -442,11 +444,10 @@ area of the whole macro is an estimate. scripts/area_estimate.py sums the
 device areas in the schematic netlists (MOS W × L, resistor body w × l for
 each leg, cap_cmim w × l, npn13G2 at the kit cell's 6.70 × 7.11 µm). It
 scales the MOS and resistor area of the undrawn cells by the drawn core's
-own ratio of layout area to MOS and resistor area, taken outside the
-bipolar array. The array is left out because it is abutted kit cells and
-packs far denser than the rest, and the core's capacitors are left out
-because CC and CA lie over the array. The undrawn cells' capacitors are
-counted at their plate area. The following table lists the sums.
+own ratio of layout area to device area, taken outside the bipolar array.
+The array is left out because it is abutted kit cells and packs far denser
+than the rest. The undrawn cells' capacitors are counted at their plate
+area. The following table lists the sums.
 
 .. list-table::
    :header-rows: 1
@@ -458,10 +459,10 @@ counted at their plate area. The following table lists the sums.
      - cap_cmim (µm²)
      - npn13G2 (µm²)
    * - ptat_core
-     - 6,053
+     - 5,911
      - 402
-     - 4,729
-     - 15,434
+     - 5,065
+     - 23,056
    * - startup
      - 147
      - 0
@@ -474,19 +475,17 @@ counted at their plate area. The following table lists the sums.
      - 0
    * - trim_network
      - 18
-     - 241
-     - 86
+     - 1,688
+     - 193
      - 0
 
-Outside its array the drawn core has 23,042 µm² for 6,455 µm² of MOS and
-resistors, a ratio of 3.57. The undrawn cells hold 993 µm² of MOS and
-resistors, which gives about 3,550 µm² when drawn, and 1,418 µm² of
-capacitors. The macro is therefore estimated at 47,000 µm². The estimate
-leaves out the wiring between the cells and to the pins. It may be low for
-the trim network, whose 126 minimum-length switches take their area from
-contacts and spacing rather than from their gates. The ratio of the whole
-core's bounding box to all its device areas (1.58) was not used, because
-the dense array and the capacitors over it lower it.
+Outside its array the drawn core has 36,814 µm² for 11,378 µm² of MOS,
+resistors and capacitors, a ratio of 3.24. The undrawn cells hold
+2,441 µm² of MOS and resistors, which gives about 7,900 µm² when drawn, and
+1,524 µm² of capacitors. The macro is therefore estimated at 69,300 µm².
+The estimate leaves out the wiring between the cells and to the pins. It
+may be low for the trim network, whose 126 minimum-length switches take
+their area from contacts and spacing rather than from their gates.
 
 8. Behavioural model
 --------------------
