@@ -301,9 +301,18 @@ R_below = 14 R_c + (64 − k) R_f, and the gain is R_total / R_below with
 R_total = 35 R_c + 80 R_f. Code 32 gives exactly 2.5 whatever the ratio of
 the units, and VOUT rises with the code.
 
+The fine units are 8 µm wide, so their contacts, whose temperature
+coefficient is -950 ppm/K against +170 ppm/K for the body, make up about
+10 % of their resistance. The block run trim_drift (``make block-runs``,
+schematic) gives a gain drift of +2.7, -0.4 and -3.6 ppm/K at codes 0, 32
+and 63 at typ, and +0.2, -3.3 and -7.0 ppm/K at fast_hot. A 0.16 pF
+capacitor from VOUT to the middle tap balances the fine string's
+capacitance to the substrate, as the 0.13 pF capacitor from VOUT to FB
+balances FB.
+
 The table below gives the nominal gain computed from the unit resistances
 that xschem/trim_network.py states, R_c = 4.46 kΩ (w = 0.5 µm, l = 8.5 µm)
-and R_f = 87 Ω (w = 2.3 µm, l = 0.5 µm), so R_total = 163.06 kΩ. These
+and R_f = 87 Ω (w = 8 µm, l = 2.405 µm), so R_total = 163.06 kΩ. These
 values contain the end resistance of each unit as the kit's rppd model
 gives it at its nominal sheet resistance. The wiring and the switches are
 left out. The step is the gain's rise from the code below.
@@ -418,8 +427,8 @@ close to the macro. The benches drive VDD through 1 Ω. The supply_shift row
 bounds the DC effect of VDD on VOUT. The rejection of supply ripple has not
 been simulated.
 
-VOUT is valid 20 µs after the end of a 10 µs supply ramp (the powerup
-row). Before then it can lie well above its final value, up to 0.93 V at
+VOUT is valid from 20 µs after the end of a 10 µs supply ramp (the powerup
+row, which takes the largest error from 20 to 30 µs after the ramp's end). Before then it can lie well above its final value, up to 0.93 V at
 fast_hot in the power-up curve of section 10, so readings taken during
 power-up must be discarded.
 
