@@ -9,16 +9,28 @@ import klayout.db as db
 # Layer numbers of the kit's KLayout deck
 LAYERS = {
     "activ":       (1, 0),
+    "gatpoly":     (5, 0),
     "cont":        (6, 0),
     "nsd_block":   (7, 21),
     "metal1":      (8, 0),
     "metal2":      (10, 0),
     "psd":         (14, 0),
+    "via1":        (19, 0),
+    "res":         (24, 0),
+    "trans":       (26, 0),
+    "via2":        (29, 0),
     "metal3":      (30, 0),
     "nwell":       (31, 0),
+    "mim":         (36, 0),
     "pwell_block": (46, 21),
+    "via3":        (49, 0),
     "metal4":      (50, 0),
+    "via4":        (66, 0),
     "metal5":      (67, 0),
+    "topvia1":     (125, 0),
+    "topmetal1":   (126, 0),
+    "polyres":     (128, 0),
+    "topvia2":     (133, 0),
     "topmetal2":   (134, 0),
 }
 

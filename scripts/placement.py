@@ -29,23 +29,24 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds_layers import LAYERS
+
 # ----------------------------------------------------------------------------
 # Kit layers
 # ----------------------------------------------------------------------------
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-TRANS = (26, 0)
-POLYRES = (128, 0)
-RES = (24, 0)
-MIM = (36, 0)
-NWELL = (31, 0)
+ACTIV = LAYERS["activ"]
+GATPOLY = LAYERS["gatpoly"]
+TRANS = LAYERS["trans"]
+POLYRES = LAYERS["polyres"]
+RES = LAYERS["res"]
+MIM = LAYERS["mim"]
+NWELL = LAYERS["nwell"]
 
 # Conductors from gate poly to TopMetal2, each cut joining its two neighbours
-STACK = [("gatpoly", (5, 0)), ("cont", (6, 0)), ("metal1", (8, 0)), ("via1", (19, 0)),
-         ("metal2", (10, 0)), ("via2", (29, 0)), ("metal3", (30, 0)), ("via3", (49, 0)),
-         ("metal4", (50, 0)), ("via4", (66, 0)), ("metal5", (67, 0)), ("topvia1", (125, 0)),
-         ("topmetal1", (126, 0)), ("topvia2", (133, 0)), ("topmetal2", (134, 0))]
+STACK = [(name, LAYERS[name]) for name in
+         ("gatpoly", "cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
+          "via4", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2")]
 LABELS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3", (50, 25): "metal4",
           (67, 25): "metal5", (126, 25): "topmetal1", (134, 25): "topmetal2"}
 
