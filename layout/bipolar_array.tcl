@@ -14,9 +14,12 @@ namespace eval bipolar {
     variable cluster  6
     variable clusters 3
 
-    # Leakage rings around the clusters: 1, 2 or 3 (76, 160 or 252 devices).
-    # The schematic's QL array must have the same count.
+    # Full leakage rings around the clusters (76, 160 or 252 devices for 1,
+    # 2 or 3), then PARTIAL devices centred on each side of one more ring,
+    # an even count because a side has an even number of cells. The
+    # schematic's QL array must have the same count.
     variable rings    2
+    variable partial  6
 
     # Track offsets from a device origin
     variable diode_x  1.50
@@ -25,14 +28,20 @@ namespace eval bipolar {
     variable a_y      2.45
 }
 
+# Grid positions outside the clusters on each side
+proc bipolar::border {} {
+    variable rings
+    variable partial
+    return [expr {$partial > 0 ? $rings + 1 : $rings}]
+}
+
 # Outline of the whole array, leakage rings included
 proc bipolar::size {} {
     variable pitch_x
     variable pitch_y
     variable cluster
     variable clusters
-    variable rings
-    set cells [expr {$cluster * $clusters + 2 * $rings}]
+    set cells [expr {$cluster * $clusters + 2 * [border]}]
     return [list [expr {$cells * $pitch_x}] [expr {$cells * $pitch_y}]]
 }
 
@@ -60,17 +69,26 @@ proc bipolar::load_kit {} {
 # Device array
 # ----------------------------------------------------------------------------
 
-# Device at grid column and row: Q1, Q2 or QL on the outer rings
+# Device at grid column and row: Q1, Q2, QL on the outer rings, or an
+# empty string where the partial ring has a gap
 proc bipolar::kind_at {column row} {
     variable cluster
     variable clusters
     variable rings
-    set last [expr {$cluster * $clusters + 2 * $rings - 1}]
-    if {min($column, $row) < $rings || max($column, $row) > $last - $rings} {
+    variable partial
+    set border [border]
+    set last   [expr {$cluster * $clusters + 2 * $border - 1}]
+    set depth  [expr {min($column, $row, $last - $column, $last - $row)}]
+    if {$depth < $border - $rings} {
+        set along [expr {$row == 0 || $row == $last ? $column : $row}]
+        set start [expr {($last + 1 - $partial) / 2}]
+        return [expr {$along >= $start && $along < $start + $partial ? "QL" : ""}]
+    }
+    if {$depth < $border} {
         return QL
     }
     set centre [expr {$clusters / 2}]
-    if {($column - $rings) / $cluster == $centre && ($row - $rings) / $cluster == $centre} {
+    if {($column - $border) / $cluster == $centre && ($row - $border) / $cluster == $centre} {
         return Q1
     }
     return Q2
@@ -155,20 +173,25 @@ proc bipolar::array {name} {
     variable cluster
     variable clusters
     variable rings
+    variable partial
     variable diode_x
     variable leak_x
     variable tie_x
     variable a_y
 
-    if {$rings < 1 || $rings > 3} {
-        error "bipolar::rings is $rings, not 1, 2 or 3"
+    set border [border]
+    if {$rings < 1 || $border > 3} {
+        error "bipolar::rings is $rings with partial $partial, more than 3 rings or none"
+    }
+    if {$partial % 2 || $partial < 0 || $partial > $cluster * $clusters + 2 * $rings} {
+        error "bipolar::partial is $partial, not an even count that fits a side"
     }
     load_kit
     load $name -silent
-    set last   [expr {$cluster * $clusters + 2 * $rings - 1}]
-    set first  [expr {$clusters / 2 * $cluster + $rings}]
+    set last   [expr {$cluster * $clusters + 2 * $border - 1}]
+    set first  [expr {$clusters / 2 * $cluster + $border}]
     set final  [expr {$first + $cluster - 1}]
-    set inner  [expr {$last - $rings}]
+    set inner  [expr {$last - $border}]
     set width  [expr {($last + 1) * $pitch_x}]
     set height [expr {($last + 1) * $pitch_y}]
 
@@ -177,6 +200,9 @@ proc bipolar::array {name} {
     for {set row 0} {$row <= $last} {incr row} {
         for {set column 0} {$column <= $last} {incr column} {
             set kind [kind_at $column $row]
+            if {$kind eq ""} {
+                continue
+            }
             lassign [place $column $row ${kind}_[dict get $count $kind]] x y
             dict incr count $kind
             if {$kind eq "QL"} {
@@ -200,7 +226,7 @@ proc bipolar::array {name} {
     set bus_high [expr {$height + 1.00}]
     set q1_low   [expr {$first * $pitch_y}]
     set q1_high  [expr {($final + 1) * $pitch_y}]
-    for {set column $rings} {$column <= $inner} {incr column} {
+    for {set column $border} {$column <= $inner} {incr column} {
         set dx [expr {$column * $pitch_x + $origin_x + $diode_x}]
         set x1 [expr {$dx - 0.20}]
         set x2 [expr {$dx + 0.20}]
@@ -213,19 +239,26 @@ proc bipolar::array {name} {
         }
     }
 
-    # Leakage tracks on Metal2 down the ring columns
-    set leak_low  [expr {$origin_y - 0.785}]
-    set leak_high [expr {$last * $pitch_y + $origin_y + $a_y + 0.25}]
+    # Leakage tracks on Metal2 down the ring columns, from their lowest
+    # device to the A track of their highest
     for {set column 0} {$column <= $last} {incr column} {
-        if {$column >= $rings && $column <= $inner} {
+        if {$column >= $border && $column <= $inner} {
             continue
         }
-        set lx [expr {$column * $pitch_x + $origin_x + $leak_x}]
+        set rows {}
+        for {set row 0} {$row <= $last} {incr row} {
+            if {[kind_at $column $row] eq "QL"} {
+                lappend rows $row
+            }
+        }
+        set lx        [expr {$column * $pitch_x + $origin_x + $leak_x}]
+        set leak_low  [expr {[lindex $rows 0] * $pitch_y + $origin_y - 0.785}]
+        set leak_high [expr {[lindex $rows end] * $pitch_y + $origin_y + $a_y + 0.25}]
         box_paint m2 [expr {$lx - 0.20}] $leak_low [expr {$lx + 0.20}] $leak_high
     }
 
     # E2 buses above and below the array
-    set bus_left  [expr {$rings * $pitch_x + $origin_x + $diode_x - 0.20}]
+    set bus_left  [expr {$border * $pitch_x + $origin_x + $diode_x - 0.20}]
     set bus_right [expr {$inner * $pitch_x + $origin_x + $diode_x + 0.20}]
     box_paint m2 $bus_left $bus_low $bus_right 0.00
     box_paint m2 $bus_left $height $bus_right $bus_high

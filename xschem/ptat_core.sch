@@ -111,8 +111,8 @@ keep the leakage bend small} 780 -180 0 0 0.2 0.2 {}
 N 750 0 750 -30 {lab=VSS}
 N 710 -30 710 -80 {lab=E2}
 N 710 -80 750 -80 {lab=E2}
-C {sg13g2_pr/npn13G2.sym} 540 -270 0 0 {name=QL[159:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-T {160 devices in two rings, leakage only,
+C {sg13g2_pr/npn13G2.sym} 540 -270 0 0 {name=QL[183:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+T {184 devices in two rings and part of a third, leakage only,
 load A like Q2's leakage loads E2,
 self-heating off at zero current} 400 -400 0 0 0.2 0.2 {}
 N 560 -300 560 -320 {lab=A}
