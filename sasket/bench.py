@@ -119,18 +119,18 @@ class Session:
 
 
 # The starts of an operating point, in the order tried, each with its name.
-# Source stepping ramps every source from zero, as a slow power-up does,
-# and solved the extracted macro in about a second where gmin stepping from
-# the live nodeset (noopiter) wandered for minutes at typ; gmin stepping and
-# then plain Newton followed by ngspice's own steps solved the few points
-# where source stepping failed.
-STARTS = (("source stepping", "option noopiter gminsteps=0"),
-          ("gmin stepping", "option noopiter"),
-          ("plain Newton", None))
+# With the leakage devices on node A, source stepping failed in 42 of 116
+# line points and 15 of 33 core-loop points of one whole run, each failure
+# costing minutes, while gmin stepping from the live nodeset solved every
+# one of them and every trim point; source stepping, which ramps every
+# source from zero as a slow power-up does, is kept as the last start.
+STARTS = (("gmin stepping", "option noopiter"),
+          ("plain Newton", None),
+          ("source stepping", "option noopiter gminsteps=0"))
 
 # The starts that begin from the nodeset guess; source stepping ignores it,
 # and failed at reltol 1e-6 in every trim point tried.
-FROM_GUESS = STARTS[1:]
+FROM_GUESS = STARTS[:2]
 
 
 def solve(session, analysis, setup=None, starts=STARTS):

@@ -74,17 +74,17 @@ def test_line_sweep_known_answer():
     vout = line.sweep(session)
     assert line.SUPPLIES[0] == 1.08 and line.SUPPLIES[-1] == 1.32 and len(line.SUPPLIES) == 13
     assert np.ptp(vout) * 1e3 == pytest.approx(0.96, abs=1e-9)
-    assert session.commands[:4] == ["reset", "alter vsup dc=1.08", "option noopiter gminsteps=0",
-                                    "op"]
+    assert session.commands[:4] == ["reset", "alter vsup dc=1.08", "option noopiter", "op"]
 
 
 def test_line_alter_is_set_again_after_each_reset():
     session = FakeSession([FALLBACK, SpiceError("op: singular"), "ok\n"] + ["ok\n"] * 12,
                           supply_vout)
     line.sweep(session)
-    assert session.commands[:12] == ["reset", "alter vsup dc=1.08", "option noopiter gminsteps=0",
-                                     "op", "reset", "alter vsup dc=1.08", "option noopiter", "op",
-                                     "reset", "alter vsup dc=1.08", "op", "reset"]
+    assert session.commands[:12] == ["reset", "alter vsup dc=1.08", "option noopiter", "op",
+                                     "reset", "alter vsup dc=1.08", "op", "reset",
+                                     "alter vsup dc=1.08", "option noopiter gminsteps=0", "op",
+                                     "reset"]
 
 
 def test_line_point_from_a_transient_fallback_fails():

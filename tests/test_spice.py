@@ -177,15 +177,15 @@ def test_solve_tries_each_start_once_in_order():
                                "  Note: Transient op started\n", "v(vout) = 0.596\n"])
     reply = solve(session, "op", lambda s: s.command("option temp=25"))
     assert reply == "v(vout) = 0.596\n"
-    assert session.commands == ["reset", "option temp=25", "option noopiter gminsteps=0", "op",
-                                "reset", "option temp=25", "option noopiter", "op",
-                                "reset", "option temp=25", "op"]
+    assert session.commands == ["reset", "option temp=25", "option noopiter", "op",
+                                "reset", "option temp=25", "op",
+                                "reset", "option temp=25", "option noopiter gminsteps=0", "op"]
 
 
 def test_solve_takes_the_first_start_that_converges():
     session = ScriptedSession(["first\n", "second\n", "third\n"])
     assert solve(session, "op") == "first\n"
-    assert session.commands == ["reset", "option noopiter gminsteps=0", "op"]
+    assert session.commands == ["reset", "option noopiter", "op"]
     session = ScriptedSession([SpiceError("op: singular"), "second\n", "third\n"])
     assert solve(session, "op", lambda s: None) == "second\n"
 
