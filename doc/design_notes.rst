@@ -384,7 +384,7 @@ fast_hot and 118.5 µV at typ, about half of it from collector-substrate
 leakage: each of Q2's 288 devices leaks into the substrate at 33 to 42 nA of
 device current, and Q1's branch carried only its own 36 devices' leakage.
 Leakage-only npn13G2 devices, with collector, base and emitter on node A,
-load Q1's branch as Q2's devices load E2. Three counts were tried, each in
+load Q1's branch as Q2's devices load E2. Four counts were tried, each in
 single transfer runs with the core extracted:
 
 - The 76 ring dummies on A, at no area: 0.514 mV at typ, 0.468 mV at
@@ -399,11 +399,20 @@ single transfer runs with the core extracted:
   for over 16 minutes at the first temperature of the transfer, and the
   core bench fell back to a transient at every corner.
 
-The core keeps two rings (160 devices), the smallest count that met the
-row, and grew from 42,097 µm² to 59,870 µm² with CC and CA moved off the
-array (design review, section 4). A scratch deck also put the buffer's
-offset 49 µV above the same kind of line at 125 C (fast_hot), the second
-lever of the plan, which was not needed.
+The repair of the regulated cascode (note 29) then took fast_hot from
+0.494 mV to 0.513 mV with 160 devices (typ 0.385 mV, slow_cold 0.339 mV,
+in a clean-clone CI run that was stopped before its end). The cause was
+not isolated; the old PMOS series device's well on C3, which leaked part of
+M3's current into the substrate at the hot end, is the likely one. Six more
+devices centred on each side of a third ring, 184 in all, gave 0.472 mV at
+fast_hot in a single transfer run, with the 24 added devices appended to
+the extracted netlist of the two-ring core before they were drawn, and the
+core bench found its DC state at all three of its corners. The core
+keeps these 184 devices, the smallest count tried that met the row with
+the repaired cascode. It grew from 42,097 µm² to 66,817 µm², with CC and
+CA moved off the array (design review, section 4). A scratch deck also put
+the buffer's offset 49 µV above the same kind of line at 125 C
+(fast_hot), the second lever of the plan, which was not needed.
 
 29. Regulated cascode out of saturation
 ---------------------------------------

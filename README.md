@@ -134,7 +134,7 @@ The drawn core has the following parts.
 | Part | Arrangement |
 |---|---|
 | Q1, Q2 | 18 × 18 npn13G2 from the kit's cell, nine 6 × 6 clusters with Q1's at the centre, a substrate tie beside every device |
-| QL | two rings of 160 npn13G2 around the clusters with collector, base and emitter on node A, so that their collector-substrate leakage loads Q1's branch as Q2's own loads E2 |
+| QL | 184 npn13G2 around the clusters, two full rings and six devices centred on each side of a third, with collector, base and emitter on node A, so that their collector-substrate leakage loads Q1's branch as Q2's own loads E2 |
 | R1, R2 | one row of 41 rppd units (w = 1 µm, l = 5 µm), R1's four spread so that both centroids fall on the row's middle, a dummy at each end; the rsil section of R1 along the row |
 | M1 to M3 | one common-centroid row M1A M2A M3 M2B M1B with a dummy at each end |
 | ML1, ML2 | loop amplifier pair, four fingers each, interleaved ABBAABBA |
