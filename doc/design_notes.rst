@@ -438,3 +438,16 @@ At 0.5 µA the right-half-plane zero gm(MC)/CA lay near the crossing, and a
 2.6 % at typ and 3.4 % at fast_hot (a scratch deck, not a bench of the
 project). m3_drain then gave MA2 at least 131.7 mV of margin and M3's drain
 within -4.56 to +4.39 mV of A over the three corners.
+
+30. Failed source stepping held up the whole run
+------------------------------------------------
+
+The first clean-clone CI run with 160 leakage devices was stopped after
+48 minutes, with the line bench at typ and 25 C at its seventh supply
+point after 20 minutes and one start-up mismatch sample at slow_cold
+11 minutes into its live operating point. Source stepping, the first start
+of solve(), failed in 42 of the 116 line points and 15 of the 33 core-loop
+points finished by then, each failure costing minutes before gmin stepping
+from the live nodeset solved the point. gmin stepping is now the first
+start, plain Newton the second and source stepping the last, as the trim
+and transfer benches already began. The same line run then took 57 s.
