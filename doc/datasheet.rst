@@ -436,9 +436,10 @@ power-up must be discarded.
 ------------------
 
 The PTAT core is drawn by a Magic Tcl script and extracted for every macro
-bench. Its bounding box is 242.9 × 246.5 µm (59,870 µm²). The array of
-18 × 18 npn13G2 with its two rings of 160 leakage devices on node A is
-22 × 22 kit cells, 147.4 × 156.4 µm. R1, R2, the mirror and the loop
+bench. Its bounding box is 256.2 × 260.8 µm (66,817 µm²). The array of
+18 × 18 npn13G2 with its 184 leakage devices on node A, in two full rings
+and six devices centred on each side of a third, spans 24 × 24 kit cells,
+160.8 × 170.6 µm. R1, R2, the mirror and the loop
 amplifier are placed beside and above the array, and the three cap_cmim
 capacitors (CC with its nulling resistor RZ, and CA) lie beside it, so that
 no MIM covers a matched device. The picture below is generated from the
@@ -471,7 +472,7 @@ area. The following table lists the sums.
      - 5,911
      - 402
      - 5,065
-     - 23,056
+     - 24,200
    * - startup
      - 147
      - 0
@@ -488,10 +489,11 @@ area. The following table lists the sums.
      - 193
      - 0
 
-Outside its array the drawn core has 36,814 µm² for 11,378 µm² of MOS,
-resistors and capacitors, a ratio of 3.24. The undrawn cells hold
-2,441 µm² of MOS and resistors, which gives about 7,900 µm² when drawn, and
-1,524 µm² of capacitors. The macro is therefore estimated at 69,300 µm².
+Outside its 508 kit cells the drawn core has 42,618 µm² for 11,378 µm² of
+MOS, resistors and capacitors, a ratio of 3.75, which also counts the
+empty places of the third ring. The undrawn cells hold 2,441 µm² of MOS
+and resistors, which gives about 9,100 µm² when drawn, and 1,524 µm² of
+capacitors. The macro is therefore estimated at 77,500 µm².
 The estimate leaves out the wiring between the cells and to the pins. It
 may be low for the trim network, whose 126 minimum-length switches take
 their area from contacts and spacing rather than from their gates.
