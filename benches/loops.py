@@ -16,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import ROOT, Session, deck, environment, report, solve  # noqa: E402
+from sasket.bench import ROOT, STARTS, Session, deck, environment, report, solve  # noqa: E402
 from sasket.measure import check_alive, loop_gain, loop_margins     # noqa: E402
 from sasket.netlist import break_net, drivers, node_name            # noqa: E402
 from sasket.spice import read_table                                 # noqa: E402
@@ -30,6 +30,11 @@ XB    SUP VOUT SMP bench_top
 """
 
 TOP = [("XB", "bench_top"), ("XDUT", "sasket")]
+
+# A loop broken at its probe starts from source stepping: from the live
+# nodeset, gmin stepping took 26 minutes for the auxiliary loop at
+# fast_cold, where source stepping gave the same operating point in 31 s.
+SOURCE_FIRST = STARTS[2:] + STARTS[:2]
 
 
 def probe_loop(env, name, chain, net, instances, sample):
@@ -60,13 +65,13 @@ def probe_loop(env, name, chain, net, instances, sample):
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
-        solve(session, "op")
+        solve(session, "op", starts=SOURCE_FIRST)
         check_alive([float(env["SIGNOFF_TEMP"])], [session.value("v(vout)")])
         runs = {}
         for kind, (volts, amps) in {"v": (1, 0), "i": (0, 1)}.items():
             session.command(f"alterparam loop_v={volts}")
             session.command(f"alterparam loop_i={amps}")
-            solve(session, "ac dec 40 10 1g")
+            solve(session, "ac dec 40 10 1g", starts=SOURCE_FIRST)
             table = folder / f"{name}_{kind}.txt"
             session.command(f"wrdata {table.name} v({forward}) v({back}) i({source})")
             runs[kind] = read_table(table, [f"v({forward})", f"v({back})", f"i({source})"])
