@@ -95,19 +95,21 @@ as such) or the drawn core's own row. A row of the specification carries
 the specification's limit, and the other rows carry the project's. The
 typical figure is taken at the typ corner (tt, 1.20 V, 25 C), and for a row
 with samples it is the worst sample there. The worst figure is the worst
-over the row's corners. Figures come from two runs on the same sources:
+over the row's corners. Figures come from one clean-clone run of
+``.ci/run`` on these sources:
 
-- Run R is one whole ``signoff run signoff/sasket.toml --release``, whose
-  spec check took 1402 s on 8 cores. Every macro bench in it simulated the
-  PTAT core extracted from its drawn layout, with the start-up, buffer and
-  trim network as schematics, and the model bench set the model's
-  parameters from operating points of that macro (section 8).
-- Run C is one whole ``signoff run signoff/ptat_core.toml`` on the GDS that
-  ``make layout`` writes.
+- Run R is its whole ``signoff run signoff/sasket.toml``, whose spec check
+  took 2753 s on 8 cores. Every macro bench in it simulated the PTAT core
+  extracted from its drawn layout, with the start-up, buffer and trim
+  network as schematics, and the model bench set the model's parameters
+  from operating points of that macro (section 8).
+- Run C is its whole ``signoff run signoff/ptat_core.toml`` on the GDS
+  that ``make layout`` writes.
 
 Benches that sweep temperature run at typ, slow_cold and fast_hot, and the
 others at all five corners (typ, slow_cold, slow_hot, fast_cold and
-fast_hot), which Architecture, section 5 describes.
+fast_hot), which Architecture, section 5 describes. startup_mismatch runs
+at slow_cold and slow_hot only.
 
 .. list-table::
    :header-rows: 1
@@ -123,104 +125,104 @@ fast_hot), which Architecture, section 5 describes.
      - Status
    * - function_typ, VOUT slope at code 32
      - 1.92 to 2.08 mV/K
-     - 2.0003 mV/K
-     - 2.0003 mV/K
+     - 1.9988 mV/K
+     - 1.9988 mV/K
      - typ
      - extracted core
      - R
      - met
    * - function_corners, VOUT at 25 C, code 32
      - 575 to 620 mV
-     - 596.39 mV
-     - 594.85 mV and 597.76 mV
+     - 596.67 mV
+     - 595.20 mV and 597.99 mV
      - slow_cold and fast_hot
      - extracted core
      - R
      - met
    * - linearity, deviation from the best-fit line over -40 to 125 C
      - ≤ 1.0 mV
-     - 0.656 mV
-     - 0.764 mV
+     - 0.341 mV
+     - 0.472 mV
      - fast_hot
      - extracted core
      - R
      - met
    * - linearity_stretch, the same deviation (stretch)
      - ≤ 0.5 mV
-     - 0.656 mV
-     - 0.764 mV
+     - 0.341 mV
+     - 0.472 mV
      - fast_hot
      - extracted core
      - R
-     - missed
+     - met
    * - trim_error, after a one-point trim at 25 C, 12 samples a corner
      - ≤ 2.5 C
-     - 1.02 C
-     - 1.47 C
-     - fast_hot, sample 11
+     - 1.46 C
+     - 1.53 C
+     - slow_cold, sample 12
      - extracted core
      - R
      - met
    * - untrimmed_error, at code 32, 12 samples a corner (reported)
      - none
-     - 8.60 C
-     - 9.83 C (least 0.26 C)
-     - fast_hot
+     - 8.08 C
+     - 9.23 C (least 0.45 C)
+     - slow_cold
      - extracted core
      - R
      - reported
    * - loop_ugf, buffer loop unity crossing
      - ≥ 1 MHz
-     - 1.73 MHz
-     - 1.45 MHz
+     - 1.69 MHz
+     - 1.42 MHz
      - slow_hot
      - extracted core
      - R
      - met
    * - phase_margin, buffer loop
      - ≥ 55 deg
-     - 64.3 deg
-     - 60.2 deg
+     - 67.0 deg
+     - 62.8 deg
      - fast_hot
      - extracted core
      - R
      - met
    * - buffer_gain_margin, buffer loop (project row)
      - ≥ 10 dB
-     - 18.2 dB
-     - 16.0 dB
-     - fast_hot
+     - 18.5 dB
+     - 17.3 dB
+     - slow_hot
      - extracted core
      - R
      - met
    * - kick_settling, VOUT error 2 µs after the sampling kick
      - ≤ 1 mV
-     - 0.0084 mV
-     - 0.0084 mV
+     - 0.0085 mV
+     - 0.0085 mV
      - typ
      - extracted core
      - R
      - met
    * - supply_shift, VOUT across 1.08 to 1.32 V at -40, 25 and 125 C
      - ≤ 2 mV
-     - 0.307 mV
-     - 0.456 mV
+     - 0.188 mV
+     - 0.494 mV
      - fast_hot, 125 C
      - extracted core
      - R
      - met
-   * - powerup, VOUT error 20 µs after a 10 µs supply ramp
+   * - powerup, largest VOUT error 20 to 30 µs after a 10 µs supply ramp
      - ≤ 1 mV
-     - 0.011 mV
-     - 0.414 mV
+     - 0.016 mV
+     - 0.481 mV
      - slow_hot
      - extracted core
      - R
      - met
    * - supply_current, settled, code 32, load connected
      - ≤ 120 µA
-     - 113.1 µA
-     - 113.1 µA
+     - 112.85 µA
+     - 112.85 µA
      - typ
      - extracted core
      - R
@@ -228,32 +230,40 @@ fast_hot), which Architecture, section 5 describes.
    * - core_phase_margin, PTAT core loop
      - ≥ 55 deg
      - 65.6 deg
-     - 64.2 deg
+     - 64.1 deg
      - fast_cold
      - extracted core
      - R
      - met
    * - aux_phase_margin, regulated-cascode loop (project row)
      - ≥ 55 deg
-     - 100.8 deg
-     - 97.3 deg
+     - 121.7 deg
+     - 120.1 deg
      - fast_cold
      - extracted core
      - R
      - met
    * - startup, VOUT error after a slow ramp and from each held state
      - ≤ 1 mV
-     - 0.034 mV
-     - 0.231 mV
+     - 0.010 mV
+     - 0.104 mV
      - slow_cold
+     - extracted core
+     - R
+     - met
+   * - startup_mismatch, the same with 8 mismatch samples (project row)
+     - ≤ 1 mV
+     - none
+     - 0.357 mV
+     - slow_cold, sample 2
      - extracted core
      - R
      - met
    * - core_slope, VPTAT slope of the core alone (project row)
      - 0.768 to 0.832 mV/K
-     - 0.7994 mV/K
-     - 0.8029 mV/K
-     - fast_hot
+     - 0.7988 mV/K
+     - 0.7959 mV/K
+     - slow_cold
      - extracted core
      - C
      - met
@@ -267,22 +277,22 @@ fast_hot), which Architecture, section 5 describes.
      - met
    * - model_trim_error, mean plus 3σ after trim, 40 samples
      - ≤ 2.5 C
-     - 1.51 C
-     - 1.51 C (worst sample 1.86 C)
+     - 2.10 C
+     - 2.10 C
      - typ only
      - model
      - R
      - met
    * - core_area, PTAT core bounding box (reported)
      - none
-     - 42,097 µm²
-     - 42,097 µm²
+     - 66,817 µm²
+     - 66,817 µm²
      - none
      - layout
      - R
      - reported
 
-In run R the trim error was at most 0.85 C at slow_cold, and no sample was
+In run R the trim error was at most 1.17 C at fast_hot, and no sample was
 lost at any corner. The untrimmed error spans the 36 samples of all three
 corners. The drawn core's bounding box is given in section 7.
 
@@ -397,7 +407,7 @@ shares at once, and VOUT drops by about VOUT × 4/14 (170 mV at 25 C, 229 mV
 at 125 C) before the buffer restores it. The output stage sources the
 recovery current. In run R VOUT settled to within 1 mV of its final value
 in 0.21 µs (fast_cold) to 0.34 µs (fast_hot), well inside the 2 µs of the
-kick_settling row, and its error at 2 µs was at most 0.0084 mV.
+kick_settling row, and its error at 2 µs was at most 0.0085 mV.
 
 Note that the recovery overshoots. In the kick curves of section 10 VOUT
 falls by 118 mV (slow_cold) to 219 mV (fast_hot), rises 61 mV (fast_cold)
@@ -544,7 +554,7 @@ parameter with its default and its value at typ in run R.
    * - area_error
      - dQ, error of that ratio, with the mirror's ratio error
      - 0
-     - 1.127 %
+     - 1.125 %
    * - nf, tnom
      - emission coefficient at tnom, the kit's
      - 1.018, 27 C
@@ -552,23 +562,23 @@ parameter with its default and its value at typ in run R.
    * - tnf
      - linear temperature term of n
      - 1.5e-4 /K
-     - 170.8e-6 /K
+     - 168.3e-6 /K
    * - tnf2
      - quadratic temperature term of n
      - 0
-     - 0.054e-6 /K²
+     - 0.017e-6 /K²
    * - core_gain, tref
      - K0, (I3/I1)(R2/R1) at tref
      - 4.386, 25 C
-     - 4.3579, 25 C
+     - 4.3599, 25 C
    * - gain_tc1
      - linear temperature term of K
      - 0
-     - -169.8e-6 /K
+     - -172.3e-6 /K
    * - gain_tc2
      - quadratic temperature term of K
      - 0
-     - 0.042e-6 /K²
+     - 0.056e-6 /K²
    * - core_offset
      - VOS_core, loop amplifier offset at the ΔVBE node
      - 0
@@ -580,11 +590,11 @@ parameter with its default and its value at typ in run R.
    * - tap_first
      - R_below / R_total at code 0
      - 0.41667
-     - 0.41707
+     - 0.41708
    * - tap_step
      - fall of R_below / R_total per code
      - 5.09e-4
-     - 5.324e-4
+     - 5.328e-4
    * - rout
      - output resistance
      - 1 Ω
@@ -616,12 +626,14 @@ at 25 C to 0.203 mV and the model keeps its 25 C value.
 
 At each of the 40 mismatch samples at typ, the same bench takes the
 sample's parameters from its own draw and reports the model's error after
-the 25 C trim over -40 to 125 C. The mean plus three sigma is 1.51 C
-(model_trim_error, limit 2.5 C), the worst sample reads 1.86 C, and the
-chosen codes run from 15 to 48. The buffer offset spreads from -3.11 mV to
-1.89 mV over the samples (σ 0.97 mV), the loop amplifier offset from
--0.16 mV to 0.46 mV (σ 0.14 mV), and dQ from -2.20 % to 4.81 %
-(σ 1.78 %). The curve of section 10 shows every sample.
+the 25 C trim over -40 to 125 C. The mean plus three sigma is 2.10 C
+(model_trim_error, limit 2.5 C), the worst sample reads 1.80 C, and the
+chosen codes run from 14 to 48. The buffer offset spreads from -1.89 mV to
+2.44 mV over the samples (σ 0.90 mV), the loop amplifier offset from
+-0.34 mV to 0.83 mV (σ 0.27 mV), and dQ from -2.70 % to 4.32 %
+(σ 1.56 %). The loop amplifier offset's spread grew from σ 0.14 mV in the
+release run before the leakage devices and the repaired cascode; its
+cause has not been traced. The curve of section 10 shows every sample.
 
 A planted fault checks that the model row sees a circuit slip: MP2, one
 device of the buffer's input pair, is drawn at w = 16 µm against 20 µm.
@@ -634,8 +646,6 @@ three sigma rose to 11.2 C, so model_trim_error fails.
 
 The following items are not met or were not run.
 
-- linearity_stretch is missed. Run R read 0.764 mV at fast_hot against the
-  stretch goal of 0.5 mV. The row is a stretch goal and gates nothing.
 - The macro's area is an estimate (section 7), because only the core is
   drawn. The start-up, the buffer and the trim network are simulated as
   schematics with estimated wire loads.

@@ -351,19 +351,22 @@ core extracted.
      - ``make block-runs`` m3_drain at slow_cold, typ and fast_hot: MA2
        margin 273.4, 203.5 and 131.7 mV; M3's drain within 2.70 to 4.39,
        -1.13 to 0.03 and -4.56 to -3.38 mV of A; aux_phase_margin in CI
+       at least 120.1 deg (fast_cold)
    * - 24
      - Start-up was never simulated with mismatch.
      - a start-up failure in silicon
      - the project's row startup_mismatch, the startup bench over 8
        fixed-seed samples at slow_cold and slow_hot
-     - that row in CI
+     - that row in CI: at most 0.357 mV (slow_cold, sample 2) and
+       0.112 mV at slow_hot, every sample started
    * - 25
      - powerup was read at one instant, 3 µs from a failing reading.
      - passes on timing, not on margin
      - the largest error from 30 to 40 µs after the ramp starts; the
        tail boost was not kept after the release, because the window
        left more than half of the limit free
-     - powerup at every corner in CI; tests/test_measure.py and
+     - powerup in CI: 0.481 mV at slow_hot, 0.405 mV at slow_cold and at
+       most 0.021 mV at the other corners; tests/test_measure.py and
        tests/test_benches.py with known windows
    * - 26
      - The fine trim units were a third contact, so codes 0 and 63
@@ -407,4 +410,7 @@ branch with collector-substrate leakage as Q2's devices load E2. Design
 note 28 records the three counts tried. The block run dvbe (schematic)
 put ΔVBE at 125 C 118.5 µV above the line through its 40 C and 100 C
 values at typ and 113.4 µV at fast_hot before the change, and 85.0 µV at
-typ after it.
+typ and 83.2 µV at fast_hot with two rings (160 devices). The core now
+carries 184 devices, and the CI run of the README's results met
+linearity_stretch at all three corners: 0.341 mV at typ, 0.290 mV at
+slow_cold and 0.472 mV at fast_hot.

@@ -30,51 +30,46 @@ The macro's rows are judged by `signoff run signoff/sasket.toml`, whose
 benches simulate the whole macro with the PTAT core extracted from its
 drawn layout (`make extracted`) and the start-up, buffer and trim network as
 schematics. The table below gives the worst figure of each row over its
-locked corners. Column E comes from one whole `signoff run
-signoff/sasket.toml --release` on these sources (spec check 1402 s on 8
-cores, every row met, verdict below), in which every macro bench simulated
-the extracted core and the model bench set the Verilog-A model's
-parameters from that macro. Column S comes from the
-schematic core, before the macro took the extracted one: `signoff sim`
-runs of single benches at each corner, and a whole run of `make test` for
-trim_error that was read while four of its 36 samples were still running.
+locked corners, all from one clean-clone run of `.ci/run` on these sources
+with an empty HOME (the spec check of `signoff run signoff/sasket.toml`
+took 2753 s on 8 cores). Every macro bench in it simulated the extracted
+core, and the model bench set the Verilog-A model's parameters from that
+macro.
 
-| Row | Limit | Worst, core extracted (E) | Corner (E) | Worst, schematic core (S) | Status |
-|---|---|---|---|---|---|
-| function_typ, VOUT slope at code 32 | 1.92 to 2.08 mV/K | 2.0003 mV/K | typ | 2.0003 mV/K | met |
-| function_corners, VOUT at 25 C | 575 to 620 mV | 594.85 to 597.76 mV | slow_cold, fast_hot | 594.85 to 597.75 mV | met |
-| linearity, deviation from the fitted line | ≤ 1.0 mV, core extracted | 0.764 mV | fast_hot | 0.766 mV | met |
-| trim_error, after a 25 C trim, 12 samples at each of three corners | ≤ 2.5 C | 1.47 C, all 36 samples | fast_hot, sample 11 | 1.65 C in 32 of 36 samples | met |
-| loop_ugf | ≥ 1 MHz | 1.45 MHz | slow_hot | 1.45 MHz | met |
-| phase_margin | ≥ 55 deg | 60.2 deg | fast_hot | 60.1 deg | met |
-| kick_settling | ≤ 1 mV | 0.0084 mV | typ | 0.009 mV | met |
-| supply_shift | ≤ 2 mV | 0.456 mV | fast_hot, 125 C | 0.454 mV | met |
-| powerup | ≤ 1 mV | 0.414 mV | slow_hot | 0.409 mV | met |
-| supply_current | ≤ 120 µA | 113.1 µA | typ | 113.1 µA | met |
-| core_phase_margin | ≥ 55 deg | 64.2 deg | fast_cold | 66.3 deg, run at slow_cold only | met |
-| startup | ≤ 1 mV | 0.231 mV | slow_cold | 0.099 mV at four corners before design note 24; 0.031 mV at fast_cold after it | met |
-| aux_phase_margin (project row) | ≥ 55 deg | 97.3 deg | fast_cold | not recorded | met |
-| buffer_gain_margin (project row) | ≥ 10 dB | 16.0 dB | fast_hot | 15.7 dB | met |
-| linearity_stretch (stretch goal) | ≤ 0.5 mV | 0.764 mV | fast_hot | 0.766 mV | missed, a stretch goal |
-| model_agreement, Verilog-A model against the macro over -40 to 125 C | ≤ 1 mV, typ | 0.429 mV (model against extracted core) | typ | not run | met |
-| model_trim_error, model error after trim, mean + 3σ of 40 samples | ≤ 2.5 C, typ | 1.51 C (model), worst sample 1.86 C | typ | not run | met |
-| core_area (reported) | none | 42,097 µm² (drawn core) | | | reported |
+| Row | Limit | Worst, core extracted | Corner | Status |
+|---|---|---|---|---|
+| function_typ, VOUT slope at code 32 | 1.92 to 2.08 mV/K | 1.9988 mV/K | typ | met |
+| function_corners, VOUT at 25 C | 575 to 620 mV | 595.20 to 597.99 mV | slow_cold, fast_hot | met |
+| linearity, deviation from the fitted line | ≤ 1.0 mV | 0.472 mV | fast_hot | met |
+| linearity_stretch (stretch goal) | ≤ 0.5 mV | 0.472 mV | fast_hot | met |
+| trim_error, after a 25 C trim, 12 samples at each of three corners | ≤ 2.5 C | 1.53 C, all 36 samples | slow_cold, sample 12 | met |
+| loop_ugf | ≥ 1 MHz | 1.42 MHz | slow_hot | met |
+| phase_margin | ≥ 55 deg | 62.8 deg | fast_hot | met |
+| kick_settling | ≤ 1 mV | 0.0085 mV | typ | met |
+| supply_shift | ≤ 2 mV | 0.494 mV | fast_hot, 125 C | met |
+| powerup, worst error from 30 to 40 µs after the ramp starts | ≤ 1 mV | 0.481 mV | slow_hot | met |
+| supply_current | ≤ 120 µA | 112.85 µA | typ | met |
+| core_phase_margin | ≥ 55 deg | 64.1 deg | fast_cold | met |
+| startup | ≤ 1 mV | 0.104 mV | slow_cold | met |
+| startup_mismatch (project row), 8 samples at each slow corner | ≤ 1 mV | 0.357 mV | slow_cold, sample 2 | met |
+| aux_phase_margin (project row) | ≥ 55 deg | 120.1 deg | fast_cold | met |
+| buffer_gain_margin (project row) | ≥ 10 dB | 17.3 dB | slow_hot | met |
+| model_agreement, Verilog-A model against the macro over -40 to 125 C | ≤ 1 mV, typ | 0.429 mV (model against extracted core) | typ | met |
+| model_trim_error, model error after trim, mean + 3σ of 40 samples | ≤ 2.5 C, typ | 2.10 C (model) | typ | met |
+| core_area (reported) | none | 66,817 µm² (drawn core) | | reported |
 
-In the same run (E) linearity read 0.656 mV at typ, 0.623 mV at slow_cold
-and 0.764 mV at fast_hot; trim_error was at most 1.02 C at typ, 0.85 C at
-slow_cold and 1.47 C at fast_hot, with no sample lost, and the untrimmed
-error at code 32, which has no limit, spread from 0.26 to 9.83 C over the
-36 samples; the kick settled to within 1 mV of its final value in at most
-0.34 µs (fast_hot); startup read at most 0.231 mV over the ramp, the
-zero-current start and the three held states at every corner. The planted
-start-up fault, the start-up's pull-down removed, was caught by powerup at
-four corners (460 to 775 mV; fast_hot read 0.015 mV) and by startup at all
-five (1.70 mV at fast_hot, 461 to 781 mV at the others).
+In the same run linearity read 0.341 mV at typ, 0.290 mV at slow_cold and
+0.472 mV at fast_hot. trim_error was at most 1.46 C at typ, 1.53 C at
+slow_cold and 1.17 C at fast_hot, with no sample lost, and the untrimmed
+error at code 32, which has no limit, spread from 0.45 to 9.23 C over the
+36 samples. The kick settled to within 1 mV of its final value in at most
+0.34 µs (fast_hot). startup read at most 0.104 mV over the ramp, the
+zero-current start and the three held states at every corner, and at most
+0.357 mV over the 16 mismatch samples of startup_mismatch. powerup reads
+the largest error from 30 to 40 µs after the supply ramp starts, which is
+20 to 30 µs after it ends.
 
-The planted buffer fault, one device of the buffer's input pair drawn at
-w = 16 µm against 20 µm, gave a buffer offset of -11.86 mV to the model
-bench and failed model_trim_error (11.2 C). The release run ended in
-SIGNOFF PASS, with all three planted faults of the configuration caught.
+FAULTS_PARAGRAPH
 
 The datasheet, doc/datasheet.rst, gives every row with its typical and
 worst figure, the trim codes, application notes for the ADC load, the area
@@ -82,24 +77,26 @@ and the model's parameters, with its curves in doc/plots (`make plots`).
 signoff/pending, which CI prints, is empty, because every part of the
 specification is built and every binding row is met. The design failures
 met on the way, with their causes and fixes, are in doc/design_notes.rst,
-and the review of the plan with the run that covers each finding, the
-block runs and the corner crossings are in doc/design_review.rst.
+and the reviews of the plan and of the signed-off macro, with the run that
+covers each finding, the block runs and the corner crossings, are in
+doc/design_review.rst.
 
 ### 1.1 Drawn and extracted core
 
-The following figures come from one whole `signoff run
-signoff/ptat_core.toml` and from `make layout-rules`, both on the GDS that
+The following figures come from the same run's `signoff run
+signoff/ptat_core.toml` and `make layout-rules`, both on the GDS that
 `make layout` writes.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation (density rules off for a block) |
-| LVS, Magic and netgen | match, 394 devices (76 shorted dummy npn13G2 and the dummy MOS and rppd units dropped) and 7 ports |
-| core_slope, VPTAT slope of the core alone | 0.7994 mV/K at typ, 0.8029 mV/K at fast_hot (limit 0.768 to 0.832), extracted |
-| Area | 229.5 × 183.5 µm, 42,097 µm² |
+| LVS, Magic and netgen | match, 578 devices and 7 ports, the 184 leakage devices QL included |
+| core_slope, VPTAT slope of the core alone | 0.7988 mV/K at typ, 0.7959 mV/K at slow_cold, 0.8025 mV/K at fast_hot (limit 0.768 to 0.832), extracted |
+| Placement, own script | centroids of Q1 and Q2, R1 and R2, M1 to M3, ML1 and ML2 coincide (0 µm, limit 0.5 µm); 184 ring devices; no MIM over a matched group |
+| Area | 256.2 × 260.8 µm, 66,817 µm² |
 | LU.b, own measurement | 14.15 µm of margin (largest N+ to tie distance 5.85 µm) |
 | Spacing beside wide lines, own measurement | smallest margin 0.135 µm (Metal2); no place applies on Metal4, Metal5 or the 10 µm and TopMetal2 rules |
-| Planted layout fault (one R2 unit drawn into R1) | caught by LVS |
+| Planted layout faults | one R2 unit drawn into R1, caught by LVS; R1's four units bunched at one end of the row, caught by r_centroid (36.9 µm) |
 
 ## 2. Blocks
 
