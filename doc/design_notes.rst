@@ -451,3 +451,17 @@ points finished by then, each failure costing minutes before gmin stepping
 from the live nodeset solved the point. gmin stepping is now the first
 start, plain Newton the second and source stepping the last, as the trim
 and transfer benches already began. The same line run then took 57 s.
+
+31. Wider spread of the model's error after trim
+------------------------------------------------
+
+With the leakage devices, the repaired cascode and the new trim units, the
+model bench's mean plus three sigma over its 40 samples at typ rose from
+1.51 C to 2.10 C (limit 2.5 C), while its worst sample fell from 1.86 C to
+1.80 C and the transistor trim_error stayed at most 1.53 C over its 36
+samples. The σ of the core offset that the bench reads from each sample
+doubled, from 0.14 mV to 0.27 mV, and the buffer offset's fell from
+0.97 mV to 0.90 mV. The cause of the wider core offset has not been
+traced; the auxiliary amplifier's new input pair (2 × 20 µm each) is the
+first suspect, because its offset now sets C3 against A where the old
+cascode barely regulated.
