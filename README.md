@@ -74,8 +74,12 @@ FAULTS_PARAGRAPH
 The datasheet, doc/datasheet.rst, gives every row with its typical and
 worst figure, the trim codes, application notes for the ADC load, the area
 and the model's parameters, with its curves in doc/plots (`make plots`).
-signoff/pending, which CI prints, is empty, because every part of the
-specification is built and every binding row is met. The design failures
+Every part of the specification is built and every binding row is met.
+signoff/pending, which CI prints, holds one item of the project's own,
+which gates no row: the regulated-cascode loop's gain rises in phase from
+0 deg at low frequency, so the margin that aux_phase_margin reads (about
+120 deg) has not been reviewed for such a loop, although a current step
+into C3 settles with at most 3.4 % of undershoot. The design failures
 met on the way, with their causes and fixes, are in doc/design_notes.rst,
 and the reviews of the plan and of the signed-off macro, with the run that
 covers each finding, the block runs and the corner crossings, are in
