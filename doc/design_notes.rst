@@ -465,3 +465,11 @@ doubled, from 0.14 mV to 0.27 mV, and the buffer offset's fell from
 traced; the auxiliary amplifier's new input pair (2 × 20 µm each) is the
 first suspect, because its offset now sets C3 against A where the old
 cascode barely regulated.
+
+In the next clean-clone run, with loops starting from source stepping, one
+trim sample at slow_cold took 28.4 minutes against signoff's default limit
+of 30 minutes for one run, each of its 30 operating points at reltol 1e-6
+taking about a minute with the 184 leakage devices, and the kick's
+transient at fast_cold had taken 21 minutes in the run before. The trim and
+kick benches therefore allow a run an hour (``minutes = 60``); no figure or
+row changed.
