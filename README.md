@@ -30,9 +30,10 @@ The macro's rows are judged by `signoff run signoff/sasket.toml`, whose
 benches simulate the whole macro with the PTAT core extracted from its
 drawn layout (`make extracted`) and the start-up, buffer and trim network as
 schematics. The table below gives the worst figure of each row over its
-locked corners, all from one clean-clone run of `.ci/run` on these sources
-with an empty HOME (the spec check of `signoff run signoff/sasket.toml`
-took 2753 s on 8 cores). Every macro bench in it simulated the extracted
+locked corners, all from one clean-clone run of `.ci/run` with an empty
+HOME, on these sources before the trim and kick runs were allowed an hour
+each, which changes no figure (the spec check of `signoff run signoff/sasket.toml`
+took 2438 s on 8 cores). Every macro bench in it simulated the extracted
 core, and the model bench set the Verilog-A model's parameters from that
 macro.
 
@@ -69,7 +70,12 @@ zero-current start and the three held states at every corner, and at most
 the largest error from 30 to 40 µs after the supply ramp starts, which is
 20 to 30 µs after it ends.
 
-FAULTS_PARAGRAPH
+The run ended in SIGNOFF PASS for both configurations, with every planted
+fault caught. The start-up's pull-down removed was caught by powerup at
+four corners (up to 582.9 mV; one corner read 0.025 mV) and, with the slow
+ramp, by startup at four corners (up to 777.8 mV; one read 0.38 mV). One
+device of the buffer's input pair drawn at w = 16 µm against 20 µm failed
+model_trim_error with 11.83 C. The whole `.ci/run` took 3155 s.
 
 The datasheet, doc/datasheet.rst, gives every row with its typical and
 worst figure, the trim codes, application notes for the ADC load, the area
