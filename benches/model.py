@@ -20,7 +20,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sasket.bench import (MACRO, Session, dc_point, deck, environment, report,  # noqa: E402
-                          set_code)
+                          set_code, temperature_sweep)
 from sasket.measure import check_alive, choose_code, ideal_vout, temperature_error  # noqa: E402
 from sasket.model import (MID_CODE, TREF, agreement, block_figures, gain_curve,  # noqa: E402
                           model_card, pair_fit, tap_line)
@@ -161,10 +161,7 @@ def model(env):
 
         figures = {}
         if not population:
-            vout_macro = np.array([dc_point(macro, temp, code, vdd, {"vout": "v(vout)"})["vout"]
-                                   for temp in MACRO_SWEEP])
-            np.savetxt(folder / "macro_trimmed.txt", np.column_stack([MACRO_SWEEP, vout_macro]),
-                       fmt="%.10e", header="temp v(vout)", comments=" ")
+            vout_macro = temperature_sweep(macro, MACRO_SWEEP, code, vdd, "macro_trimmed")
             check_alive(MACRO_SWEEP, vout_macro, reach=DEAD)
             shared = np.isin(SWEEP, MACRO_SWEEP)
             figures["agreement_mv"] = agreement(temps[shared], vout_model[shared],

@@ -17,27 +17,20 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import MACRO, Session, dc_point, deck, environment, report  # noqa: E402
+from sasket.bench import (MACRO, Session, deck, environment, report,  # noqa: E402
+                          temperature_sweep)
 from sasket.measure import check_alive, transfer_figures               # noqa: E402
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 MID_CODE = 32
 
 
-def sweep(session, vdd, temps=TEMPS):
-    """VOUT at each temperature, written to transfer.txt as a wrdata table."""
-    vout = np.array([dc_point(session, temp, MID_CODE, vdd, {"vout": "v(vout)"})["vout"]
-                     for temp in temps])
-    np.savetxt(Path(session.folder) / "transfer.txt", np.column_stack([temps, vout]),
-               fmt="%.10e", header="temp-sweep v(vout)", comments=" ")
-    return vout
-
-
 def transfer(env):
     session = Session(deck("transfer: VOUT over -40 to 125 C at code 32", env, MACRO),
                       env["SIGNOFF_DIR"], "transfer")
     try:
-        vout = sweep(session, float(env["SIGNOFF_VDD"]))
+        vout = temperature_sweep(session, TEMPS, MID_CODE, float(env["SIGNOFF_VDD"]),
+                                 "transfer")
     finally:
         session.close()
     check_alive(TEMPS, vout)

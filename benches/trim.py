@@ -16,7 +16,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import MACRO, Session, dc_point, deck, environment, report  # noqa: E402
+from sasket.bench import (MACRO, Session, dc_point, deck, environment,  # noqa: E402
+                          report, temperature_sweep)
 from sasket.measure import (check_alive, choose_code,                  # noqa: E402
                             ideal_vout, temperature_error)
 
@@ -40,9 +41,7 @@ TRIMMED_TEMPS = np.append(np.arange(-40.0, 120.1, 10.0), 125.0)
 
 
 def sweep(session, code, vdd, name, temps):
-    vout = np.array([vout_at(session, temp, code, vdd) for temp in temps])
-    np.savetxt(Path(session.folder) / f"{name}.txt", np.column_stack([temps, vout]),
-               fmt="%.10e", header="temp v(vout)", comments=" ")
+    vout = temperature_sweep(session, temps, code, vdd, name)
     check_alive(temps, vout, reach=DEAD)
     return abs(temperature_error(temps, vout))
 

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from sasket.measure import MeasureError
 from sasket.netlist import NetlistError
 from sasket.spice import DC_OPTIONS, FALLBACK, FATAL, SpiceError, check_tight, tolerances
@@ -194,6 +196,15 @@ def dc_point(session, temp, code, vdd, probes):
     solve(session, "op", setup, FROM_GUESS)
     check_tight(tolerances(session.command("option")))
     return {name: session.value(expression) for name, expression in probes.items()}
+
+
+def temperature_sweep(session, temps, code, vdd, name, probe="v(vout)"):
+    """probe at each temperature by dc_point, also written to NAME.txt as a wrdata table."""
+    values = np.array([dc_point(session, temp, code, vdd, {"value": probe})["value"]
+                       for temp in temps])
+    np.savetxt(Path(session.folder) / f"{name}.txt", np.column_stack([temps, values]),
+               fmt="%.10e", header=f"temp-sweep {probe}", comments=" ")
+    return values
 
 
 def report(name, compute):

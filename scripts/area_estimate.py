@@ -121,7 +121,8 @@ def main(argv):
 
     print()
     print(f"drawn core       {width:.1f} x {height:.1f} um = {core_box:.0f} um2")
-    print(f"bipolar array    {array:.0f} um2, {array / (NPN_CELL[0] * NPN_CELL[1]):.0f} kit cells")
+    cells_drawn = array / (NPN_CELL[0] * NPN_CELL[1])
+    print(f"bipolar array    {array:.0f} um2, {cells_drawn:.0f} kit cells")
     print(f"core outside it  {core_box - array:.0f} um2 on {core_devices:.0f} um2 of MOS, "
           f"resistors and cap_cmim, factor {factor:.2f}")
     print(f"whole core       factor {core_box / sum(core_areas.values()):.2f} "

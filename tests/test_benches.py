@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sasket.bench import temperature_sweep
 from sasket.measure import MeasureError
 from sasket.spice import SpiceError, read_table
 
@@ -178,7 +179,7 @@ def ptat_vout(session, expression):
 
 def test_transfer_sweep_known_answer(tmp_path):
     session = TransferSession(["ok\n"] * 34, ptat_vout, tmp_path)
-    vout = transfer.sweep(session, 1.2)
+    vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert len(transfer.TEMPS) == 34 and transfer.TEMPS[0] == -40 and transfer.TEMPS[-1] == 125
     assert vout[0] == pytest.approx(0.4663) and vout[-1] == pytest.approx(0.7966)
     figures = transfer.transfer_figures(transfer.TEMPS, vout)
@@ -192,7 +193,7 @@ def test_transfer_sweep_known_answer(tmp_path):
 
 def test_transfer_point_takes_the_next_start(tmp_path):
     session = TransferSession([FALLBACK, "ok\n"] + ["ok\n"] * 33, ptat_vout, tmp_path)
-    vout = transfer.sweep(session, 1.2)
+    vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert session.commands.count("op") == 35
     assert session.commands.count("option noopiter") == 34
     assert session.commands.count("reset") == 35
@@ -202,4 +203,4 @@ def test_transfer_point_takes_the_next_start(tmp_path):
 def test_transfer_point_from_a_transient_fallback_fails(tmp_path):
     session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 2, ptat_vout, tmp_path)
     with pytest.raises(SpiceError, match="no operating point from any start"):
-        transfer.sweep(session, 1.2)
+        temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")

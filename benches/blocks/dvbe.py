@@ -17,12 +17,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from sasket.bench import MACRO, Session, dc_point, deck, environment, report  # noqa: E402
+from sasket.bench import (MACRO, Session, deck, environment, report,  # noqa: E402
+                          temperature_sweep)
 from sasket.measure import hot_end_deviation, quadratic_residual, value_at  # noqa: E402
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 MID_CODE = 32
-PROBE = {"dvbe": "v(xb.xdut.va)-v(xb.xdut.xcore.e2)"}
+PROBE = "v(xb.xdut.va)-v(xb.xdut.xcore.e2)"
 
 
 def dvbe(env):
@@ -30,12 +31,9 @@ def dvbe(env):
     session = Session(deck("dvbe: delta VBE of the clusters over -40 to 125 C", env, MACRO),
                       env["SIGNOFF_DIR"], "dvbe")
     try:
-        values = np.array([dc_point(session, temp, MID_CODE, vdd, PROBE)["dvbe"]
-                           for temp in TEMPS])
+        values = temperature_sweep(session, TEMPS, MID_CODE, vdd, "dvbe", PROBE)
     finally:
         session.close()
-    np.savetxt(Path(env["SIGNOFF_DIR"]) / "dvbe.txt", np.column_stack([TEMPS, values]),
-               fmt="%.10e", header="temp-sweep dvbe", comments=" ")
     return {"dvbe_25c_mv": value_at(TEMPS, values, 25.0) * 1e3,
             "quadratic_residual_uv": quadratic_residual(TEMPS, values) * 1e6,
             "hot_deviation_uv": hot_end_deviation(TEMPS, values) * 1e6}
