@@ -4,7 +4,7 @@
 VSUP  VDD 0 {vdd}
 VKICK KICKIN 0 0
 RKICK KICKIN KICK 1k
-XCORE VDD 0 VPTAT VBP A B KICK ptat_core
+XCORE VDD 0 VPTAT VBP A B KICK VDD 0 ptat_core
 
 * buffer input pair and bias mirrors, the core's load in the macro
 XMP1  V1 VPTAT TAIL VDD sg13_lv_pmos w=20u l=3u ng=2 m=1

@@ -6,7 +6,7 @@
 
 VSUP  SUP 0 {vdd}
 VSMP  SMP 0 pulse(0 {vdd} 5u 1n 1n 100u 200u)
-XB    SUP VOUT SMP bench_top
+XB    SUP VOUT SMP SUP bench_top
 
 * live state: VBP held near its operating point for the first solution
 .nodeset v(xb.xdut.vbp)={vdd-0.5}

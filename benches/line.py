@@ -20,7 +20,7 @@ from sasket.measure import line_shift                                 # noqa: E4
 CIRCUIT = """
 VSUP  SUP 0 {vdd}
 VSMP  SMP 0 {vdd}
-XB    SUP VOUT SMP bench_top
+XB    SUP VOUT SMP SUP bench_top
 .nodeset v(xb.xdut.vbp)={vdd-0.5}
 """
 

@@ -24,7 +24,7 @@ from sasket.spice import read_table                                 # noqa: E402
 BODY = """
 VSUP  SUP 0 {vdd}
 VSMP  SMP 0 {sample}
-XB    SUP VOUT SMP bench_top
+XB    SUP VOUT SMP SUP bench_top
 .param loop_v=0 loop_i=0
 .nodeset v(xb.xdut.vbp)={vdd-0.5}
 """

@@ -23,7 +23,7 @@ from sasket.spice import read_table                                   # noqa: E4
 CIRCUIT = """
 VSUP  SUP 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
 VSMP  SMP 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
-XB    SUP VOUT SMP bench_top
+XB    SUP VOUT SMP SUP bench_top
 .nodeset v(xb.xdut.vbp)={vdd-0.5}
 """
 

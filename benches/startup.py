@@ -32,7 +32,7 @@ from sasket.spice import read_table                                   # noqa: E4
 CIRCUIT = """
 VSUP  SUP 0 dc {{vdd}} pwl(0 0 10u 0 1010u {{vdd}})
 VSMP  SMP 0 dc {{vdd}} pwl(0 0 10u 0 1010u {{vdd}})
-XB    SUP VOUT SMP bench_top
+XB    SUP VOUT SMP SUP bench_top
 .nodeset v(xb.xdut.vbp)={guess}
 """
 
@@ -41,7 +41,7 @@ XB    SUP VOUT SMP bench_top
 HELD = """
 VSUP  SUP 0 {{vdd}}
 VSMP  SMP 0 {{vdd}}
-XB    SUP VOUT SMP bench_top
+XB    SUP VOUT SMP SUP bench_top
 VHOLD HOLD 0 {level}
 RHOLD HOLD HOLDSW 10
 SHOLD HOLDSW xb.xdut.vbp RELEASE 0 hold_switch ON

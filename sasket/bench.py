@@ -171,7 +171,7 @@ def solve(session, analysis, setup=None, starts=STARTS):
 MACRO = """
 VSUP  SUP 0 {vdd}
 VSMP  SMP 0 {vdd}
-XB    SUP VOUT SMP bench_top
+XB    SUP VOUT SMP SUP bench_top
 .nodeset v(xb.xdut.vbp)={vdd-0.5}
 """
 

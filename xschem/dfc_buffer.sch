@@ -16,6 +16,8 @@ C {ipin.sym} 560 -100 0 0 {name=p3 lab=INP}
 C {ipin.sym} 560 -170 0 0 {name=p4 lab=INN}
 C {opin.sym} 2500 40 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -160 -300 0 0 {name=p6 lab=VBP}
+C {ipin.sym} -160 -500 0 0 {name=p8 lab=EN}
+C {ipin.sym} -160 -540 0 0 {name=p9 lab=ENB}
 N -160 -400 20 -400 {lab=VDD}
 N 20 -400 320 -400 {lab=VDD}
 N 320 -400 780 -400 {lab=VDD}

@@ -26,3 +26,9 @@ T {OUT} 75 -6 0 1 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=VBP dir=in}
 L 4 -100 40 -80 40 {}
 T {VBP} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=EN dir=in}
+L 4 -100 60 -80 60 {}
+T {EN} -75 54 0 0 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=ENB dir=in}
+L 4 100 60 80 60 {}
+T {ENB} 75 54 0 1 0.15 0.15 {}

@@ -19,6 +19,8 @@ C {iopin.sym} -400 -700 0 1 {name=p4 lab=VBP}
 C {opin.sym} 500 -540 0 0 {name=p5 lab=A}
 C {opin.sym} 960 -560 0 0 {name=p6 lab=B}
 C {ipin.sym} 2460 -30 0 1 {name=p7 lab=KICK}
+C {ipin.sym} -400 -900 0 0 {name=p8 lab=EN}
+C {ipin.sym} -400 -940 0 0 {name=p9 lab=ENB}
 N -400 -800 20 -800 {lab=VDD}
 N 20 -800 220 -800 {lab=VDD}
 N 220 -800 420 -800 {lab=VDD}

@@ -17,6 +17,8 @@ C {iopin.sym} -300 -540 0 1 {name=p3 lab=VBP}
 C {ipin.sym} 720 -300 0 0 {name=p4 lab=A}
 C {ipin.sym} 1160 -300 0 1 {name=p5 lab=B}
 C {opin.sym} 1860 -300 0 0 {name=p6 lab=KICK}
+C {ipin.sym} -300 -740 0 0 {name=p8 lab=EN}
+C {ipin.sym} -300 -780 0 0 {name=p9 lab=ENB}
 N -300 -640 20 -640 {lab=VDD}
 N 20 -640 320 -640 {lab=VDD}
 N 320 -640 820 -640 {lab=VDD}

@@ -6,7 +6,7 @@
 
 VSUP  SUP 0 {vdd}
 VSMP  SMP 0 {vdd}
-XB    SUP VOUT SMP bench_top
+XB    SUP VOUT SMP SUP bench_top
 .nodeset v(xb.xdut.vbp)={vdd-0.5}
 
 .control
