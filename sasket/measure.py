@@ -375,3 +375,73 @@ def average_current(time_s, idd_a, start, stop, floor_a):
         raise MeasureError(f"supply current {mean * 1e6:.2f} uA is under the floor of "
                            f"{floor_a * 1e6:.1f} uA: the circuit is dead")
     return mean * 1e6
+
+
+# ----------------------------------------------------------------------------
+# Output noise
+# ----------------------------------------------------------------------------
+
+NOISE_BAND = (10.0, 10e6)     # Hz
+
+
+def _density_at(freq, density, at_hz):
+    """Spectral density at one frequency, interpolated on log-log axes."""
+    return float(np.exp(np.interp(np.log(at_hz), np.log(freq), np.log(density))))
+
+
+def noise_figures(freq_hz, density_v, band=NOISE_BAND, spots=(10.0, 1e3)):
+    """Integrated rms noise over band and the density at each spot frequency.
+
+    The density is squared and integrated by the trapezoid rule over
+    frequency; on a sweep of 20 points a decade that is within 0.2% for
+    white and 1/f noise.  The sweep must cover the band.
+    """
+    freq, density = finite_pairs(freq_hz, density_v)
+    if np.any(np.diff(freq) <= 0) or np.any(density < 0):
+        raise MeasureError("the noise sweep is not rising in frequency or has a negative density")
+    if freq[0] > band[0] * (1 + 1e-6) or freq[-1] < band[1] * (1 - 1e-6):
+        raise MeasureError(f"the sweep runs {freq[0]:.3g} to {freq[-1]:.3g} Hz and does not "
+                           f"cover {band[0]:.3g} to {band[1]:.3g} Hz")
+    inside = (freq >= band[0] * (1 - 1e-6)) & (freq <= band[1] * (1 + 1e-6))
+    power = density[inside] ** 2
+    total = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq[inside])))
+    figures = {"noise_mv": math.sqrt(total) * 1e3}
+    for spot in spots:
+        figures[f"density_{spot:g}hz_uv"] = _density_at(freq, np.maximum(density, 1e-30), spot) * 1e6
+    return figures
+
+
+def noise_contributors(listing, prefix="onoise_total_n."):
+    """rms output noise of each device from ngspice's noise2 listing, largest first.
+
+    The listing holds a total per device and one entry per noise source of
+    that device, named as the total with a suffix.  The totals are dropped
+    (the sources of one device are summed in power instead), because the
+    device-level totals that the OSDI devices give do not agree with the sum
+    of their own sources.
+    """
+    entries = {}
+    for line in listing.splitlines():
+        if not line.startswith(prefix):
+            continue
+        name, equals, value = line.rpartition("=")
+        if not equals:
+            raise MeasureError(f"unreadable noise entry: {line.strip()}")
+        try:
+            entries[name.strip()[len(prefix):]] = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable noise entry: {line.strip()}") from None
+    if not entries:
+        raise MeasureError("the listing holds no noise source")
+    totals = {name for name in entries
+              if any(other != name and other.startswith(name + "_") for other in entries)}
+    devices = {}
+    for name, value in entries.items():
+        if name in totals:
+            continue
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasureError(f"noise source {name} = {value}")
+        device = name.rpartition(".")[0] or name
+        devices[device] = devices.get(device, 0.0) + value ** 2
+    return sorted(((device, math.sqrt(power)) for device, power in devices.items()),
+                  key=lambda item: -item[1])

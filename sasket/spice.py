@@ -11,7 +11,7 @@ import numpy as np
 # recovers from it, and a run that does not recover ends in one of these.
 FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation interrupted|"
                    r"no convergence|could not find|unknown subckt|unable to find|"
-                   r"analysis failed|iteration limit reached")
+                   r"analysis failed|iteration limit reached|simulation\(s\) aborted")
 
 
 # DC solutions feeding linearity and trim converge to reltol times their

@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+from sasket import measure
 from sasket.measure import (MeasureError, check_alive, choose_code, fit_line, hot_end_deviation,
                             loop_gain, loop_margins, quadratic_residual, temperature_error,
                             transfer_figures)
@@ -450,3 +451,67 @@ def test_window_error_dead_reference_or_bad_record_fails():
         powerup_worst_error(time, vdd, np.where(time > 35e-6, np.nan, vout), *WINDOW, 0.5965, 25.0)
     with pytest.raises(MeasureError):
         powerup_worst_error(time, vdd, vout[:-1], *WINDOW, 0.5965, 25.0)
+
+
+# ----------------------------------------------------------------------------
+# Output noise
+# ----------------------------------------------------------------------------
+
+NOISE_FREQ = np.logspace(1, 7, 121)
+
+
+def test_white_noise_integrates_to_its_known_rms():
+    figures = measure.noise_figures(NOISE_FREQ, np.full_like(NOISE_FREQ, 1e-6))
+    assert figures["noise_mv"] == pytest.approx(math.sqrt(1e-12 * (1e7 - 10)) * 1e3, rel=1e-6)
+    assert figures["density_10hz_uv"] == pytest.approx(1.0)
+
+
+def test_flicker_noise_integrates_to_its_log_band():
+    density = 1e-6 * np.sqrt(10 / NOISE_FREQ)
+    figures = measure.noise_figures(NOISE_FREQ, density)
+    assert figures["noise_mv"] == pytest.approx(math.sqrt(1e-11 * math.log(1e6)) * 1e3, rel=2e-3)
+    assert figures["density_1000hz_uv"] == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("freq", [np.logspace(2, 7, 101), np.logspace(1, 6, 101)])
+def test_noise_sweep_short_of_the_band_fails(freq):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(freq, np.full_like(freq, 1e-6))
+
+
+def test_garbled_noise_spectrum_fails():
+    density = np.full_like(NOISE_FREQ, 1e-6)
+    density[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(NOISE_FREQ, density)
+
+
+NOISE_LISTING = """
+onoise_total = 5.0e-04
+onoise_total_n.xb.xm1.nsg13_lv_pmos = 9.9e-02
+onoise_total_n.xb.xm1.nsg13_lv_pmos_idid = 3.0e-04
+onoise_total_n.xb.xm1.nsg13_lv_pmos_flicker = 4.0e-04
+onoise_total_n.xb.xr1[0].nr1 = 7.7e-02
+onoise_total_n.xb.xr1[0].nr1_body thermal noise = 1.0e-04
+onoise_total_n.xb.xm2.nsg13_lv_nmos = 8.8e-02
+onoise_total_n.xb.xm2.nsg13_lv_nmos_idid = 6.0e-04
+"""
+
+
+def test_contributors_sum_sources_in_power_and_rank_them():
+    ranked = measure.noise_contributors(NOISE_LISTING)
+    assert [device for device, _ in ranked] == ["xb.xm2", "xb.xm1", "xb.xr1[0]"]
+    assert ranked[1][1] == pytest.approx(5.0e-4)
+    assert ranked[0][1] == pytest.approx(6.0e-4)
+
+
+def test_contributors_rank_in_either_order():
+    reordered = "\n".join(reversed(NOISE_LISTING.strip().splitlines()))
+    assert measure.noise_contributors(reordered)[0][0] == "xb.xm2"
+
+
+@pytest.mark.parametrize("listing", ["", "onoise_total = 1e-3\n",
+                                     "onoise_total_n.xb.xm1.nsg13_lv_pmos_idid = garbled\n"])
+def test_missing_or_garbled_noise_listing_fails(listing):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_contributors(listing)

@@ -53,6 +53,15 @@ def test_session_error_stops(tmp_path):
         session.close()
 
 
+def test_aborted_noise_analysis_stops(tmp_path):
+    session = Session("* divider\nV1 a 0 1\nR1 a 0 1k\n.end\n", tmp_path, "divider")
+    try:
+        with pytest.raises(SpiceError):
+            session.command("noise v(a) v1 dec 10 10 1k")
+    finally:
+        session.close()
+
+
 LISTING = """\
 Tolerances (absolute):
 abstol      (current) = 1e-12

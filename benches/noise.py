@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# noise.py    VOUT noise and its largest contributors
+# ----------------------------------------------------------------------------
+"""python3 benches/noise.py, run by signoff as a command bench.
+
+A .noise of the settled macro with the sampling switch closed, 20 points a
+decade from 10 Hz to 10 MHz.  The spectrum is written to noise.txt and the
+devices, ranked by their rms share of VOUT's noise over the band, to
+noise_contributors.txt.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sasket.bench import MACRO, Session, deck, environment, report, solve  # noqa: E402
+from sasket.measure import NOISE_BAND, noise_contributors, noise_figures  # noqa: E402
+from sasket.spice import read_table                                       # noqa: E402
+
+ANALYSIS = f"noise v(vout) vsup dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1"
+LISTED = 20
+
+
+def simulate(session):
+    """The spectrum of VOUT and the noise2 listing of every source."""
+    solve(session, ANALYSIS, lambda session: session.command("alter vsup ac=1"))
+    session.command("setplot noise1")
+    session.command("set wr_singlescale")
+    session.command("set wr_vecnames")
+    session.command("wrdata noise.txt onoise_spectrum")
+    freq, density = read_table(session.folder / "noise.txt", ["onoise_spectrum"])
+    session.command("setplot noise2")
+    listing = session.command("print all")
+    total = session.value("onoise_total")
+    return freq, density, listing, total
+
+
+def noise(env):
+    folder = Path(env["SIGNOFF_DIR"])
+    session = Session(deck("noise: VOUT noise, switch closed", env, MACRO), folder, "noise")
+    try:
+        freq, density, listing, total = simulate(session)
+    finally:
+        session.close()
+    figures = noise_figures(freq, density)
+    ranked = noise_contributors(listing)
+    lines = [f"{value * 1e6:10.2f} uV  {device}" for device, value in ranked[:LISTED]]
+    (folder / "noise_contributors.txt").write_text("\n".join(lines) + "\n")
+    figures["noise_ngspice_mv"] = total * 1e3
+    figures["largest_share_mv"] = ranked[0][1] * 1e3
+    return figures
+
+
+def main():
+    return report("noise", lambda: noise(environment()))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
