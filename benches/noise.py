@@ -47,6 +47,15 @@ def noise(env):
     figures = noise_figures(freq, density)
     ranked = noise_contributors(listing)
     lines = [f"{value * 1e6:10.2f} uV  {device}" for device, value in ranked[:LISTED]]
+
+    # per instance of the macro
+    cells = {}
+    for device, value in ranked:
+        cell = ".".join(device.split(".")[:3])
+        cells[cell] = cells.get(cell, 0.0) + value ** 2
+    lines += ["", "per instance of the macro"]
+    lines += [f"{power ** 0.5 * 1e6:10.2f} uV  {cell}"
+              for cell, power in sorted(cells.items(), key=lambda item: -item[1])]
     (folder / "noise_contributors.txt").write_text("\n".join(lines) + "\n")
     figures["noise_ngspice_mv"] = total * 1e3
     figures["largest_share_mv"] = ranked[0][1] * 1e3
