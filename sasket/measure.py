@@ -378,6 +378,64 @@ def average_current(time_s, idd_a, start, stop, floor_a):
 
 
 # ----------------------------------------------------------------------------
+# Power-down and wake-up
+# ----------------------------------------------------------------------------
+
+OFF_LEVEL = 5e-3              # V, VOUT of a macro that is off
+
+
+def _check_enable(time, enable, when, high, vdd):
+    level = _at(time, enable, when)
+    if high and level < 0.9 * vdd:
+        raise MeasureError(f"EN is {level:.3f} V at {when * 1e6:.3g} us where it should be high")
+    if not high and level > 0.1 * vdd:
+        raise MeasureError(f"EN is {level:.3f} V at {when * 1e6:.3g} us where it should be low")
+
+
+def off_figures(time_s, en_v, vout_v, idd_a, t_fall, vdd, temp_c, settle=10e-6, hold=100e-6,
+                span=1e-6):
+    """VOUT in mV settle after EN falls and the supply current in nA hold after it.
+
+    The current is the mean over the last span before the reading, drawn
+    from VDD.  The record must start live with EN high and hold EN low from
+    the reading of VOUT on.
+    """
+    time, enable = _record(time_s, en_v)
+    _, vout = _record(time_s, vout_v)
+    _, idd = _record(time_s, idd_a)
+    _check_enable(time, enable, 0.5 * t_fall, True, vdd)
+    _check_enable(time, enable, t_fall + settle, False, vdd)
+    _check_enable(time, enable, t_fall + hold, False, vdd)
+    check_alive([temp_c], [_at(time, vout, 0.5 * t_fall)])
+    times, values = _window(time, idd, t_fall + hold - span, t_fall + hold)
+    current = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / span)
+    if current < -1e-9:
+        raise MeasureError(f"the supply takes back {-current * 1e9:.2f} nA while off")
+    return {"off_vout_mv": _at(time, vout, t_fall + settle) * 1e3,
+            "off_current_na": current * 1e9}
+
+
+def wake_error(time_s, en_v, vout_v, t_rise, start, stop, vout_live, vdd, temp_c):
+    """Largest |VOUT error| in mV from start to stop after EN rises, against the live state.
+
+    The record must begin in the off state (EN low, VOUT under OFF_LEVEL)
+    and EN must be high through the window.
+    """
+    time, enable = _record(time_s, en_v)
+    _, vout = _record(time_s, vout_v)
+    if not time[0] < t_rise < t_rise + start:
+        raise MeasureError(f"EN rises at {t_rise * 1e6:.3g} us, not inside the record before "
+                           "the window")
+    _check_enable(time, enable, time[0], False, vdd)
+    _check_enable(time, enable, t_rise + start, True, vdd)
+    if abs(vout[0]) > OFF_LEVEL:
+        raise MeasureError(f"VOUT starts at {vout[0] * 1e3:.2f} mV, not from the off state")
+    check_alive([temp_c], [vout_live])
+    _, window = _window(time, vout, t_rise + start, t_rise + stop)
+    return float(np.max(np.abs(window - vout_live))) * 1e3
+
+
+# ----------------------------------------------------------------------------
 # Output noise
 # ----------------------------------------------------------------------------
 

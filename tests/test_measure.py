@@ -515,3 +515,81 @@ def test_contributors_rank_in_either_order():
 def test_missing_or_garbled_noise_listing_fails(listing):
     with pytest.raises(measure.MeasureError):
         measure.noise_contributors(listing)
+
+
+# ----------------------------------------------------------------------------
+# Power-down and wake-up
+# ----------------------------------------------------------------------------
+
+VDD = 1.2
+T_EDGE = 1.01e-6
+LIVE = 0.5966
+
+
+def off_record(tau=1e-6, off_na=50.0, fall=True):
+    time = np.linspace(0.0, 102e-6, 20401)
+    after = time >= T_EDGE
+    enable = np.where(after & fall, 0.0, VDD)
+    vout = np.where(after, LIVE * np.exp(-(time - T_EDGE) / tau), LIVE)
+    idd = np.where(after, off_na * 1e-9, 90e-6)
+    return time, enable, vout, idd
+
+
+def test_off_figures_known_answer():
+    figures = measure.off_figures(*off_record(), T_EDGE, VDD, 25.0)
+    assert figures["off_vout_mv"] == pytest.approx(LIVE * math.exp(-10) * 1e3, rel=1e-2)
+    assert figures["off_current_na"] == pytest.approx(50.0, rel=1e-6)
+    slow = measure.off_figures(*off_record(tau=4e-6), T_EDGE, VDD, 25.0)
+    assert slow["off_vout_mv"] == pytest.approx(LIVE * math.exp(-2.5) * 1e3, rel=1e-2)
+
+
+def test_off_figures_refuse_an_enable_that_stays_high_or_a_reversed_current():
+    with pytest.raises(MeasureError, match="EN"):
+        measure.off_figures(*off_record(fall=False), T_EDGE, VDD, 25.0)
+    time, enable, vout, idd = off_record()
+    with pytest.raises(MeasureError, match="takes back"):
+        measure.off_figures(time, enable, vout, -idd, T_EDGE, VDD, 25.0)
+    with pytest.raises(MeasureError):
+        measure.off_figures(time[:100], enable[:100], vout[:100], idd[:100], T_EDGE, VDD, 25.0)
+    vout[5000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.off_figures(time, enable, vout, idd, T_EDGE, VDD, 25.0)
+
+
+def wake_record(tau=3.5e-6, start_v=0.0, ring=None):
+    time = np.linspace(0.0, 42e-6, 42001)
+    after = time >= T_EDGE
+    enable = np.where(after, VDD, 0.0)
+    vout = np.where(after, LIVE - (LIVE - start_v) * np.exp(-(time - T_EDGE) / tau), start_v)
+    if ring:
+        for when, size in ring:
+            vout[np.argmin(np.abs(time - when))] += size
+    return time, enable, vout
+
+
+def test_wake_error_known_answer():
+    error = measure.wake_error(*wake_record(), T_EDGE, 30e-6, 40e-6, LIVE, VDD, 25.0)
+    assert error == pytest.approx(LIVE * math.exp(-30 / 3.5) * 1e3, rel=1e-2)
+    early = measure.wake_error(*wake_record(), T_EDGE, 20e-6, 40e-6, LIVE, VDD, 25.0)
+    assert early == pytest.approx(LIVE * math.exp(-20 / 3.5) * 1e3, rel=1e-2)
+
+
+def test_wake_error_takes_the_largest_excursion_in_either_order():
+    first = wake_record(tau=0.5e-6, ring=[(33e-6, 2e-3), (37e-6, -0.5e-3)])
+    second = wake_record(tau=0.5e-6, ring=[(33e-6, -0.5e-3), (37e-6, 2e-3)])
+    for record in (first, second):
+        error = measure.wake_error(*record, T_EDGE, 30e-6, 40e-6, LIVE, VDD, 25.0)
+        assert error == pytest.approx(2.0, abs=0.01)
+
+
+def test_wake_error_refuses_a_start_that_was_not_off():
+    with pytest.raises(MeasureError, match="off state"):
+        measure.wake_error(*wake_record(start_v=0.3), T_EDGE, 30e-6, 40e-6, LIVE, VDD, 25.0)
+    time, enable, vout = wake_record()
+    with pytest.raises(MeasureError, match="EN"):
+        measure.wake_error(time, np.zeros_like(enable), vout, T_EDGE, 30e-6, 40e-6, LIVE, VDD,
+                           25.0)
+    with pytest.raises(MeasureError, match="dead"):
+        measure.wake_error(time, enable, vout, T_EDGE, 30e-6, 40e-6, 0.1, VDD, 25.0)
+    with pytest.raises(MeasureError):
+        measure.wake_error(time, enable, vout, T_EDGE, 30e-6, 50e-6, LIVE, VDD, 25.0)

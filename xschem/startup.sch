@@ -24,10 +24,12 @@ N 20 -640 320 -640 {lab=VDD}
 N 320 -640 820 -640 {lab=VDD}
 N 820 -640 1040 -640 {lab=VDD}
 N 1040 -640 1320 -640 {lab=VDD}
-N 1320 -640 1720 -640 {lab=VDD}
+N 1320 -640 1420 -640 {lab=VDD}
+N 1420 -640 1720 -640 {lab=VDD}
 N -300 0 20 0 {lab=VSS}
 N 20 0 320 0 {lab=VSS}
-N 320 0 930 0 {lab=VSS}
+N 320 0 420 0 {lab=VSS}
+N 420 0 930 0 {lab=VSS}
 N 930 0 1320 0 {lab=VSS}
 N 1320 0 1500 0 {lab=VSS}
 N 1500 0 1720 0 {lab=VSS}
@@ -50,15 +52,31 @@ N 120 -100 280 -100 {lab=VBS}
 N 280 -100 890 -100 {lab=VBS}
 N 890 -100 1280 -100 {lab=VBS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -610 0 0 {name=MDU model=sg13_lv_pmos spiceprefix=X w=0.15u l=40u ng=1 m=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {weak pull-up, 0.1 uA} 340 -530 0 0 0.2 0.2 {}
+T {weak pull-up, 60 nA} 340 -640 0 0 0.2 0.2 {}
 N 320 -640 320 -610 {lab=VDD}
 N 280 -610 240 -610 {lab=VSS}
 C {lab_pin.sym} 240 -610 0 0 {name=l2 lab=VSS}
-N 320 -580 320 -380 {lab=DEAD}
+N 320 -580 320 -520 {lab=DU}
+C {lab_wire.sym} 320 -520 3 0 {name=l17 lab=DU}
+N 320 -520 320 -500 {lab=DU}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -470 0 0 {name=MDE model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {cut while off} 340 -430 0 0 0.2 0.2 {}
+N 280 -470 240 -470 {lab=ENB}
+C {lab_pin.sym} 240 -470 0 0 {name=l13 lab=ENB}
+N 320 -470 360 -470 {lab=VDD}
+C {lab_pin.sym} 360 -470 0 1 {name=l14 lab=VDD}
+N 320 -440 320 -380 {lab=DEAD}
 N 320 -380 320 -60 {lab=DEAD}
 N 320 -380 400 -380 {lab=DEAD}
 C {lab_wire.sym} 400 -380 0 0 {name=l3 lab=DEAD}
-N 400 -380 480 -380 {lab=DEAD}
+N 400 -380 420 -380 {lab=DEAD}
+N 420 -380 480 -380 {lab=DEAD}
+N 420 -380 420 -60 {lab=DEAD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -30 0 0 {name=MDX model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {held low while off} 440 -120 0 0 0.2 0.2 {}
+N 380 -30 360 -30 {lab=ENB}
+C {lab_pin.sym} 360 -30 0 0 {name=l15 lab=ENB}
+N 420 0 420 -30 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -30 0 0 {name=MDN model=sg13_lv_nmos spiceprefix=X w=2u l=2u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {wins once the core
 conducts a few percent} 340 -200 0 0 0.2 0.2 {}
@@ -113,14 +131,21 @@ N 1200 -450 1200 -610 {lab=K}
 N 1200 -610 1280 -610 {lab=K}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -610 0 0 {name=MPK model=sg13_lv_pmos spiceprefix=X w=0.5u l=2u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {K swings between the
-tail node and VDD} 1340 -530 0 0 0.2 0.2 {}
+tail node and VDD} 1220 -530 0 0 0.2 0.2 {}
 N 1320 -640 1320 -610 {lab=VDD}
 N 1320 -580 1320 -300 {lab=KB}
 N 1320 -300 1320 -160 {lab=KB}
 N 1320 -160 1320 -60 {lab=KB}
 N 1320 -160 1500 -160 {lab=KB}
 N 1500 -160 1500 -60 {lab=KB}
-N 1320 -300 1440 -300 {lab=KB}
+N 1320 -300 1420 -300 {lab=KB}
+N 1420 -300 1440 -300 {lab=KB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -610 0 0 {name=MKE model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {no kick while off} 1440 -560 0 0 0.2 0.2 {}
+N 1420 -640 1420 -610 {lab=VDD}
+N 1380 -610 1360 -610 {lab=EN}
+C {lab_pin.sym} 1360 -610 0 0 {name=l16 lab=EN}
+N 1420 -580 1420 -300 {lab=KB}
 C {lab_wire.sym} 1440 -300 0 0 {name=l11 lab=KB}
 N 1440 -300 1680 -300 {lab=KB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -30 0 0 {name=MNK model=sg13_lv_nmos spiceprefix=X w=1u l=8u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
