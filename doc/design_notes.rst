@@ -473,3 +473,32 @@ taking about a minute with the 184 leakage devices, and the kick's
 transient at fast_cold had taken 21 minutes in the run before. The trim and
 kick benches therefore allow a run an hour (``minutes = 60``); no figure or
 row changed.
+
+32. Sparse-solver fill-in on the gmin-stepped operating point
+-------------------------------------------------------------
+
+The first power-down run at typ (schematic) did not finish its operating
+point in 15 minutes. The same deck in batch mode took 217 s for 1020
+gmin-stepping iterations, 178 s of it in matrix factoring, where the same
+deck with ENABLE tied to SUP took 7 s for the same iterations. The
+start-up's new EN switches hit the same trap in the powerup bench at
+slow_cold, whose operating point ran past 300 s. A reorder under pivrel 0.1
+had chosen pivots with a large fill-in. With ``klu`` in the simulator
+options the two points took 9 s and 6 s, and powerup at slow_cold read
+0.330 mV (schematic) against 0.325 mV before the switches.
+
+33. A slower start-up comparator left the core partly started
+-------------------------------------------------------------
+
+Three attempts to bring the start-up from 1.44 µA to its 0.5 µA budget
+failed powerup at slow_cold on the schematic. Cutting the bias branch MS6
+to 0.7/10 µm and the tail MS5 to 3/8 µm (0.42 µA) left VOUT near 320 mV
+for 20 µs after the ramp (129.9 mV error). After a kick the core
+overshoots and then falls into a slow, partly started state with VB 13 mV
+below VA and VPTAT at 0.13 V, from which it escapes by itself in about
+6 µs at 1.44 µA and in over 20 µs here. A weaker MPK (0.5/6 µm), which made
+the comparator catch that state, and a narrower MS2 (ratio 1.15) each gave
+a kick that held the core in it or a relaxation of kicks and overshoots
+(343 mV and 315 mV). The comparator currents were restored, and the EN
+switches alone were added. The start-up stays at 1.44 µA until the core's
+recovery from a kick is faster.
