@@ -469,6 +469,27 @@ def noise_figures(freq_hz, density_v, band=NOISE_BAND, spots=(10.0, 1e3)):
     return figures
 
 
+def supply_rejection(freq_hz, gain, spots=(1e3, 1e6)):
+    """Rejection in dB of a ripple on VDD at VOUT, at each spot frequency.
+
+    gain is the complex VOUT for 1 V of ripple; the magnitude is read on a
+    log-frequency interpolation.
+    """
+    freq, magnitude = finite_pairs(freq_hz, np.abs(np.asarray(gain)))
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("the supply sweep is not rising in frequency")
+    if np.any(magnitude <= 0):
+        raise MeasureError("VOUT shows no ripple from VDD at some frequency")
+    figures = {}
+    for spot in spots:
+        if not freq[0] <= spot <= freq[-1]:
+            raise MeasureError(f"{spot:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+        level = np.interp(np.log10(spot), np.log10(freq), np.log10(magnitude))
+        figures[f"psrr_{spot / 1e3:g}khz_db" if spot < 1e6 else f"psrr_{spot / 1e6:g}mhz_db"] = \
+            -20.0 * float(level)
+    return figures
+
+
 def noise_contributors(listing, prefix="onoise_total_n."):
     """rms output noise of each device from ngspice's noise2 listing, largest first.
 

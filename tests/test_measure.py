@@ -593,3 +593,19 @@ def test_wake_error_refuses_a_start_that_was_not_off():
         measure.wake_error(time, enable, vout, T_EDGE, 30e-6, 40e-6, 0.1, VDD, 25.0)
     with pytest.raises(MeasureError):
         measure.wake_error(time, enable, vout, T_EDGE, 30e-6, 50e-6, LIVE, VDD, 25.0)
+
+
+def test_supply_rejection_known_answer_and_refusals():
+    freq = np.logspace(1, 7, 121)
+    gain = 1e-3 * (1 + 1j * freq / 1e5)          # 60 dB, falling 20 dB a decade past 100 kHz
+    figures = measure.supply_rejection(freq, gain)
+    assert figures["psrr_1khz_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["psrr_1mhz_db"] == pytest.approx(60.0 - 20.04, abs=0.05)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.supply_rejection(freq[freq < 1e5], gain[freq < 1e5])
+    with pytest.raises(MeasureError, match="no ripple"):
+        measure.supply_rejection(freq, gain * 0)
+    garbled = gain.copy()
+    garbled[3:] = np.nan
+    with pytest.raises(MeasureError):
+        measure.supply_rejection(freq, garbled)
