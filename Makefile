@@ -14,7 +14,7 @@ CELLS    := ptat_core startup dfc_buffer trim_network
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 
-.PHONY: all schematics netlist layout extracted model layout-png plots layout-rules transfer test signoff block-runs crossings clean
+.PHONY: all schematics netlist layout extracted model model-params layout-png plots layout-rules transfer test signoff block-runs crossings clean
 
 all: netlist extracted model
 
@@ -92,9 +92,17 @@ layout-rules: $(LAYDIR)/ptat_core.gds
 
 model: build/model/sasket.osdi
 
-build/model/sasket.osdi: model/sasket.va
+build/model/sasket.osdi: model/sasket.va model/sasket_typ.vams
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# Parameter files of the model, from one or more run folders that hold the
+# model, kick and powerup benches at every corner and the model bench's
+# mismatch samples at typ; the files are committed.
+MODEL_RUNS ?= $(RUN)
+
+model-params: model
+	$(PYTHON) scripts/model_params.py $(MODEL_RUNS)
 
 # ----------------------------------------------------------------------------
 # Simulation, tests and sign-off

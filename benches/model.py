@@ -7,8 +7,10 @@
 The block figures come from operating points of the macro in one ngspice
 session, so in a mismatch run they all belong to the sample's draw.  The
 compiled model (signoff loads it from the [spice] osdi list) then chooses
-the trim code at 25 C and sweeps -40 to 125 C.  Without mismatch the macro
-is swept at the same code and the two are compared.
+the trim code at 25 C and sweeps -40 to 125 C.  Without mismatch the bench
+also measures the supply and the pins, and compares the model with the
+macro at temperatures and codes that set no parameter.  Every parameter
+found is written to parameters.txt, which scripts/model_params.py reads.
 """
 
 import os
@@ -19,60 +21,170 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import (MACRO, Session, dc_point, deck, environment, report,  # noqa: E402
-                          set_code, temperature_sweep)
+from sasket.bench import (FROM_GUESS, STARTS, Session, deck, environment, report,  # noqa: E402
+                          set_code, solve)
 from sasket.measure import check_alive, choose_code, ideal_vout, temperature_error  # noqa: E402
-from sasket.model import (MID_CODE, TREF, agreement, block_figures, gain_curve,  # noqa: E402
-                          model_card, pair_fit, tap_line)
-from sasket.spice import FALLBACK, SpiceError, read_table  # noqa: E402
+from sasket.model import (MID_CODE, STATIC, TRANSFER, TREF, agreement,  # noqa: E402
+                          block_figures, current_curve, gain_curve, lowest_supply,
+                          model_card, offset_curve, pair_fit, supply_curve, switching_point,
+                          tap_curve, tap_line)
+from sasket.spice import (DC_OPTIONS, FALLBACK, SpiceError, check_tight, read_table,  # noqa: E402
+                          tolerances)
 
 # ----------------------------------------------------------------------------
-# Block figures of the macro
+# Operating points of the macro
 # ----------------------------------------------------------------------------
+
+# The enable pin follows the supply through its own source, which pulls it
+# to 0 V for the off state.
+CIRCUIT = """
+VSUP  SUP 0 {vdd}
+VSMP  SMP 0 {vdd}
+VEN   ENABLE SUP 0
+XB    SUP VOUT SMP ENABLE bench_top
+.nodeset v(xb.xdut.vbp)={vdd-0.5}
+"""
 
 TAPS = 64
 PROBES = {"va": "v(xb.xdut.va)", "vb": "v(xb.xdut.vb)", "ve2": "v(xb.xdut.xcore.e2)",
-          "vptat": "v(xb.xdut.vptat)", "fb": "v(xb.xdut.fb)", "vout": "v(vout)"}
+          "vptat": "v(xb.xdut.vptat)", "fb": "v(xb.xdut.fb)", "vout": "v(vout)",
+          "idd": "-i(vsup)"}
 STRING = {f"t{code}": f"v(xb.xdut.xtrim.t{code})" for code in range(TAPS)}
 
-# Three temperatures give the pair's temperature terms and the core gain's
-# curvature.
+# Three temperatures give the pair's temperature terms and the quadratics
+# of the gain, the offsets, the taps and the supply current.
 CURVE_TEMPS = (TREF, -40.0, 125.0)
 
 # A mismatch sample beyond the trim's reach is measured, not stopped.
 DEAD = 0.25
 
 # FB is a gate, so the selected tap and FB differ by the switch tree's
-# leakage alone, microvolts at 25 C.
-TAP_MATCH = 20e-6
+# leakage alone, microvolts at 25 C and tens of microvolts at 125 C.
+TAP_MATCH = 100e-6
+
+
+def macro_point(session, temp, code, probes, supply, enable=True, tight=True,
+                starts=FROM_GUESS):
+    """Named values of one operating point at a supply, solved as a DC state."""
+    def setup(session):
+        if tight:
+            session.command(DC_OPTIONS)
+        set_code(session, code, supply)
+        for source in ("vsup", "vsmp"):
+            session.command(f"alter {source} dc={supply:g}")
+        session.command(f"alter ven dc={0.0 if enable else -supply:g}")
+        session.command(f"option temp={temp:g}")
+
+    solve(session, "op", setup, starts)
+    if tight:
+        check_tight(tolerances(session.command("option")))
+    return {name: session.value(expression) for name, expression in probes.items()}
 
 
 def block_parameters(session, vdd):
-    """Model parameters of one draw, and the block figures at every temperature.
+    """Transfer parameters of one draw, the block figures and the taps at each temperature.
 
-    The network's taps are node voltages of the string, read at the 25 C
-    point: no DC current leaves the string, so one solution gives the ratio
-    at every code.
+    The network's taps are node voltages of the string: no DC current
+    leaves the string, so one solution gives the ratio at every code.
     """
-    points = {}
+    points, taps = {}, {}
     for temp in CURVE_TEMPS:
-        probes = dict(PROBES, **STRING) if temp == TREF else PROBES
-        nodes = dc_point(session, temp, MID_CODE, vdd, probes)
+        nodes = macro_point(session, temp, MID_CODE, dict(PROBES, **STRING), vdd)
         check_alive([temp], [nodes["vout"]], reach=DEAD)
-        points[temp] = block_figures(nodes)
-        if temp == TREF:
-            taps = np.array([nodes[name] for name in STRING]) / nodes["vout"]
-            if abs(nodes[f"t{MID_CODE}"] - nodes["fb"]) > TAP_MATCH:
-                raise SpiceError(f"FB lies {(nodes['fb'] - nodes[f't{MID_CODE}']) * 1e6:.1f} uV "
-                                 f"from tap t{MID_CODE}: code {MID_CODE} selects another tap")
+        points[temp] = dict(block_figures(nodes), idd=nodes["idd"])
+        taps[temp] = np.array([nodes[name] for name in STRING]) / nodes["vout"]
+        if abs(nodes[f"t{MID_CODE}"] - nodes["fb"]) > TAP_MATCH:
+            raise SpiceError(f"FB lies {(nodes['fb'] - nodes[f't{MID_CODE}']) * 1e6:.1f} uV "
+                             f"from tap t{MID_CODE} at {temp:g} C: code {MID_CODE} selects "
+                             f"another tap")
 
     temps = list(points)
-    parameters = pair_fit(temps, [points[temp]["dvbe"] for temp in temps])
-    parameters.update(gain_curve(temps, [points[temp]["core_gain"] for temp in temps]))
-    parameters.update(tap_line(np.arange(TAPS), taps))
-    parameters["core_offset"] = points[TREF]["core_offset"]
-    parameters["buffer_offset"] = points[TREF]["buffer_offset"]
+    figure = {name: [points[temp][name] for temp in temps] for name in points[TREF]}
+    parameters = pair_fit(temps, figure["dvbe"])
+    parameters.update(gain_curve(temps, figure["core_gain"]))
+    parameters.update(offset_curve("core_offset", temps, figure["core_offset"]))
+    parameters.update(offset_curve("buffer_offset", temps, figure["buffer_offset"]))
+    parameters.update(tap_curve(temps, [tap_line(np.arange(TAPS), taps[temp]) for temp in temps]))
+    parameters.update(current_curve(temps, figure["idd"]))
     return parameters, points, taps
+
+
+# ----------------------------------------------------------------------------
+# Supply and pins of the macro
+# ----------------------------------------------------------------------------
+
+# VOUT counts as valid within 1 mV of its value at the corner's supply.  The
+# supply is swept downwards from the live state, so each point starts from
+# the last and the sweep stays on the live branch, and it stops at 0.6 V,
+# where the core cannot run.  The trim pins stay at the corner's levels,
+# which only drive gates.  The sweep runs at 25 C and at -40 C, where the
+# core needs the most headroom; at 125 C one sweep took over ten minutes
+# of CPU time where the others took one or two.
+VALID_BAND = 1e-3
+SUPPLY_LOW = 0.6
+SUPPLY_STEP = 5e-3
+SUPPLY_TEMPS = (TREF, -40.0)
+
+
+def supply_sweep(session, temp, vdd):
+    def setup(session):
+        set_code(session, MID_CODE, vdd)
+        session.command(f"option temp={temp:g}")
+
+    full = macro_point(session, temp, MID_CODE, {"vout": "v(vout)"}, vdd, tight=False)["vout"]
+    check_alive([temp], [full], reach=DEAD)
+    solve(session, f"dc vsup {vdd:g} {SUPPLY_LOW:g} {-SUPPLY_STEP:g}", setup, FROM_GUESS)
+    name = f"supply_{temp:g}.txt"
+    session.command(f"wrdata {name} v(vout)")
+    supplies, vout = read_table(Path(session.folder) / name, ["v(vout)"])
+    if abs(vout[0] - full) > VALID_BAND:
+        raise SpiceError(f"the supply sweep at {temp:g} C starts at {vout[0] * 1e3:.1f} mV, "
+                         f"not at the live {full * 1e3:.1f} mV")
+    return lowest_supply(supplies, vout, VALID_BAND)
+
+
+def supply_parameters(session, vdd):
+    """vdd_min and its quadratic, the off current and VOUT with EN low."""
+    session.command("set wr_singlescale")
+    session.command("set wr_vecnames")
+    floors = [supply_sweep(session, temp, vdd) for temp in SUPPLY_TEMPS]
+    parameters = supply_curve(SUPPLY_TEMPS, floors)
+
+    # EN low: ENABLE is SUP less the corner's supply
+    off = macro_point(session, TREF, MID_CODE, {"vout": "v(vout)", "idd": "-i(vsup)"}, vdd,
+                      enable=False, tight=False, starts=STARTS)
+    if not 0 <= off["idd"] < 10e-6:
+        raise SpiceError(f"{off['idd'] * 1e6:.3g} uA with EN low: the macro did not turn off")
+    parameters["idd_off"] = off["idd"]
+    return parameters, floors, off["vout"]
+
+
+# The first trim inverter in the network and a kit inverter as the first
+# stage of the EN buffer, each swept on its own at 25 C.
+PINS = """
+VPSUP   PSUP 0 {vdd}
+VPIN    PIN 0 0
+VPOUT   POUT 0 0.6
+XPTRIM  PSUP 0 POUT PFB PIN 0 0 0 0 0 trim_network
+XPEN    PENB PIN PSUP 0 sg13g2_inv_1
+"""
+
+
+def pin_parameters(env, vdd):
+    folder = Path(env["SIGNOFF_DIR"])
+    session = Session(deck("model: switching points of the trim and enable inputs", env, PINS),
+                      folder, "pins")
+    try:
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        session.command(f"option temp={TREF:g}")
+        session.command(f"dc vpin 0 {vdd:g} 1m")
+        session.command("wrdata pins.txt v(xptrim.trim0b) v(penb)")
+    finally:
+        session.close()
+    vin, trim, enable = read_table(folder / "pins.txt", ["v(xptrim.trim0b)", "v(penb)"])
+    return {"trim_trip": switching_point(vin, trim, vdd),
+            "enable_trip": switching_point(vin, enable, vdd)}
 
 
 # ----------------------------------------------------------------------------
@@ -82,16 +194,17 @@ def block_parameters(session, vdd):
 MODEL = """
 VSUP    SUP 0 {vdd:g}
 RSUP    SUP VDD 1
+VEN     EN 0 {vdd:g}
 {trims}
-NSASKET VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sasket_blocks
+NSASKET VDD 0 VOUT EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sasket_blocks
 CLOAD   VOUT 0 10p
 {card}
 """
 
 
-def model_session(folder, name, parameters, vdd):
+def model_session(folder, name, parameters, vdd, keys):
     trims = "\n".join(f"VT{bit}     C{bit} 0 0\nRT{bit}     C{bit} TRIM{bit} 1k" for bit in range(6))
-    body = MODEL.format(vdd=vdd, trims=trims, card=model_card("sasket_blocks", parameters))
+    body = MODEL.format(vdd=vdd, trims=trims, card=model_card("sasket_blocks", parameters, keys))
     return Session(f"* {name}: Verilog-A model of the macro\n{body}.end\n", folder, name)
 
 
@@ -124,36 +237,74 @@ def model_sweep(session, code, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Agreement
+# ----------------------------------------------------------------------------
+
+# None of these points set a parameter: the fit takes -40, 25 and 125 C at
+# code 32, and the ends of the code range are compared beside the chosen
+# code.
+CHECK_TEMPS = (-35.0, -10.0, 5.0, 20.0, 30.0, 55.0, 80.0, 105.0, 120.0)
+END_CODES = (0, 63)
+END_TEMPS = (-35.0, 30.0, 120.0)
+
+
+def check_points(code):
+    points = [(temp, code) for temp in CHECK_TEMPS]
+    return points + [(temp, end) for end in END_CODES if end != code for temp in END_TEMPS]
+
+
+def compare(macro, folder, parameters, code, vdd):
+    points = check_points(code)
+    vout_macro = []
+    for temp, point_code in points:
+        value = macro_point(macro, temp, point_code, {"vout": "v(vout)"}, vdd)["vout"]
+        vout_macro.append(value)
+    session = model_session(folder, "model_check", parameters, vdd, STATIC)
+    try:
+        vout_model = [model_vout(session, temp, point_code, vdd) for temp, point_code in points]
+    finally:
+        session.close()
+    rows = np.array([(temp, point_code, model, transistors) for (temp, point_code), model,
+                     transistors in zip(points, vout_model, vout_macro)])
+    np.savetxt(Path(folder) / "agreement.txt", rows, fmt="%.10e",
+               header="temp code model macro", comments=" ")
+    index = np.arange(len(points), dtype=float)
+    return agreement(index, vout_model, index, vout_macro)
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
-# The macro is swept in 10 C steps with both ends, which keeps the run
-# short; the model's 5 C sweep holds every one of these points.
-MACRO_SWEEP = np.append(np.arange(-40.0, 120.1, 10.0), 125.0)
+def write_parameters(folder, parameters, keys):
+    lines = [f"{key} = {parameters[key]:.12g}" for key in keys]
+    (Path(folder) / "parameters.txt").write_text("\n".join(lines) + "\n")
 
 
 def model(env):
     vdd = float(env["SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"])
     population = bool(os.environ.get("SIGNOFF_SEED"))
-    macro = Session(deck("model: block figures and sweep of the macro", env, MACRO),
+    macro = Session(deck("model: block figures and checks of the macro", env, CIRCUIT),
                     folder, "macro")
     try:
         parameters, points, taps = block_parameters(macro, vdd)
+        keys = TRANSFER
+        if not population:
+            supply, floors, vout_off = supply_parameters(macro, vdd)
+            parameters.update(supply)
+            parameters.update(pin_parameters(env, vdd))
+            keys = STATIC
 
         # code chosen by the model, as the trim bench chooses it
-        chooser = model_session(folder, "model_code", parameters, vdd)
+        chooser = model_session(folder, "model_code", parameters, vdd, keys)
         try:
             code, _ = choose_code(lambda code: model_vout(chooser, TREF, code, vdd),
                                   float(ideal_vout(TREF)))
         finally:
             chooser.close()
 
-        # the string's own ratio at the chosen code
-        line_tap = parameters["tap_first"] - code * parameters["tap_step"]
-        parameters["tap_first"] = taps[code] + code * parameters["tap_step"]
-
-        sweeper = model_session(folder, "model_sweep", parameters, vdd)
+        sweeper = model_session(folder, "model_sweep", parameters, vdd, keys)
         try:
             temps, vout_model = model_sweep(sweeper, code, vdd)
         finally:
@@ -161,18 +312,16 @@ def model(env):
 
         figures = {}
         if not population:
-            vout_macro = temperature_sweep(macro, MACRO_SWEEP, code, vdd, "macro_trimmed")
-            check_alive(MACRO_SWEEP, vout_macro, reach=DEAD)
-            shared = np.isin(SWEEP, MACRO_SWEEP)
-            figures["agreement_mv"] = agreement(temps[shared], vout_model[shared],
-                                                MACRO_SWEEP, vout_macro)
+            figures["agreement_mv"] = compare(macro, folder, parameters, code, vdd)
     finally:
         macro.close()
+    write_parameters(folder, parameters, keys)
 
+    line = parameters["tap_first"] - code * parameters["tap_step"]
     figures.update({
         "trim_error_c": abs(temperature_error(temps, vout_model)),
         "code": code,
-        "network_line_error_ppm": (line_tap / taps[code] - 1.0) * 1e6,
+        "network_line_error_ppm": (line / taps[TREF][code] - 1.0) * 1e6,
         "dvbe_25c_mv": points[TREF]["dvbe"] * 1e3,
         "area_error_pct": parameters["area_error"] * 100,
         "tnf_ppm_per_k": parameters["tnf"] * 1e6,
@@ -180,8 +329,22 @@ def model(env):
         "gain_tc1_ppm_per_k": parameters["gain_tc1"] * 1e6,
         "gain_tc2_ppm_per_k2": parameters["gain_tc2"] * 1e6,
         "core_offset_mv": parameters["core_offset"] * 1e3,
+        "core_offset_tc1_uv_per_k": parameters["core_offset_tc1"] * 1e6,
         "buffer_offset_mv": parameters["buffer_offset"] * 1e3,
+        "buffer_offset_tc1_uv_per_k": parameters["buffer_offset_tc1"] * 1e6,
+        "tap_first_tc1_ppm_per_k": parameters["tap_first_tc1"] * 1e6,
+        "tap_step_tc1_ppm_per_k": parameters["tap_step_tc1"] * 1e6,
+        "idd_ua": parameters["idd"] * 1e6,
     })
+    if not population:
+        figures.update({
+            "vdd_min_25c_mv": floors[0] * 1e3,
+            "vdd_min_cold_mv": floors[1] * 1e3,
+            "idd_off_ua": parameters["idd_off"] * 1e6,
+            "vout_off_mv": vout_off * 1e3,
+            "trim_trip_pct": parameters["trim_trip"] * 100,
+            "enable_trip_pct": parameters["enable_trip"] * 100,
+        })
     return figures
 
 

@@ -274,7 +274,8 @@ def kick_figures(time_s, vout_v, t_kick, settle=(2e-6, 4e-6), band=1e-3, hold=5e
     pass by crossing the settled value at one instant.  The settling time
     runs from t_kick until VOUT stays within band of the settled value.  A
     kick whose droop is under half of VOUT x 4/14 did not happen, and stops
-    the bench.
+    the bench.  The overshoot is the highest VOUT after the kick above the
+    settled value.
     """
     time, vout = _record(time_s, vout_v)
     before = _at(time, vout, t_kick - 50e-9)
@@ -289,7 +290,16 @@ def kick_figures(time_s, vout_v, t_kick, settle=(2e-6, 4e-6), band=1e-3, hold=5e
     _, window = _window(time, vout, t_kick + settle[0], t_kick + settle[1])
     error = float(np.max(np.abs(window - settled)))
     settle_time = settling_time(time, vout, t_kick, band, hold)
-    return {"error_mv": error * 1e3, "droop_mv": droop * 1e3, "settle_us": settle_time * 1e6}
+    overshoot = max(float(np.max(vout[time >= t_kick])) - settled, 0.0)
+    return {"error_mv": error * 1e3, "droop_mv": droop * 1e3, "settle_us": settle_time * 1e6,
+            "overshoot_mv": overshoot * 1e3}
+
+
+def relative_error(value, reference):
+    """|value / reference - 1| in percent, against a reference that is finite and above zero."""
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference <= 0:
+        raise MeasureError(f"{value} against {reference} has no relative error")
+    return abs(value / reference - 1.0) * 100.0
 
 
 def line_shift(vdd_v, vout_v, temp_c):

@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 
-from sasket.measure import KELVIN, MeasureError, finite_pairs
+from sasket.measure import KELVIN, SLOPE_IDEAL, MeasureError, finite_pairs
 
 BOLTZMANN_OVER_Q = 8.617333262e-5   # V/K
 
@@ -81,17 +82,35 @@ def block_figures(nodes):
     }
 
 
+def _quadratic(temps_c, values, tref):
+    temps, values = finite_pairs(temps_c, values)
+    second, first, zero = np.polyfit(temps - tref, values, 2)
+    return float(zero), float(first), float(second)
+
+
 def gain_curve(temps_c, gains, tref=TREF):
     """core_gain, gain_tc1 and gain_tc2 of the quadratic about tref through the points.
 
     Three points give the quadratic exactly; more are fitted by least squares.
     """
-    temps, values = finite_pairs(temps_c, gains)
-    second, first, zero = np.polyfit(temps - tref, values, 2)
+    zero, first, second = _quadratic(temps_c, gains, tref)
     if zero <= 0:
         raise MeasureError(f"core gain of {zero:.4g} at {tref:g} C")
-    return {"core_gain": float(zero), "gain_tc1": float(first / zero),
-            "gain_tc2": float(second / zero)}
+    return {"core_gain": zero, "gain_tc1": first / zero, "gain_tc2": second / zero}
+
+
+def offset_curve(name, temps_c, offsets, tref=TREF):
+    """NAME, NAME_tc1 and NAME_tc2 of an offset's quadratic about tref, in V, V/K and V/K^2."""
+    zero, first, second = _quadratic(temps_c, offsets, tref)
+    return {name: zero, f"{name}_tc1": first, f"{name}_tc2": second}
+
+
+def current_curve(temps_c, currents, tref=TREF):
+    """idd, idd_tc1 and idd_tc2 of the supply current's quadratic about tref."""
+    zero, first, second = _quadratic(temps_c, currents, tref)
+    if zero <= 0:
+        raise MeasureError(f"supply current of {zero * 1e6:.3g} uA at {tref:g} C")
+    return {"idd": zero, "idd_tc1": first / zero, "idd_tc2": second / zero}
 
 
 def tap_line(codes, taps):
@@ -108,23 +127,206 @@ def tap_line(codes, taps):
     return {"tap_first": float(first), "tap_step": float(-slope)}
 
 
+def tap_curve(temps_c, lines, tref=TREF):
+    """tap_first, tap_step and their relative quadratics about tref from one tap_line a temperature."""
+    firsts = [line["tap_first"] for line in lines]
+    steps = [line["tap_step"] for line in lines]
+    first, first_tc1, first_tc2 = _quadratic(temps_c, firsts, tref)
+    step, step_tc1, step_tc2 = _quadratic(temps_c, steps, tref)
+    if not (0 < first < 1 and step > 0):
+        raise MeasureError(f"tap_first {first:.5g} and tap_step {step:.4g} at {tref:g} C")
+    return {"tap_first": first, "tap_first_tc1": first_tc1 / first,
+            "tap_first_tc2": first_tc2 / first, "tap_step": step,
+            "tap_step_tc1": step_tc1 / step, "tap_step_tc2": step_tc2 / step}
+
+
+def supply_curve(temps_c, floors, tref=TREF):
+    """vdd_min and vdd_min_tc1 of the line through the lowest valid supplies, about tref.
+
+    Two temperatures give the line exactly; vdd_min_tc2 is zero.
+    """
+    temps, floors = finite_pairs(temps_c, floors, least=2)
+    first, zero = np.polyfit(temps - tref, floors, 1)
+    second = 0.0
+    if zero <= 0:
+        raise MeasureError(f"lowest supply of {zero:.3g} V at {tref:g} C")
+    return {"vdd_min": float(zero), "vdd_min_tc1": float(first), "vdd_min_tc2": second}
+
+
+# ----------------------------------------------------------------------------
+# Supply and pins
+# ----------------------------------------------------------------------------
+
+def switching_point(vin, vout, vdd):
+    """Input of an inverting stage where its output crosses VDD / 2, as a share of VDD.
+
+    The sweep must start with the output above VDD / 2 and end below it; the
+    first crossing is interpolated.
+    """
+    vin, vout = finite_pairs(vin, vout)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"supply of {vdd} V")
+    order = np.argsort(vin)
+    vin, vout = vin[order], vout[order]
+    above = vout - 0.5 * vdd
+    if above[0] <= 0 or above[-1] >= 0:
+        raise MeasureError(f"the output runs {vout[0]:.3f} to {vout[-1]:.3f} V and does not "
+                           f"fall through {0.5 * vdd:.3f} V")
+    index = int(np.nonzero(above <= 0)[0][0])
+    share = above[index - 1] / (above[index - 1] - above[index])
+    return float((vin[index - 1] + share * (vin[index] - vin[index - 1])) / vdd)
+
+
+def lowest_supply(supplies, vout, band):
+    """Lowest supply of a downward sweep above which VOUT stays within band of its first point.
+
+    The band's first crossing is interpolated.  A sweep that never leaves
+    the band has not reached the lowest supply, and stops.
+    """
+    supplies, vout = finite_pairs(supplies, vout)
+    if np.any(np.diff(supplies) >= 0):
+        raise MeasureError("the supply sweep does not fall")
+    error = np.abs(vout - vout[0])
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        raise MeasureError(f"VOUT stays within {band * 1e3:g} mV down to {supplies[-1]:.3f} V: "
+                           f"the sweep ends above the lowest supply")
+    index = int(outside[0])
+    share = (band - error[index - 1]) / (error[index] - error[index - 1])
+    return float(supplies[index - 1] + share * (supplies[index] - supplies[index - 1]))
+
+
 # ----------------------------------------------------------------------------
 # Model card and agreement
 # ----------------------------------------------------------------------------
 
-PARAMETERS = ("area_error", "tnf", "tnf2", "core_gain", "gain_tc1", "gain_tc2", "core_offset",
-              "buffer_offset", "tap_first", "tap_step")
+# Parameters of the transfer, set by the macro's operating points and
+# drawn anew in every mismatch sample
+TRANSFER = ("area_error", "tnf", "tnf2", "core_gain", "gain_tc1", "gain_tc2",
+            "core_offset", "core_offset_tc1", "core_offset_tc2",
+            "buffer_offset", "buffer_offset_tc1", "buffer_offset_tc2",
+            "tap_first", "tap_first_tc1", "tap_first_tc2",
+            "tap_step", "tap_step_tc1", "tap_step_tc2")
+PARAMETERS = TRANSFER
+
+# Parameters of the supply and the pins, from the model bench, and of the
+# transients, fitted to the power-up and kick benches
+SUPPLY = ("vdd_min", "vdd_min_tc1", "vdd_min_tc2", "idd", "idd_tc1", "idd_tc2", "idd_off",
+          "enable_trip", "trim_trip")
+DYNAMIC = ("tau_on", "ugf", "slew_rate", "rout", "isource", "isink")
+STATIC = TRANSFER + SUPPLY
+CARD = STATIC + DYNAMIC
 
 
-def model_card(name, parameters):
-    """A .model line of the Verilog-A module sasket with every block parameter."""
-    missing = [key for key in PARAMETERS if key not in parameters]
+def model_card(name, parameters, keys=PARAMETERS):
+    """A .model line of the Verilog-A module sasket with the parameters named in keys."""
+    missing = [key for key in keys if key not in parameters]
     if missing:
         raise MeasureError(f"no model parameter {', '.join(missing)}")
-    for key in PARAMETERS:
+    for key in keys:
         _finite(parameters[key])
-    fields = " ".join(f"{key}={parameters[key]:.10g}" for key in PARAMETERS)
+    fields = " ".join(f"{key}={parameters[key]:.10g}" for key in keys)
     return f".model {name} sasket {fields}"
+
+
+def read_card(text):
+    """Name and parameters of the one .model card of the module sasket in a SPICE text."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    cards = [line.split() for line in lines if line.lower().startswith(".model")]
+    if len(cards) != 1 or len(cards[0]) < 3 or cards[0][2].lower() != "sasket":
+        raise MeasureError(f"{len(cards)} .model cards, one of the module sasket needed")
+    parameters = {}
+    for field in " ".join(cards[0][3:]).replace(" = ", "=").split():
+        key, equals, value = field.partition("=")
+        try:
+            parameters[key] = float(value)
+        except ValueError:
+            raise MeasureError(f"model field {field} is not key=number") from None
+        if not equals or not math.isfinite(parameters[key]):
+            raise MeasureError(f"model field {field} is not key=number")
+    return cards[0][1], parameters
+
+
+def read_parameters(path, keys):
+    """The `key = value` lines of a parameters.txt that the model bench wrote, for every key."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} was not written")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        key, equals, value = (part.strip() for part in line.partition("="))
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path.name}: unreadable line {line.strip()!r}") from None
+        if not equals or not math.isfinite(found[key]):
+            raise MeasureError(f"{path.name}: unreadable line {line.strip()!r}")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise MeasureError(f"{path.name} holds no {', '.join(missing)}")
+    return {key: found[key] for key in keys}
+
+
+# ----------------------------------------------------------------------------
+# Generated parameter files
+# ----------------------------------------------------------------------------
+
+GENERATOR = "scripts/model_params.py"
+
+
+def corner_file(corner, parameters, source):
+    """SPICE text of one corner's .model card, one parameter a line."""
+    card = model_card(f"sasket_{corner}", parameters, CARD).split()
+    width = max(len(key) for key in CARD)
+    body = "\n".join(f"+ {field.partition('=')[0]:<{width}} = {field.partition('=')[2]}"
+                     for field in card[3:])
+    return (f"* Generated by {GENERATOR} from {source}; do not edit\n"
+            f".model sasket_{corner} sasket\n{body}\n")
+
+
+def defaults_include(parameters, source):
+    """Verilog-A macros that model/sasket.va takes as its parameter defaults."""
+    model_card("defaults", parameters, CARD)
+    width = max(len(key) for key in CARD) + len("SASKET_")
+    lines = [f"`define {'SASKET_' + key.upper():<{width}} {parameters[key]:.10g}" for key in CARD]
+    return f"// Generated by {GENERATOR} from {source}; do not edit\n" + "\n".join(lines) + "\n"
+
+
+def spreads_file(samples, source):
+    """Text of each mismatch sample's transfer parameters less the samples' mean."""
+    matrix = np.asarray([[sample[key] for key in TRANSFER] for sample in samples], dtype=float)
+    if matrix.ndim != 2 or len(matrix) < 2 or not np.all(np.isfinite(matrix)):
+        raise MeasureError(f"{len(samples)} samples give no spreads")
+    deviations = matrix - matrix.mean(axis=0)
+    rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in deviations)
+    return (f"# Generated by {GENERATOR} from {source}; do not edit\n"
+            f"# deviation of each of {len(samples)} mismatch samples from their mean, typ\n"
+            f"{' '.join(TRANSFER)}\n{rows}\n")
+
+
+def read_spreads(text):
+    """The rows of a spreads file as one dict of transfer parameters a sample."""
+    lines = [line.split() for line in text.splitlines()
+             if line.strip() and not line.startswith("#")]
+    if len(lines) < 3 or tuple(lines[0]) != TRANSFER:
+        raise MeasureError("the spreads file has no header of the transfer parameters or no rows")
+    samples = []
+    for row in lines[1:]:
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise MeasureError(f"unreadable spreads row {' '.join(row)}") from None
+        if len(values) != len(TRANSFER) or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"spreads row of {len(values)} values: {' '.join(row)}")
+        samples.append(dict(zip(TRANSFER, values)))
+    return samples
 
 
 def agreement(temps_model, vout_model, temps_macro, vout_macro):
@@ -141,3 +343,123 @@ def agreement(temps_model, vout_model, temps_macro, vout_macro):
     if not np.all(np.isfinite(difference)):
         raise MeasureError("a sweep holds a NaN or an infinity")
     return float(np.max(np.abs(difference))) * 1e3
+
+
+# ----------------------------------------------------------------------------
+# Transfer equations and the trim population
+# ----------------------------------------------------------------------------
+
+def transfer_vout(parameters, temp_c, code):
+    """VOUT of the model, powered and enabled, from the equations of model/sasket.va.
+
+    Every parameter may be an array of draws, and temp_c and code broadcast
+    against them.
+    """
+    p = parameters
+    temp_k = np.asarray(temp_c, dtype=float) + KELVIN
+    step = temp_k - (TREF + KELVIN)
+    drift = temp_k - (TNOM + KELVIN)
+    emission = NF * (1.0 + p["tnf"] * drift + p["tnf2"] * drift ** 2)
+    dvbe = emission * BOLTZMANN_OVER_Q * temp_k * np.log(RATIO * (1.0 + p["area_error"]))
+    gain = p["core_gain"] * (1.0 + p["gain_tc1"] * step + p["gain_tc2"] * step ** 2)
+    core = p["core_offset"] + p["core_offset_tc1"] * step + p["core_offset_tc2"] * step ** 2
+    buffer = (p["buffer_offset"] + p["buffer_offset_tc1"] * step
+              + p["buffer_offset_tc2"] * step ** 2)
+    tap = (p["tap_first"] * (1.0 + p["tap_first_tc1"] * step + p["tap_first_tc2"] * step ** 2)
+           - code * p["tap_step"] * (1.0 + p["tap_step_tc1"] * step + p["tap_step_tc2"] * step ** 2))
+    return (gain * (dvbe + core) + buffer) / tap
+
+
+POPULATION_TEMPS = np.arange(-40.0, 125.1, 5.0)
+CODES = 64
+
+
+def trimmed_errors(parameters, temps=POPULATION_TEMPS):
+    """Code chosen at 25 C and the worst |error| in C after it, for every draw.
+
+    The code is the one whose VOUT at 25 C lies nearest 2.0 mV/K x T, the
+    lower one on a tie, as sasket.measure.choose_code takes it.
+    """
+    p = {key: np.atleast_1d(np.asarray(parameters[key], dtype=float)) for key in TRANSFER}
+    draws = len(p["core_gain"])
+    codes = np.arange(CODES, dtype=float)
+    at_trim = transfer_vout({key: value[:, None] for key, value in p.items()}, TREF, codes)
+    target = SLOPE_IDEAL * (TREF + KELVIN)
+    code = np.argmin(np.abs(at_trim - target), axis=1)
+    vout = transfer_vout({key: value[:, None] for key, value in p.items()}, temps[None, :],
+                         code[:, None].astype(float))
+    error = (vout - SLOPE_IDEAL * (temps[None, :] + KELVIN)) / SLOPE_IDEAL
+    worst = np.max(np.abs(error), axis=1)
+    if worst.shape != (draws,) or not np.all(np.isfinite(worst)):
+        raise MeasureError("a draw gave no error after trim")
+    return code, worst
+
+
+def draw_population(nominal, deviations, count, seed):
+    """count parameter sets: the nominal ones plus normal deviations with the samples' covariance."""
+    if count < 1:
+        raise MeasureError(f"{count} draws")
+    matrix = np.asarray([[row[key] for key in TRANSFER] for row in deviations], dtype=float)
+    if matrix.ndim != 2 or matrix.shape[0] < len(TRANSFER) // 2 or not np.all(np.isfinite(matrix)):
+        raise MeasureError(f"{len(deviations)} mismatch samples are too few for the spreads")
+    covariance = np.cov(matrix, rowvar=False)
+    generator = np.random.default_rng(seed)
+    drawn = generator.multivariate_normal(np.zeros(len(TRANSFER)), covariance, size=count,
+                                          method="eigh")
+    return {key: nominal[key] + drawn[:, index] for index, key in enumerate(TRANSFER)}
+
+
+def percentile_error(worst, share=99.865):
+    """The share-th percentile of the worst errors, with at least 2,000 draws behind it."""
+    worst = np.asarray(worst, dtype=float)
+    if worst.ndim != 1 or len(worst) < 2000 or not np.all(np.isfinite(worst)):
+        raise MeasureError(f"{worst.size} draws, at least 2000 finite ones needed")
+    return float(np.percentile(worst, share))
+
+
+# ----------------------------------------------------------------------------
+# Fitting
+# ----------------------------------------------------------------------------
+
+def minimise(cost, start, steps, evaluations):
+    """Nelder-Mead search for the least cost from start, with initial simplex steps.
+
+    Returns the best point and its cost after at most the given number of
+    cost evaluations.
+    """
+    start = np.asarray(start, dtype=float)
+    simplex = [start] + [start + np.eye(len(start))[index] * steps[index]
+                         for index in range(len(start))]
+    costs = [cost(point) for point in simplex]
+    used = len(costs)
+    while used < evaluations:
+        order = np.argsort(costs)
+        simplex = [simplex[index] for index in order]
+        costs = [costs[index] for index in order]
+        centre = np.mean(simplex[:-1], axis=0)
+        reflected = centre + (centre - simplex[-1])
+        reflected_cost = cost(reflected)
+        used += 1
+        if reflected_cost < costs[0]:
+            expanded = centre + 2.0 * (centre - simplex[-1])
+            expanded_cost = cost(expanded)
+            used += 1
+            if expanded_cost < reflected_cost:
+                simplex[-1], costs[-1] = expanded, expanded_cost
+            else:
+                simplex[-1], costs[-1] = reflected, reflected_cost
+        elif reflected_cost < costs[-2]:
+            simplex[-1], costs[-1] = reflected, reflected_cost
+        else:
+            contracted = centre + 0.5 * (simplex[-1] - centre)
+            contracted_cost = cost(contracted)
+            used += 1
+            if contracted_cost < costs[-1]:
+                simplex[-1], costs[-1] = contracted, contracted_cost
+            else:
+                for index in range(1, len(simplex)):
+                    simplex[index] = simplex[0] + 0.5 * (simplex[index] - simplex[0])
+                    costs[index] = cost(simplex[index])
+                    used += 1
+    best = int(np.argmin(costs))
+    return simplex[best], float(costs[best])

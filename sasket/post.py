@@ -14,12 +14,10 @@ import sys
 from pathlib import Path
 
 from sasket.bench import report
-from sasket.measure import (MeasureError, average_current, check_alive, fit_line,
-                            kick_figures)
+from sasket.measure import MeasureError, average_current, check_alive, fit_line
 from sasket.spice import (FALLBACK, SpiceError, check_tight, deck_tolerances, outward_sweep,
                           read_table)
 
-T_KICK = 5e-6                  # switch closes, benches/kick.sp
 IDD_FLOOR = 20e-6              # core alone draws about 10 uA
 CORE_GAIN = 0.4                # VPTAT / VOUT at code 32
 CORE_DEAD = 0.25
@@ -77,13 +75,6 @@ def core():
     return {"slope_mv_per_k": slope * 1e3, "deviation_mv": deviation * 1e3}
 
 
-def kick():
-    time, vout = read_table(folder() / "kick.txt", ["v(vout)"])
-    dc_states()
-    check_alive([temperature()], [vout[-1]])
-    return kick_figures(time, vout, T_KICK)
-
-
 def current():
     time, isup, vout = read_table(folder() / "current.txt", ["i(vsup)", "v(vout)"])
     dc_states()
@@ -91,7 +82,7 @@ def current():
     return {"idd_ua": average_current(time, -isup, 10e-6, 20e-6, IDD_FLOOR)}
 
 
-BENCHES = {"core": core, "kick": kick, "current": current}
+BENCHES = {"core": core, "current": current}
 
 
 def main(argv):

@@ -173,7 +173,8 @@ def test_no_crossing_or_positive_loop_fails():
 # ----------------------------------------------------------------------------
 
 from sasket.measure import (average_current, held_start_error, kick_figures,  # noqa: E402
-                            line_shift, powerup_error, settling_time, worst_error)
+                            line_shift, powerup_error, relative_error, settling_time,
+                            worst_error)
 
 T_KICK = 10e-6
 
@@ -193,6 +194,28 @@ def test_kick_recovery_known_answer():
     figures = kick_figures(*kick_record(), T_KICK)
     assert figures["droop_mv"] == pytest.approx(170.0, rel=1e-3)
     assert figures["error_mv"] == pytest.approx(170.0 * math.exp(-10.0), rel=1e-2)
+
+
+def test_kick_overshoot_known_answer():
+    # no ring: the recovery never passes the settled value
+    assert kick_figures(*kick_record(), T_KICK)["overshoot_mv"] == pytest.approx(0.0, abs=1e-9)
+    # a 30 mV ring at 8 MHz decaying in 2 us peaks near 30 mV x e^(-31 ns / 2 us) over the
+    # recovery, and the recovery's own 170 mV x e^(-31 ns / 0.2 us) pulls the first lobe down
+    figures = kick_figures(*kick_record(ring_mv=30.0, tau=0.02e-6), T_KICK)
+    assert 25.0 < figures["overshoot_mv"] < 30.0
+
+
+def test_relative_error_in_both_orders():
+    assert relative_error(120.0, 100.0) == pytest.approx(20.0, rel=1e-12)
+    assert relative_error(100.0, 120.0) == pytest.approx(16.667, rel=1e-4)
+    assert relative_error(80.0, 100.0) == pytest.approx(20.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("value, reference", [(1.0, 0.0), (1.0, -2.0), (math.nan, 1.0),
+                                              (1.0, math.inf)])
+def test_relative_error_of_a_bad_reference_fails(value, reference):
+    with pytest.raises(MeasureError):
+        relative_error(value, reference)
 
 
 def test_kick_ring_is_read_at_its_peak():

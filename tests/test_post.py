@@ -80,31 +80,6 @@ CLEAN_LOG = "Initial Transient Solution\n"
 FALLBACK_LOG = "Warning: source stepping failed\nNote: Transient op started\n"
 
 
-def write_kick(folder, droop_v=0.17, log=CLEAN_LOG):
-    time = np.linspace(0.0, 20e-6, 4001)
-    vout = 0.596 - droop_v * np.exp(-np.clip(time - 5e-6, 0.0, None) / 0.2e-6) * (time >= 5e-6)
-    lines = [" time v(vout)"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, vout)]
-    (folder / "kick.txt").write_text("\n".join(lines) + "\n")
-    (folder / "run.log").write_text(log)
-
-
-def test_kick_prints_settling_time(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    write_kick(tmp_path)
-    figures = post.kick()
-    assert figures["settle_us"] == pytest.approx(0.2 * np.log(170.0), rel=1e-3)
-    assert figures["droop_mv"] == pytest.approx(170.0, rel=1e-3)
-
-
-def test_kick_missing_or_without_droop_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    assert post.main(["kick"]) == 1
-    write_kick(tmp_path, droop_v=0.01)
-    assert post.main(["kick"]) == 1
-
-
 def test_logged_value_must_be_single_and_numeric(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text("live_v = 0.5963\n")
@@ -115,17 +90,6 @@ def test_logged_value_must_be_single_and_numeric(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("live_v = nan-ish\n")
     with pytest.raises(post.SpiceError):
         post.logged("live_v")
-
-
-def test_kick_from_a_transient_fallback_or_without_log_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    write_kick(tmp_path, log=FALLBACK_LOG)
-    assert post.main(["kick"]) == 1
-    write_kick(tmp_path)
-    assert post.main(["kick"]) == 0
-    (tmp_path / "run.log").unlink()
-    assert post.main(["kick"]) == 1
 
 
 def write_current(folder, idd_a, vout=0.5963, log=CLEAN_LOG):

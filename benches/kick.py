@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# kick.py    Sampling kick on the transistors and on the model
+# ----------------------------------------------------------------------------
+"""python3 benches/kick.py, run by signoff as a command bench.
+
+A discharged 4 pF sampling capacitor is connected to VOUT at 5 us, first on
+the transistors and then on the Verilog-A model with the corner's committed
+parameter file in the same fixture.  The transistors' figures keep the names
+of the old deck bench, and the model's carry the prefix model_.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sasket.bench import ROOT, Session, deck, environment, report, solve  # noqa: E402
+from sasket.measure import check_alive, kick_figures, relative_error      # noqa: E402
+from sasket.spice import SpiceError, read_table                           # noqa: E402
+
+T_KICK = 5e-6
+
+# The record runs 15 us past the kick, because VOUT must stay within 1 mV
+# of the last sample over the final 5 us.
+TRAN = "tran 5n 20u 0 5n"
+
+CIRCUIT = """
+VSUP  SUP 0 {vdd}
+VSMP  SMP 0 pulse(0 {vdd} 5u 1n 1n 100u 200u)
+XB    SUP VOUT SMP SUP bench_top
+"""
+
+# live state of the transistors: VBP held near its operating point
+NODESET = ".nodeset v(xb.xdut.vbp)={vdd-0.5}"
+
+# The model takes the place of the macro's top level, so the fixture, its
+# trim and enable pins and the kit's switch stay as they are.
+MODEL_TOP = """
+.include {card}
+.subckt sasket VDD VSS VOUT EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+NMODEL VDD VSS VOUT EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 sasket_{corner}
+.ends sasket
+"""
+
+
+def parameter_file(corner):
+    return ROOT / "model" / "corners" / f"{corner}.spice"
+
+
+def record(env, name, title, body, top=None):
+    """VOUT over the kick, solved from a DC state, as a table NAME.txt."""
+    folder = Path(env["SIGNOFF_DIR"])
+    session = Session(deck(title, env, body, top=top), folder, name)
+    try:
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        solve(session, TRAN)
+        session.command(f"wrdata {name}.txt v(vout)")
+    finally:
+        session.close()
+    return read_table(folder / f"{name}.txt", ["v(vout)"])
+
+
+def transistors(env):
+    time, vout = record(env, "kick", "kick: discharged 4 pF sampling capacitor at 5 us",
+                        CIRCUIT + NODESET)
+    check_alive([float(env["SIGNOFF_TEMP"])], [vout[-1]])
+    return kick_figures(time, vout, T_KICK)
+
+
+def model(env):
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    card = parameter_file(corner)
+    if not card.exists():
+        raise SpiceError(f"no model parameter file for corner {corner}: {card} is missing")
+    top = MODEL_TOP.format(card=card, corner=corner)
+    time, vout = record(env, "kick_model", "kick: the model at the sampling kick", CIRCUIT, top)
+    check_alive([float(env["SIGNOFF_TEMP"])], [vout[-1]])
+    return kick_figures(time, vout, T_KICK)
+
+
+def kick(env):
+    figures = transistors(env)
+    fitted = model(env)
+    figures.update({f"model_{key}": value for key, value in fitted.items()})
+    figures["model_droop_error_pct"] = relative_error(fitted["droop_mv"], figures["droop_mv"])
+    figures["model_settle_error_pct"] = relative_error(fitted["settle_us"], figures["settle_us"])
+    return figures
+
+
+def main():
+    return report("kick", lambda: kick(environment()))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
