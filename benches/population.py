@@ -26,6 +26,8 @@ from sasket.model import (CARD, TRANSFER, draw_population, model_card,  # noqa: 
                           trimmed_errors)
 from sasket.spice import FALLBACK, SpiceError                         # noqa: E402
 
+# The typical corner's samples give the spreads at every corner, because the
+# model bench's mismatch run is at typ only.
 DRAWS = 4000
 SEED = 1
 

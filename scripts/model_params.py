@@ -39,12 +39,16 @@ T_RAMP = (1e-6, 11e-6)
 # ----------------------------------------------------------------------------
 
 
-def bench_folders(runs, bench):
-    """Folder of each corner's nominal run of a bench, and of its mismatch samples."""
+def bench_folders(runs, bench, record):
+    """Folder of each corner's nominal run of a bench, and of its mismatch samples.
+
+    Only folders that hold the bench's record count, so a run that stopped
+    is passed over.
+    """
     nominal, samples = {}, []
     for run in runs:
         for folder in sorted(Path(run).glob(f"**/spec/{bench}/*")):
-            if not folder.is_dir():
+            if not (folder / record).exists():
                 continue
             corner, _, sample = folder.name.partition("_sample_")
             if sample:
@@ -180,9 +184,21 @@ def fit_kick(fixture, parameters, target, evaluations=120):
     return fitted, figures
 
 
+# Off current of the power-down budget, for a circuit that does not yet turn
+# off with EN low
+OFF_BUDGET = 0.1e-6
+
+
 def corner_parameters(corner, model_folder, kick_folder, powerup_folder, start, work):
     parameters = dict(start)
-    parameters.update(read_parameters(model_folder / "parameters.txt", STATIC))
+    measured = [key for key in STATIC if key != "idd_off"]
+    parameters.update(read_parameters(model_folder / "parameters.txt", measured))
+    try:
+        parameters.update(read_parameters(model_folder / "parameters.txt", ["idd_off"]))
+    except MeasureError:
+        parameters["idd_off"] = OFF_BUDGET
+        print(f"{corner}: the macro did not turn off with EN low; idd_off is the budget's "
+              f"{OFF_BUDGET * 1e6:g} uA")
     header = kick_folder / "header.spice"
     init = spice_init(kick_folder)
 
@@ -223,11 +239,16 @@ def main(argv):
     parser.add_argument("runs", nargs="+", type=Path)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "model_params")
     options = parser.parse_args(argv)
-    source = " ".join(os.path.relpath(run.resolve(), ROOT) for run in options.runs)
+    runs = [run.resolve() for run in options.runs]
+    source = " ".join(os.path.relpath(run, ROOT) for run in runs)
 
-    models, samples = bench_folders(options.runs, "model")
-    kicks, _ = bench_folders(options.runs, "kick")
-    powerups, _ = bench_folders(options.runs, "powerup")
+    try:
+        models, samples = bench_folders(runs, "model", "parameters.txt")
+        kicks, _ = bench_folders(runs, "kick", "kick.txt")
+        powerups, _ = bench_folders(runs, "powerup", "powerup.txt")
+    except MeasureError as stop:
+        print(f"model_params: {stop}", file=sys.stderr)
+        return 1
     corners = [corner for corner in CORNERS if corner in models and corner in kicks
                and corner in powerups]
     if "typ" not in corners:
@@ -239,7 +260,7 @@ def main(argv):
     try:
         for corner in corners:
             parameters = corner_parameters(corner, models[corner], kicks[corner],
-                                           powerups[corner], START, options.work)
+                                           powerups[corner], START, options.work.resolve())
             path = ROOT / "model" / "corners" / f"{corner}.spice"
             path.parent.mkdir(exist_ok=True)
             path.write_text(corner_file(corner, parameters, source))

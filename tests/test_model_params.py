@@ -18,14 +18,19 @@ model_params = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(model_params)
 
 
+RECORDS = {"model": "parameters.txt", "kick": "kick.txt", "powerup": "powerup.txt"}
+
+
 def make_run(root, bench, names):
     for name in names:
         (root / "spec" / bench / name).mkdir(parents=True)
+        (root / "spec" / bench / name / RECORDS[bench]).write_text("")
 
 
 def test_bench_folders_split_nominal_runs_and_samples(tmp_path):
     make_run(tmp_path, "model", ["typ", "fast_hot", "typ_sample_2", "typ_sample_10"])
-    nominal, samples = model_params.bench_folders([tmp_path], "model")
+    (tmp_path / "spec" / "model" / "slow_hot").mkdir()
+    nominal, samples = model_params.bench_folders([tmp_path], "model", "parameters.txt")
     assert sorted(nominal) == ["fast_hot", "typ"]
     assert sorted((corner, number) for corner, number, _ in samples) == [("typ", 2), ("typ", 10)]
 
@@ -34,7 +39,7 @@ def test_bench_folders_of_two_runs_at_one_corner_fail(tmp_path):
     make_run(tmp_path / "a", "kick", ["typ"])
     make_run(tmp_path / "b", "kick", ["typ"])
     with pytest.raises(MeasureError):
-        model_params.bench_folders([tmp_path / "a", tmp_path / "b"], "kick")
+        model_params.bench_folders([tmp_path / "a", tmp_path / "b"], "kick", "kick.txt")
 
 
 def test_spice_init_is_found_above_the_bench_folder(tmp_path):
