@@ -118,11 +118,13 @@ def block_parameters(session, vdd):
 # the last and the sweep stays on the live branch, and it stops at 0.6 V,
 # where the core cannot run.  The trim pins stay at the corner's levels,
 # which only drive gates.  The sweep runs at 25 C and at -40 C, where the
-# core needs the most headroom; at 125 C one sweep took over ten minutes
-# of CPU time where the others took one or two.
+# core needs the most headroom.  Points where the core has collapsed are
+# slow to solve (at 125 C one sweep in 5 mV steps took over ten minutes of
+# CPU time, at 25 C one or two), so the steps are 20 mV and the crossing
+# of the band is interpolated.
 VALID_BAND = 1e-3
 SUPPLY_LOW = 0.6
-SUPPLY_STEP = 5e-3
+SUPPLY_STEP = 20e-3
 SUPPLY_TEMPS = (TREF, -40.0)
 
 

@@ -158,15 +158,15 @@ def fit_power_up(fixture, parameters, target):
 
 # Droop and settling time are the compared figures.  The two-pole stage
 # cannot give the transistors' droop and settling time together (at typ its
-# best with equal weights was 9 % short and 25 % long), so the settling time
-# weighs three times the droop; the overshoot weighs little, because the
-# transistors' ring is a large-signal effect that the stage follows only
-# roughly.
-WEIGHTS = {"droop_mv": 1.0, "settle_us": 3.0, "overshoot_mv": 0.1}
+# best with equal weights was 9 % short and 25 % long, at slow_hot with a
+# threefold weight 13 % short and 31 % long), so the settling time weighs
+# six times the droop; the overshoot weighs little, because the transistors'
+# ring is a large-signal effect that the stage follows only roughly.
+WEIGHTS = {"droop_mv": 1.0, "settle_us": 6.0, "overshoot_mv": 0.05}
 FITTED = ("ugf", "rout", "isource", "slew_rate")
 
 
-def fit_kick(fixture, parameters, target, evaluations=120):
+def fit_kick(fixture, parameters, target, evaluations=160):
     """Output-stage parameters whose kick matches the transistors' figures."""
     def cost(logs):
         values = dict(zip(FITTED, np.exp(logs)))
@@ -190,15 +190,20 @@ OFF_BUDGET = 0.1e-6
 
 
 def corner_parameters(corner, model_folder, kick_folder, powerup_folder, start, work):
-    parameters = dict(start)
+    """Every parameter of one corner, and notes on those that are not the corner's own."""
+    parameters, notes = dict(start), []
     measured = [key for key in STATIC if key != "idd_off"]
     parameters.update(read_parameters(model_folder / "parameters.txt", measured))
     try:
         parameters.update(read_parameters(model_folder / "parameters.txt", ["idd_off"]))
     except MeasureError:
         parameters["idd_off"] = OFF_BUDGET
-        print(f"{corner}: the macro did not turn off with EN low; idd_off is the budget's "
-              f"{OFF_BUDGET * 1e6:g} uA")
+        notes.append(f"idd_off is the budget's {OFF_BUDGET * 1e6:g} uA: the macro did not turn "
+                     f"off with EN low")
+    if model_folder.name != corner:
+        notes.append(f"static parameters of {model_folder.name}: no model bench ran at {corner}")
+    for note in notes:
+        print(f"{corner}: {note}")
     header = kick_folder / "header.spice"
     init = spice_init(kick_folder)
 
@@ -225,12 +230,12 @@ def corner_parameters(corner, model_folder, kick_folder, powerup_folder, start, 
           f"{kick_target['settle_us']:.3f}, overshoot {kick_model['overshoot_mv']:.1f} mV "
           f"against {kick_target['overshoot_mv']:.1f}; power-up {powerup_target * 1e6:.2f} us, "
           f"tau_on {parameters['tau_on'] * 1e6:.3f} us")
-    return parameters
+    return parameters, notes
 
 
 # Starting point of the fits, near the typical corner's result, and the sink
 # current of the class-A output stage, which the kick does not exercise
-START = {"tau_on": 2e-6, "ugf": 9e6, "slew_rate": 1.2e7, "rout": 2e3, "isource": 0.5e-3,
+START = {"tau_on": 2e-6, "ugf": 11e6, "slew_rate": 1.4e7, "rout": 2e3, "isource": 0.4e-3,
          "isink": 55e-6}
 
 
@@ -238,6 +243,10 @@ def main(argv):
     parser = argparse.ArgumentParser(description="model parameter files from run folders")
     parser.add_argument("runs", nargs="+", type=Path)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "model_params")
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help="comma-separated corners to write, of those the runs hold")
+    parser.add_argument("--static-from-typ", action="store_true",
+                        help="at a corner without a model bench, take typ's static parameters")
     options = parser.parse_args(argv)
     runs = [run.resolve() for run in options.runs]
     source = " ".join(os.path.relpath(run, ROOT) for run in runs)
@@ -249,25 +258,32 @@ def main(argv):
     except MeasureError as stop:
         print(f"model_params: {stop}", file=sys.stderr)
         return 1
-    corners = [corner for corner in CORNERS if corner in models and corner in kicks
-               and corner in powerups]
-    if "typ" not in corners:
+    chosen = options.corners.split(",")
+    unknown = [corner for corner in chosen if corner not in CORNERS]
+    if unknown:
+        print(f"model_params: no corner {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    complete = [corner for corner in CORNERS if corner in kicks and corner in powerups
+                and (corner in models or options.static_from_typ)]
+    if "typ" not in complete or "typ" not in models:
         print("model_params: the runs hold no model, kick and powerup benches at typ",
               file=sys.stderr)
         return 1
+    corners = [corner for corner in complete if corner in chosen]
 
     written = []
     try:
         for corner in corners:
-            parameters = corner_parameters(corner, models[corner], kicks[corner],
-                                           powerups[corner], START, options.work.resolve())
+            parameters, notes = corner_parameters(corner, models.get(corner, models["typ"]),
+                                                  kicks[corner], powerups[corner], START,
+                                                  options.work.resolve())
             path = ROOT / "model" / "corners" / f"{corner}.spice"
             path.parent.mkdir(exist_ok=True)
-            path.write_text(corner_file(corner, parameters, source))
+            path.write_text(corner_file(corner, parameters, source, notes))
             written.append(path)
             if corner == "typ":
                 path = ROOT / "model" / "sasket_typ.vams"
-                path.write_text(defaults_include(parameters, source))
+                path.write_text(defaults_include(parameters, source, notes))
                 written.append(path)
 
         typical = [read_parameters(folder / "parameters.txt", TRANSFER)
@@ -283,7 +299,7 @@ def main(argv):
         print(f"wrote {os.path.relpath(path, ROOT)}")
     missing = [corner for corner in CORNERS if corner not in corners]
     if missing:
-        print(f"no complete run at {', '.join(missing)}: their files are unchanged")
+        print(f"not written at {', '.join(missing)}: their files are unchanged")
     return 0
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_benches.py    Line, power-up and transfer command benches
+# test_benches.py    Line, power-up, transfer and kick command benches
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -204,3 +204,91 @@ def test_transfer_point_from_a_transient_fallback_fails(tmp_path):
     session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 2, ptat_vout, tmp_path)
     with pytest.raises(SpiceError, match="no operating point from any start"):
         temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
+
+
+# ----------------------------------------------------------------------------
+# Kick on the transistors and the model
+# ----------------------------------------------------------------------------
+
+kick = load("kick")
+
+
+def kick_record(droop_v, tau):
+    time = np.linspace(0.0, 20e-6, 20001)
+    vout = 0.596 - droop_v * np.exp(-np.clip(time - 5e-6, 0.0, None) / tau) * (time >= 5e-6)
+    return time, vout
+
+
+def test_kick_compares_the_model_with_the_transistors(monkeypatch, tmp_path):
+    records = {"kick": kick_record(0.160, 0.04e-6), "kick_model": kick_record(0.140, 0.05e-6)}
+    monkeypatch.setattr(kick, "record", lambda env, name, *rest, **keys: records[name])
+    monkeypatch.setattr(kick, "parameter_file", lambda corner: tmp_path / "typ.spice")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    (tmp_path / "typ.spice").write_text(".model sasket_typ sasket\n")
+    figures = kick.kick({"SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path)})
+    assert figures["droop_mv"] == pytest.approx(160.0, rel=1e-3)
+    assert figures["model_droop_mv"] == pytest.approx(140.0, rel=1e-3)
+    # 140 / 160 - 1 = -12.5 %, and settling 0.05 ln 140 against 0.04 ln 160 is +22.3 %
+    assert figures["model_droop_error_pct"] == pytest.approx(12.5, abs=0.1)
+    assert figures["model_settle_error_pct"] == pytest.approx(
+        (0.05 * np.log(140.0)) / (0.04 * np.log(160.0)) * 100 - 100, abs=0.3)
+
+
+def test_kick_without_the_corner_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kick, "record", lambda env, name, *rest, **keys:
+                        kick_record(0.160, 0.04e-6))
+    monkeypatch.setattr(kick, "parameter_file", lambda corner: tmp_path / "missing.spice")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    with pytest.raises(SpiceError):
+        kick.kick({"SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path)})
+
+
+# ----------------------------------------------------------------------------
+# Trim population of the model
+# ----------------------------------------------------------------------------
+
+population = load("population")
+MODEL = Path(__file__).resolve().parent.parent / "model"
+
+
+def population_root(tmp_path):
+    (tmp_path / "model" / "corners").mkdir(parents=True)
+    (tmp_path / "model" / "corners" / "typ.spice").write_text(
+        (MODEL / "corners" / "typ.spice").read_text())
+    rows = ["# spreads", " ".join(population.TRANSFER)]
+    for index in range(12):
+        offset = (index - 5.5) * 0.1e-3
+        rows.append(" ".join(f"{offset if key == 'core_offset' else 0.0:.6e}"
+                             for key in population.TRANSFER))
+    (tmp_path / "model" / "spreads.txt").write_text("\n".join(rows) + "\n")
+    return tmp_path
+
+
+def test_population_takes_the_percentile_and_checks_the_compiled_model(monkeypatch, tmp_path):
+    monkeypatch.setattr(population, "ROOT", population_root(tmp_path))
+    monkeypatch.setattr(population, "simulated", lambda folder, parameters, code, vdd:
+                        population.transfer_vout(parameters, np.array(population.CHECK_TEMPS),
+                                                 code))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    figures = population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)})
+    assert figures["draws"] == 4000
+    assert figures["median_c"] < figures["error_c"] <= figures["worst_c"]
+    assert figures["equation_match_uv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_population_fails_when_the_compiled_model_differs(monkeypatch, tmp_path):
+    monkeypatch.setattr(population, "ROOT", population_root(tmp_path))
+    monkeypatch.setattr(population, "simulated", lambda folder, parameters, code, vdd:
+                        population.transfer_vout(parameters, np.array(population.CHECK_TEMPS),
+                                                 code) + 50e-6)
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    with pytest.raises(MeasureError):
+        population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_population_without_spreads_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(population, "ROOT", population_root(tmp_path))
+    (tmp_path / "model" / "spreads.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    with pytest.raises(MeasureError):
+        population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)})
