@@ -19,7 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import ROOT, Session, environment, report, set_code  # noqa: E402
+from sasket.bench import ROOT, Session, report, set_code              # noqa: E402
 from sasket.measure import MeasureError                               # noqa: E402
 from sasket.model import (CARD, TRANSFER, draw_population, model_card,  # noqa: E402
                           percentile_error, read_card, read_spreads, transfer_vout,
@@ -39,6 +39,7 @@ CHECK_TEMPS = (-40.0, 25.0, 125.0)
 CHECK_MATCH = 10e-6
 
 DECK = """* population: compiled model of one draw
+.include {header}
 VSUP    VDD 0 {vdd:g}
 VEN     EN 0 {vdd:g}
 {trims}
@@ -51,7 +52,8 @@ CLOAD   VOUT 0 10p
 
 def simulated(folder, parameters, code, vdd):
     trims = "\n".join(f"VT{bit}     TRIM{bit} 0 0" for bit in range(6))
-    text = DECK.format(vdd=vdd, trims=trims, card=model_card("sasket_draw", parameters, CARD))
+    text = DECK.format(header=os.environ["SIGNOFF_HEADER"], vdd=vdd, trims=trims,
+                       card=model_card("sasket_draw", parameters, CARD))
     session = Session(text, folder, f"draw_{code}")
     try:
         set_code(session, code, vdd, "vt{bit} dc")
@@ -67,7 +69,7 @@ def simulated(folder, parameters, code, vdd):
 
 
 def population(env):
-    corner = os.environ.get("SIGNOFF_CORNER", "")
+    corner = env.get("SIGNOFF_CORNER", "")
     vdd = float(env["SIGNOFF_VDD"])
     card = ROOT / "model" / "corners" / f"{corner}.spice"
     spreads = ROOT / "model" / "spreads.txt"
@@ -100,7 +102,14 @@ def population(env):
 
 
 def main():
-    return report("population", lambda: population(environment()))
+    def run():
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SpiceError(f"not run by signoff: {', '.join(missing)} unset")
+        return population(dict(os.environ))
+
+    return report("population", run)
 
 
 if __name__ == "__main__":

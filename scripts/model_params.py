@@ -189,7 +189,8 @@ def fit_kick(fixture, parameters, target, evaluations=160):
 OFF_BUDGET = 0.1e-6
 
 
-def corner_parameters(corner, model_folder, kick_folder, powerup_folder, start, work):
+def corner_parameters(corner, model_folder, kick_folder, powerup_folder, start, work,
+                      evaluations):
     """Every parameter of one corner, and notes on those that are not the corner's own."""
     parameters, notes = dict(start), []
     measured = [key for key in STATIC if key != "idd_off"]
@@ -214,7 +215,7 @@ def corner_parameters(corner, model_folder, kick_folder, powerup_folder, start, 
 
     fixture = Fixture(work / corner, "kick", header, parameters, KICK, init)
     try:
-        fitted, kick_model = fit_kick(fixture, parameters, kick_target)
+        fitted, kick_model = fit_kick(fixture, parameters, kick_target, evaluations)
     finally:
         fixture.close()
     parameters.update(fitted)
@@ -245,11 +246,23 @@ def main(argv):
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "model_params")
     parser.add_argument("--corners", default=",".join(CORNERS),
                         help="comma-separated corners to write, of those the runs hold")
+    parser.add_argument("--evaluations", type=int, default=160,
+                        help="model runs of the kick fit at each corner")
+    parser.add_argument("--start", default="",
+                        help="starting point of the fits, as comma-separated NAME=VALUE")
     parser.add_argument("--static-from-typ", action="store_true",
                         help="at a corner without a model bench, take typ's static parameters")
     options = parser.parse_args(argv)
     runs = [run.resolve() for run in options.runs]
-    source = " ".join(os.path.relpath(run, ROOT) for run in runs)
+    source = " ".join(os.path.relpath(Path(word).resolve(), ROOT) if Path(word).exists()
+                      else word for word in argv)
+    start = dict(START)
+    for field in filter(None, options.start.split(",")):
+        name, _, value = field.partition("=")
+        if name not in START:
+            print(f"model_params: no fitted parameter {name}", file=sys.stderr)
+            return 1
+        start[name] = float(value)
 
     try:
         models, samples = bench_folders(runs, "model", "parameters.txt")
@@ -275,8 +288,8 @@ def main(argv):
     try:
         for corner in corners:
             parameters, notes = corner_parameters(corner, models.get(corner, models["typ"]),
-                                                  kicks[corner], powerups[corner], START,
-                                                  options.work.resolve())
+                                                  kicks[corner], powerups[corner], start,
+                                                  options.work.resolve(), options.evaluations)
             path = ROOT / "model" / "corners" / f"{corner}.spice"
             path.parent.mkdir(exist_ok=True)
             path.write_text(corner_file(corner, parameters, source, notes))

@@ -270,7 +270,8 @@ def test_population_takes_the_percentile_and_checks_the_compiled_model(monkeypat
                         population.transfer_vout(parameters, np.array(population.CHECK_TEMPS),
                                                  code))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
-    figures = population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)})
+    figures = population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path),
+                               "SIGNOFF_CORNER": "typ"})
     assert figures["draws"] == 4000
     assert figures["median_c"] < figures["error_c"] <= figures["worst_c"]
     assert figures["equation_match_uv"] == pytest.approx(0.0, abs=1e-9)
@@ -283,7 +284,8 @@ def test_population_fails_when_the_compiled_model_differs(monkeypatch, tmp_path)
                                                  code) + 50e-6)
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
     with pytest.raises(MeasureError):
-        population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)})
+        population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path),
+                               "SIGNOFF_CORNER": "typ"})
 
 
 def test_population_without_spreads_fails(monkeypatch, tmp_path):
@@ -291,4 +293,5 @@ def test_population_without_spreads_fails(monkeypatch, tmp_path):
     (tmp_path / "model" / "spreads.txt").unlink()
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
     with pytest.raises(MeasureError):
-        population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)})
+        population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path),
+                               "SIGNOFF_CORNER": "typ"})
