@@ -214,10 +214,10 @@ N 20 -100 170 -100 {lab=VBN}
 C {lab_wire.sym} 170 -100 0 0 {name=l2 lab=VBN}
 N 170 -100 1650 -100 {lab=VBN}
 N 1650 -100 2110 -100 {lab=VBN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -30 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=4.5u l=20u ng=1 m=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.45 uA tail, low gm1
-instead of a large
-Miller capacitor} 2010 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -30 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=6.75u l=20u ng=1 m=1 as=2.295e-12 ad=2.295e-12 ps=1.418e-05 pd=1.418e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {0.68 uA tail, more gm1
+for less input noise,
+CC scaled with it} 2010 -310 0 0 0.2 0.2 {}
 N 2150 0 2150 -30 {lab=VSS}
 N 2110 -30 2110 -100 {lab=VBN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2370 -30 0 1 {name=MK model=sg13_lv_nmos spiceprefix=X w=0.3u l=10u ng=1 m=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -250,12 +250,13 @@ N 2150 -160 2250 -160 {lab=TL}
 N 2250 -160 2350 -160 {lab=TL}
 N 2150 -160 2150 -60 {lab=TL}
 N 2350 -160 2350 -60 {lab=TL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -770 0 1 {name=MP5 model=sg13_lv_pmos spiceprefix=X w=24u l=12u ng=2 m=1 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {mirror load near weak
-inversion, drain headroom
-at slow_cold} 2160 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -770 0 1 {name=MP5 model=sg13_lv_pmos spiceprefix=X w=16u l=24u ng=1 m=1 as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {long load, its low gm
+keeps its noise under the
+pair's; 35 mV of pair
+headroom at slow_cold} 2160 -690 0 0 0.2 0.2 {}
 N 2140 -800 2140 -770 {lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -770 0 0 {name=MP6 model=sg13_lv_pmos spiceprefix=X w=24u l=12u ng=2 m=1 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -770 0 0 {name=MP6 model=sg13_lv_pmos spiceprefix=X w=16u l=24u ng=1 m=1 as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to MP5} 2380 -690 0 0 0.2 0.2 {}
 N 2360 -800 2360 -770 {lab=VDD}
 N 2180 -770 2250 -770 {lab=D1}
@@ -273,9 +274,9 @@ N 2360 -480 2360 -450 {lab=X}
 N 2360 -480 2560 -480 {lab=X}
 C {lab_wire.sym} 2560 -480 0 0 {name=l20 lab=X}
 N 2560 -480 2800 -480 {lab=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -560 0 0 {name=MP7 model=sg13_lv_pmos spiceprefix=X w=24u l=2u ng=2 m=1 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {1.5 uA, short for a
-light load on X} 3140 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -560 0 0 {name=MP7 model=sg13_lv_pmos spiceprefix=X w=22u l=4u ng=2 m=1 as=7.48e-12 ad=4.18e-12 ps=4.536e-05 pd=2.276e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {3 uA, at the loads'
+current density} 3140 -510 0 0 0.2 0.2 {}
 N 3120 -560 3170 -560 {lab=VDD}
 C {lab_pin.sym} 3170 -560 0 1 {name=l31 lab=VDD}
 N 3120 -530 3120 -400 {lab=VBP}
@@ -292,7 +293,7 @@ N 3080 -770 3080 -700 {lab=VBP}
 N 3120 -740 3120 -650 {lab=S7}
 C {lab_wire.sym} 3120 -650 0 0 {name=l30 lab=S7}
 N 3120 -650 3120 -590 {lab=S7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -560 0 0 {name=MP9 model=sg13_lv_pmos spiceprefix=X w=24u l=2u ng=2 m=1 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -560 0 0 {name=MP9 model=sg13_lv_pmos spiceprefix=X w=22u l=4u ng=2 m=1 as=7.48e-12 ad=4.18e-12 ps=4.536e-05 pd=2.276e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {equal to MP7, so the stage
 balances at X = D1} 2440 -625 0 0 0.2 0.2 {}
 N 2660 -560 2710 -560 {lab=VDD}
@@ -324,9 +325,9 @@ N 2800 -480 2800 -360 {lab=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -30 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=4u l=8u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to MN9} 3140 -150 0 0 0.2 0.2 {}
 N 3120 0 3120 -30 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2800 -330 0 0 {name=CC model=cap_cmim spiceprefix=X w=68.3u l=68.3u m=1}
-T {Miller capacitor, 7 pF,
-sized from the VBP pole} 2900 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -330 0 0 {name=CC model=cap_cmim spiceprefix=X w=83.6u l=83.6u m=1}
+T {Miller capacitor, 10.5 pF,
+scaled with gm1} 2900 -355 0 0 0.2 0.2 {}
 N 2800 -300 2800 -285 {lab=CZ}
 C {lab_wire.sym} 2800 -285 0 0 {name=l32 lab=CZ}
 N 2800 -285 2800 -270 {lab=CZ}
@@ -340,3 +341,47 @@ N 750 -470 750 -510 {bus=true lab=B,R1N[1:3]}
 C {lab_pin.sym} 750 -510 0 0 {name=l5 lab=B,R1N[1:3]}
 N 1160 -370 1160 -410 {bus=true lab=VPTAT,R2N[1:36]}
 C {lab_pin.sym} 1160 -410 0 0 {name=l11 lab=VPTAT,R2N[1:36]}
+N 1240 -480 1240 -430 {lab=VPTAT}
+C {sg13g2_pr/cap_cmim.sym} 1240 -400 0 0 {name=CF model=cap_cmim spiceprefix=X w=155u l=86u m=1}
+T {20 pF with R2, a pole near
+130 kHz filters the core's
+noise, 1.2 us of delay} 1270 -440 0 0 0.2 0.2 {}
+N 1240 -370 1240 -350 {lab=VSS}
+C {lab_pin.sym} 1240 -350 0 0 {name=l101 lab=VSS}
+T {Power-down} 3440 -880 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -770 0 0 {name=MPEN model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.5u ng=1 m=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {takes 25 pF of VBP to VDD
+in well under 1 us; its
+leakage goes into the loop} 3540 -690 0 0 0.2 0.2 {}
+N 3520 -820 3520 -770 {lab=VDD}
+C {lab_pin.sym} 3520 -820 0 0 {name=l102 lab=VDD}
+N 3520 -740 3520 -700 {lab=VBP}
+C {lab_pin.sym} 3520 -700 0 0 {name=l103 lab=VBP}
+N 3480 -770 3440 -770 {lab=EN}
+C {lab_pin.sym} 3440 -770 0 0 {name=l104 lab=EN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 -770 0 0 {name=MPX model=sg13_lv_pmos spiceprefix=X w=1.5u l=2u ng=1 m=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {holds X high, so MP7 is
+off at wake-up; long, as
+its leakage into X is offset} 3800 -690 0 0 0.2 0.2 {}
+N 3780 -820 3780 -770 {lab=VDD}
+C {lab_pin.sym} 3780 -820 0 0 {name=l105 lab=VDD}
+N 3780 -740 3780 -700 {lab=X}
+C {lab_pin.sym} 3780 -700 0 0 {name=l106 lab=X}
+N 3740 -770 3700 -770 {lab=EN}
+C {lab_pin.sym} 3700 -770 0 0 {name=l107 lab=EN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -130 0 0 {name=MNEN model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {stops both tails} 3540 -60 0 0 0.2 0.2 {}
+N 3520 -160 3520 -200 {lab=VBN}
+C {lab_pin.sym} 3520 -200 0 0 {name=l108 lab=VBN}
+N 3520 -130 3520 -80 {lab=VSS}
+C {lab_pin.sym} 3520 -80 0 0 {name=l109 lab=VSS}
+N 3480 -130 3440 -130 {lab=ENB}
+C {lab_pin.sym} 3440 -130 0 0 {name=l110 lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 -130 0 0 {name=MND model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {stops the sink mirror} 3800 -60 0 0 0.2 0.2 {}
+N 3780 -160 3780 -200 {lab=D9}
+C {lab_pin.sym} 3780 -200 0 0 {name=l111 lab=D9}
+N 3780 -130 3780 -80 {lab=VSS}
+C {lab_pin.sym} 3780 -80 0 0 {name=l112 lab=VSS}
+N 3740 -130 3700 -130 {lab=ENB}
+C {lab_pin.sym} 3700 -130 0 0 {name=l113 lab=ENB}
