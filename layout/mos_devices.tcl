@@ -102,19 +102,23 @@ proc mos::make_cells {folder} {
         [transistor mirror     pmos 40   10   4] \
         [transistor bias_pmos  pmos 10   10   1] \
         [transistor cascode    nmos 1.2  0.13 1] \
-        [transistor load       pmos 24   12   2] \
-        [transistor stage      pmos 24   2    2] \
+        [transistor load       pmos 16   24   1] \
+        [transistor stage      pmos 22   4    2] \
         [transistor source     pmos 20   0.5  2] \
         [transistor aux_load   pmos 2.5  8    1] \
         [transistor pair       nmos 9    36   1] \
         [transistor bias_diode nmos 10   20   1] \
-        [transistor tail       nmos 4.5  20   1] \
+        [transistor tail       nmos 6.75 20   1] \
         [transistor kick       nmos 0.3  10   1] \
         [transistor aux_tail   nmos 2.5  20   1] \
         [transistor aux_pair   nmos 2    20   1] \
         [transistor sink       nmos 4    8    1] \
+        [transistor switch     pmos 1.5  0.5  1] \
+        [transistor hold       pmos 1.5  2    1] \
+        [transistor shutoff    nmos 1    0.5  1] \
         [list ${prefix}rz   rppd "w=1u;l=30u;b=4"       90 128/0] \
-        [list ${prefix}cc   cmim "w=68.3u;l=68.3u"      0  36/0] \
+        [list ${prefix}cc   cmim "w=41.8u;l=83.6u"      0  36/0] \
+        [list ${prefix}cf   cmim "w=51u;l=86u"          0  36/0] \
         [list ${prefix}ca   cmim "w=20u;l=20u"          0  36/0]]
     pcell::make $folder devices $specs
 }
@@ -348,7 +352,7 @@ proc mos::mirror_row {x y above vdd_track} {
     return $row
 }
 
-# M4 and the amplifiers' PMOS in one VDD well
+# M4, the amplifiers' PMOS and the power-down switches in one VDD well
 proc mos::pmos_row {x y below vdd_track} {
     set devices {
         {M4   bias_pmos VDD VBN   VBP}
@@ -360,6 +364,9 @@ proc mos::pmos_row {x y below vdd_track} {
         {MP10 source    VDD S9    VBP}
         {MA3  aux_load  VDD DA1   DA1}
         {MA4  aux_load  VDD GAUX  DA1}
+        {MPEN switch    VDD VBP   EN}
+        {MPX  hold      VDD X     EN}
+        {MPD  hold      VDD D1    EN}
     }
     set row [row $x $y n VDD $devices [dict create VDD $vdd_track] $below]
     well $x [dict get $row right] [dict get $row low] [dict get $row high]
@@ -386,8 +393,8 @@ proc mos::input_pair {x y above below} {
     return [row $x $y p VSS $devices $above $below]
 }
 
-# Bias, tails, kick and sink mirror, then the cascode amplifier and MC at
-# the right end beside CA
+# Bias, tails, kick, sink mirror and power-down switches, then the cascode
+# amplifier and MC at the right end beside CA
 proc mos::bias_row {x y above below} {
     set devices {
         {MN0 bias_diode VSS   VBN  VBN}
@@ -395,6 +402,8 @@ proc mos::bias_row {x y above below} {
         {MK  kick       VSS   TL   KICK}
         {MN9 sink       VSS   D9   D9}
         {MN2 sink       VSS   VBP  D9}
+        {MNEN shutoff   VSS   VBN  ENB}
+        {MND  shutoff   VSS   D9   ENB}
         {MA5 aux_tail   VSS   TA   VBN}
         {MA1 aux_pair   TA    DA1  C3}
         {MA2 aux_pair   TA    GAUX A}
@@ -426,13 +435,38 @@ proc mos::nulling_resistor {x y vbp_track} {
 
 # MIM whose top plate runs on TopMetal1 to a Metal3 track. Returns the
 # outline of the Metal5 bottom plate.
-proc mos::capacitor {name cell x y side top_x top_y} {
+proc mos::capacitor {name cell x y side top_x top_y {height {}}} {
     variable prefix
+    if {$height eq ""} {
+        set height $side
+    }
     box 0 0 0 0
     getcell $prefix$cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
     identify $name
-    set plate_top [expr {$y + $side - 0.22}]
+    set plate_top [expr {$y + $height - 0.22}]
     rect m6 [expr {$top_x - 1.00}] [expr {$plate_top - 1.00}] [expr {$top_x + 1.00}] [expr {$top_y + 2.10}]
     top_stack $top_x $top_y
-    return [list [expr {$x - 0.60}] [expr {$y - 0.60}] [expr {$x + $side + 0.60}] [expr {$y + $side + 0.60}]]
+    return [list [expr {$x - 0.60}] [expr {$y - 0.60}] [expr {$x + $side + 0.60}] [expr {$y + $height + 0.60}]]
+}
+
+# COUNT MIM units of CELL side by side from X, each no larger than the
+# kit's largest MIM device. The first runs its top plate to the Metal3
+# track, and Metal5 and TopMetal1 bridges join the plates of the others.
+# Returns the outline of the joined bottom plates.
+proc mos::capacitor_row {name cell x y width height count gap top_x top_y} {
+    variable prefix
+    set outline [capacitor ${name}_0 $cell $x $y $width $top_x $top_y $height]
+    set pitch [expr {$width + $gap}]
+    for {set k 1} {$k < $count} {incr k} {
+        set unit_x [expr {$x + $k * $pitch}]
+        box 0 0 0 0
+        getcell $prefix$cell child 0 0 parent [format %.3fum $unit_x] [format %.3fum $y]
+        identify ${name}_$k
+        set left [expr {$unit_x - $gap - 0.60}]
+        rect m5 $left [expr {$y - 0.60}] [expr {$unit_x - 0.60}] [expr {$y + 2.00}]
+        set plate_top [expr {$y + $height - 0.22}]
+        rect m6 [expr {$unit_x - $gap - 1.00}] [expr {$plate_top - 2.50}] [expr {$unit_x + 1.00}] [expr {$plate_top - 0.50}]
+    }
+    lassign $outline x1 y1 x2 y2
+    return [list $x1 $y1 [expr {$x2 + ($count - 1) * $pitch}] $y2]
 }

@@ -34,9 +34,9 @@ set pair_y       43.50
 set pitch        0.70
 
 set c3_tracks    {VPTAT TA}
-set c2_tracks    {VBP D9 KICK C3 A GAUX DA1 VBN TL}
+set c2_tracks    {VBP D9 KICK C3 A GAUX DA1 VBN TL ENB}
 set c1_tracks    {X D1 B A}
-set h1_tracks    {A B VBP C3 VBN D1 X S7 S9 D9 DA1 GAUX VPTAT}
+set h1_tracks    {A B VBP C3 VBN D1 X S7 S9 D9 DA1 GAUX VPTAT EN}
 set c3_y         11.60
 set c2_y         36.20
 set c1_y         82.00
@@ -61,14 +61,20 @@ set risers {
 }
 set vdd_riser_x  [expr {$column_x + 11.20}]
 
-# No MIM may lie over the bipolar array, so CC keeps right of the VDD riser
-# and CA right of the bias row.
-set cc_side      68.30
+# No MIM may lie over the bipolar array, so CC keeps right of the VDD riser,
+# CA right of the bias row and CF over the PMOS row.
+set cc_width     41.80
+set cc_height    83.60
+set mim_gap      2.00
 set cc_x         [expr {$vdd_riser_x + 2.00}]
 set cc_y         [expr {$pmos_y + 7.50}]
 set cc_exit_x    [expr {$cc_x + 4.00}]
 set ca_side      20.00
 set ca_gap       3.00
+set cf_width     51.00
+set cf_height    86.00
+set cf_x         2.00
+set cf_top_x     30.00
 
 # ----------------------------------------------------------------------------
 # Channel helpers
@@ -195,8 +201,14 @@ set rz_x [expr {[mos::get M1A x] + $mos::gate_x + 0.28}]
 set rz [mos::nulling_resistor $rz_x $pmos_y [dict get $h1 VBP]]
 attach h1 [dict get $rz ends]
 
-set cc_plate [mos::capacitor CC cc $cc_x $cc_y $cc_side $cc_exit_x [dict get $h1 X]]
+set cc_plate [mos::capacitor_row CC cc $cc_x $cc_y $cc_width $cc_height 2 $mim_gap $cc_exit_x [dict get $h1 X]]
 attach h1 [list [list X $cc_exit_x [dict get $h1 X]]]
+
+# CF spans the PMOS row and the space above it. Its top plate drops to the
+# VPTAT track in H1, its bottom plate on Metal5 to the array's top VSS line.
+set cf_y     [expr {$pmos_y + 1.00}]
+set cf_plate [mos::capacitor_row CF cf $cf_x $cf_y $cf_width $cf_height 3 $mim_gap $cf_top_x [dict get $h1 VPTAT]]
+attach h1 [list [list VPTAT $cf_top_x [dict get $h1 VPTAT]]]
 
 set ca_x      [expr {[dict get $bias right] + $ca_gap}]
 set ca_exit_x [expr {$ca_x + 2.00}]
@@ -275,11 +287,20 @@ mos::vertical m4 $ca_c3_x $ca_c3_y $ca_track
 mos::via 3 $ca_c3_x $ca_track
 attach c2 [list [list C3 $ca_c3_x $ca_track]]
 
+# CF's bottom plate to VSS
+lassign $cf_plate fx1 fy1 fx2 fy2
+lassign [exit_of $array VSS 1] sx1 sy1 sx2 sy2
+set cf_vss_x [expr {$fx1 + 20.00}]
+set cf_vss_y [expr {($sy1 + $sy2) / 2.0}]
+mos::vertical m5 $cf_vss_x $cf_vss_y [expr {$fy1 + 1.00}] 0.60
+mos::via 4 $cf_vss_x $cf_vss_y
+mos::via 3 $cf_vss_x $cf_vss_y
+
 # Tracks
-set reach [dict create A $right_edge B $right_edge VBP $right_edge VPTAT $right_edge]
+set reach [dict create A $right_edge B $right_edge VBP $right_edge VPTAT $right_edge EN $right_edge]
 draw_tracks h1 $reach
 draw_tracks c1
-draw_tracks c2 [dict create KICK $right_edge]
+draw_tracks c2 [dict create KICK $right_edge ENB $right_edge]
 draw_tracks c3
 mos::horizontal m3 $vdd_y 0.00 [expr {$vdd_riser_x + 0.50}] 1.00
 mos::horizontal m3 $mirror_vdd_y $column_x [dict get $mirror right] 1.00
@@ -294,6 +315,8 @@ foreach net {A B VBP VPTAT} {
     port $net m3 $port_x [dict get $h1 $net]
 }
 port KICK m3 $port_x [dict get $c2 KICK]
+port EN   m3 $port_x [dict get $h1 EN]
+port ENB  m3 $port_x [dict get $c2 ENB]
 port VSS  m3 $port_x $rail_y
 port VDD  m3 1.00 $vdd_y
 

@@ -325,9 +325,10 @@ N 2800 -480 2800 -360 {lab=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -30 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=4u l=8u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to MN9} 3140 -150 0 0 0.2 0.2 {}
 N 3120 0 3120 -30 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2800 -330 0 0 {name=CC model=cap_cmim spiceprefix=X w=83.6u l=83.6u m=1}
-T {Miller capacitor, 10.5 pF,
-scaled with gm1} 2900 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -330 0 0 {name=CC[1:0] model=cap_cmim spiceprefix=X w=41.8u l=83.6u m=1}
+T {Miller capacitor, 10.5 pF
+scaled with gm1, in two
+under the kit's MIM area limit} 2900 -355 0 0 0.2 0.2 {}
 N 2800 -300 2800 -285 {lab=CZ}
 C {lab_wire.sym} 2800 -285 0 0 {name=l32 lab=CZ}
 N 2800 -285 2800 -270 {lab=CZ}
@@ -342,10 +343,10 @@ C {lab_pin.sym} 750 -510 0 0 {name=l5 lab=B,R1N[1:3]}
 N 1160 -370 1160 -410 {bus=true lab=VPTAT,R2N[1:36]}
 C {lab_pin.sym} 1160 -410 0 0 {name=l11 lab=VPTAT,R2N[1:36]}
 N 1240 -480 1240 -430 {lab=VPTAT}
-C {sg13g2_pr/cap_cmim.sym} 1240 -400 0 0 {name=CF model=cap_cmim spiceprefix=X w=155u l=86u m=1}
-T {20 pF with R2, a pole near
-130 kHz filters the core's
-noise, 1.2 us of delay} 1270 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 -400 0 0 {name=CF[2:0] model=cap_cmim spiceprefix=X w=51u l=86u m=1}
+T {20 pF in three, with R2 a
+pole near 130 kHz filters the
+core's noise, 1.2 us of delay} 1270 -440 0 0 0.2 0.2 {}
 N 1240 -370 1240 -350 {lab=VSS}
 C {lab_pin.sym} 1240 -350 0 0 {name=l101 lab=VSS}
 T {Power-down} 3440 -880 0 0 0.4 0.4 {}
@@ -385,3 +386,12 @@ N 3780 -130 3780 -80 {lab=VSS}
 C {lab_pin.sym} 3780 -80 0 0 {name=l112 lab=VSS}
 N 3740 -130 3700 -130 {lab=ENB}
 C {lab_pin.sym} 3700 -130 0 0 {name=l113 lab=ENB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4020 -770 0 0 {name=MPD model=sg13_lv_pmos spiceprefix=X w=1.5u l=2u ng=1 m=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {turns MP5, MP6 and MP9 off,
+so MP10 leaks through a stack} 4060 -690 0 0 0.2 0.2 {}
+N 4040 -820 4040 -770 {lab=VDD}
+C {lab_pin.sym} 4040 -820 0 0 {name=l120 lab=VDD}
+N 4040 -740 4040 -700 {lab=D1}
+C {lab_pin.sym} 4040 -700 0 0 {name=l121 lab=D1}
+N 4000 -770 3960 -770 {lab=EN}
+C {lab_pin.sym} 3960 -770 0 0 {name=l122 lab=EN}
