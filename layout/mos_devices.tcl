@@ -117,7 +117,7 @@ proc mos::make_cells {folder} {
         [transistor hold       pmos 1.5  2    1] \
         [transistor shutoff    nmos 1    0.5  1] \
         [list ${prefix}rz   rppd "w=1u;l=30u;b=4"       90 128/0] \
-        [list ${prefix}cc   cmim "w=41.8u;l=83.6u"      0  36/0] \
+        [list ${prefix}cc   cmim "w=74.9u;l=74.9u"      0  36/0] \
         [list ${prefix}cf   cmim "w=51u;l=86u"          0  36/0] \
         [list ${prefix}ca   cmim "w=20u;l=20u"          0  36/0]]
     pcell::make $folder devices $specs

@@ -63,8 +63,8 @@ set vdd_riser_x  [expr {$column_x + 11.20}]
 
 # No MIM may lie over the bipolar array, so CC keeps right of the VDD riser,
 # CA right of the bias row and CF over the PMOS row.
-set cc_width     41.80
-set cc_height    83.60
+set cc_width     74.90
+set cc_height    74.90
 set mim_gap      2.00
 set cc_x         [expr {$vdd_riser_x + 2.00}]
 set cc_y         [expr {$pmos_y + 7.50}]
@@ -201,7 +201,7 @@ set rz_x [expr {[mos::get M1A x] + $mos::gate_x + 0.28}]
 set rz [mos::nulling_resistor $rz_x $pmos_y [dict get $h1 VBP]]
 attach h1 [dict get $rz ends]
 
-set cc_plate [mos::capacitor_row CC cc $cc_x $cc_y $cc_width $cc_height 2 $mim_gap $cc_exit_x [dict get $h1 X]]
+set cc_plate [mos::capacitor_row CC cc $cc_x $cc_y $cc_width $cc_height 1 $mim_gap $cc_exit_x [dict get $h1 X]]
 attach h1 [list [list X $cc_exit_x [dict get $h1 X]]]
 
 # CF spans the PMOS row and the space above it. Its top plate drops to the

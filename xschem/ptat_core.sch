@@ -216,8 +216,7 @@ N 170 -100 1650 -100 {lab=VBN}
 N 1650 -100 2110 -100 {lab=VBN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -30 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=6.75u l=20u ng=1 m=1 as=2.295e-12 ad=2.295e-12 ps=1.418e-05 pd=1.418e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {0.68 uA tail, more gm1
-for less input noise,
-CC scaled with it} 2010 -310 0 0 0.2 0.2 {}
+for less input noise} 2010 -310 0 0 0.2 0.2 {}
 N 2150 0 2150 -30 {lab=VSS}
 N 2110 -30 2110 -100 {lab=VBN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2370 -30 0 1 {name=MK model=sg13_lv_nmos spiceprefix=X w=0.3u l=10u ng=1 m=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -325,10 +324,11 @@ N 2800 -480 2800 -360 {lab=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -30 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=4u l=8u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to MN9} 3140 -150 0 0 0.2 0.2 {}
 N 3120 0 3120 -30 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2800 -330 0 0 {name=CC[1:0] model=cap_cmim spiceprefix=X w=41.8u l=83.6u m=1}
-T {Miller capacitor, 10.5 pF
-scaled with gm1, in two
-under the kit's MIM area limit} 2900 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -330 0 0 {name=CC model=cap_cmim spiceprefix=X w=74.9u l=74.9u m=1}
+T {Miller capacitor, 8.4 pF,
+the kit's largest MIM; one
+device, as a split CC stalled
+the -40 C operating point} 2900 -355 0 0 0.2 0.2 {}
 N 2800 -300 2800 -285 {lab=CZ}
 C {lab_wire.sym} 2800 -285 0 0 {name=l32 lab=CZ}
 N 2800 -285 2800 -270 {lab=CZ}
