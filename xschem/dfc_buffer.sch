@@ -152,10 +152,10 @@ follows the stage
 two current} 1620 -285 0 0 0.2 0.2 {}
 N 1600 -400 1600 -370 {lab=VDD}
 C {lab_pin.sym} 1560 -370 0 0 {name=l14 lab=D3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 270 0 0 {name=MN6 model=sg13_lv_nmos spiceprefix=X w=7u l=0.5u ng=1 m=1 as=2.38e-12 ad=2.38e-12 ps=1.468e-05 pd=1.468e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 270 0 0 {name=MN6 model=sg13_lv_nmos spiceprefix=X w=5.5u l=0.5u ng=1 m=1 as=1.87e-12 ad=1.87e-12 ps=1.168e-05 pd=1.168e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {MNO runs at about
-seven times this
-leg, 13 uA at 25 C} 1620 135 0 0 0.2 0.2 {}
+ten times this leg,
+19 uA at 25 C} 1620 135 0 0 0.2 0.2 {}
 N 1600 300 1600 270 {lab=VSS}
 N 1600 -340 1600 0 {lab=VN}
 N 1600 0 1600 200 {lab=VN}
@@ -168,12 +168,12 @@ N 1900 -300 1900 -370 {lab=V2}
 C {lab_wire.sym} 1900 -300 0 0 {name=l12 lab=V2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -370 0 0 {name=MPO model=sg13_lv_pmos spiceprefix=X w=60u l=0.3u ng=6 m=1 as=1.44e-11 ad=1.14e-11 ps=8.288e-05 pd=6.228e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {sources the kick current,
-weak inversion at 17 uA} 1960 -285 0 0 0.2 0.2 {}
+weak inversion at 23 uA} 1960 -285 0 0 0.2 0.2 {}
 N 1940 -400 1940 -370 {lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 270 0 0 {name=MNO model=sg13_lv_nmos spiceprefix=X w=40u l=0.5u ng=8 m=1 as=9.1e-12 ad=7.6e-12 ps=5.364e-05 pd=4.304e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {sink driven from MN6;
 its gm adds to MPO's,
-gmL 0.7 mS or more} 1960 135 0 0 0.2 0.2 {}
+gmL near 1 mS} 1960 135 0 0 0.2 0.2 {}
 N 1940 300 1940 270 {lab=VSS}
 C {lab_pin.sym} 1900 270 0 0 {name=l6 lab=VN}
 N 1940 -340 1940 40 {lab=OUT}
@@ -185,15 +185,17 @@ T {Wire load} 2560 165 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2560 270 0 0 {name=CW0 model=cparasitic spiceprefix=X C=20f}
 T {output device to pin} 2575 218 0 0 0.2 0.2 {}
 N 2560 40 2560 240 {lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -370 0 1 {name=MP5 model=sg13_lv_pmos spiceprefix=X w=1u l=0.3u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {one 60th of MPO; a
-small gm4 holds the
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -370 0 1 {name=MP5 model=sg13_lv_pmos spiceprefix=X w=2u l=0.3u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {one 30th of MPO; gm4
+damps the inner pole
+pair at fast_cold and
+stays low for the
 margin at fast_hot} 2300 -385 0 0 0.2 0.2 {}
 N 2240 -400 2240 -370 {lab=VDD}
 N 1900 -300 2280 -300 {lab=V2}
 N 2280 -300 2280 -370 {lab=V2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 270 0 1 {name=MN5 model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.5u ng=1 m=1 as=2.38e-13 ad=2.38e-13 ps=2.08e-06 pd=2.08e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {one 57th of MNO} 2300 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 270 0 1 {name=MN5 model=sg13_lv_nmos spiceprefix=X w=1.4u l=0.5u ng=1 m=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {one 29th of MNO} 2300 200 0 0 0.2 0.2 {}
 N 2240 300 2240 270 {lab=VSS}
 C {lab_pin.sym} 2280 270 0 1 {name=l7 lab=VN}
 N 2240 -340 2240 -100 {lab=VD}
