@@ -185,23 +185,50 @@ def set_code(session, code, vdd, source="@v.xb.vb{bit}[dc]"):
 
 # Each operating point starts afresh from the live nodeset.  Following on
 # from the last solution, one stalled for over 20 minutes at fast_hot where
-# a fresh start converged in 4 s.
-def dc_point(session, temp, code, vdd, probes):
+# a fresh start converged in 4 s (on the sparse solver).  With the EN
+# switches and the push-pull buffer, fresh starts failed at one or two
+# temperatures of every corner, so a point that no fresh start solves is
+# taken from the solution at the nearest solved temperature by a
+# two-point DC sweep of temperature, whose second point starts from the
+# first.  A second op after a changed temperature does not: it starts over
+# and fell to the zero-current state.
+def dc_point(session, temp, code, vdd, probes, near=None):
     """Named values of one operating point at the tight tolerances, solved as a DC state."""
-    def setup(session):
-        session.command(DC_OPTIONS)
-        set_code(session, code, vdd)
-        session.command(f"option temp={temp:g}")
+    def setup_at(at):
+        def setup(session):
+            session.command(DC_OPTIONS)
+            set_code(session, code, vdd)
+            session.command(f"option temp={at:g}")
+        return setup
 
-    solve(session, "op", setup, FROM_GUESS)
+    try:
+        solve(session, "op", setup_at(temp), FROM_GUESS)
+    except SpiceError as fresh:
+        if near is None:
+            raise
+        try:
+            solve(session, f"dc temp {near:g} {temp:g} {temp - near:g}", setup_at(near),
+                  FROM_GUESS)
+        except SpiceError as stepped:
+            raise SpiceError(f"{fresh}; from {near:g} C: {stepped}") from None
+        check_tight(tolerances(session.command("option")))
+        values = {}
+        for name, expression in probes.items():
+            session.command(f"let sasket_point = {expression}")
+            values[name] = session.value("sasket_point[1]")
+        return values
     check_tight(tolerances(session.command("option")))
     return {name: session.value(expression) for name, expression in probes.items()}
 
 
 def temperature_sweep(session, temps, code, vdd, name, probe="v(vout)"):
     """probe at each temperature by dc_point, also written to NAME.txt as a wrdata table."""
-    values = np.array([dc_point(session, temp, code, vdd, {"value": probe})["value"]
-                       for temp in temps])
+    values = []
+    solved = None
+    for temp in temps:
+        values.append(dc_point(session, temp, code, vdd, {"value": probe}, near=solved)["value"])
+        solved = temp
+    values = np.array(values)
     np.savetxt(Path(session.folder) / f"{name}.txt", np.column_stack([temps, values]),
                fmt="%.10e", header=f"temp-sweep {probe}", comments=" ")
     return values

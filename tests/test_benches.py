@@ -166,6 +166,13 @@ class TransferSession(FakeSession):
     def command(self, text):
         if text.startswith("option temp="):
             self.temp = float(text.split("=")[1])
+        if text.startswith("dc temp "):
+            self.commands.append(text)
+            self.temp = float(text.split()[3])
+            reply = self.replies.pop(0)
+            if isinstance(reply, Exception):
+                raise reply
+            return reply
         if text == "option":
             self.commands.append(text)
             return OPTIONS
@@ -173,7 +180,7 @@ class TransferSession(FakeSession):
 
 
 def ptat_vout(session, expression):
-    assert expression == "v(vout)"
+    assert expression in ("v(vout)", "sasket_point[1]")
     return 2e-3 * (session.temp + 273.15) + 1e-6 * (session.temp == 125.0) * 300
 
 
@@ -201,9 +208,23 @@ def test_transfer_point_takes_the_next_start(tmp_path):
 
 
 def test_transfer_point_from_a_transient_fallback_fails(tmp_path):
-    session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 2, ptat_vout, tmp_path)
-    with pytest.raises(SpiceError, match="no operating point from any start"):
+    session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 4, ptat_vout, tmp_path)
+    with pytest.raises(SpiceError, match="from -30 C: dc temp -30 -25 5: no operating point"):
         temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
+    first = TransferSession([FALLBACK] * 2, ptat_vout, tmp_path)
+    with pytest.raises(SpiceError, match="no operating point from any start"):
+        temperature_sweep(first, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
+
+
+def test_transfer_point_that_no_fresh_start_solves_steps_from_its_neighbour(tmp_path):
+    replies = ["ok\n"] * 3 + [FALLBACK] * 2 + ["ok\n"] * 31
+    session = TransferSession(replies, ptat_vout, tmp_path)
+    vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
+    assert vout[3] == pytest.approx(2e-3 * (-25 + 273.15))
+    assert "dc temp -30 -25 5" in session.commands
+    assert "let sasket_point = v(vout)" in session.commands
+    assert not session.replies
+    assert not session.replies
 
 
 # ----------------------------------------------------------------------------
