@@ -502,3 +502,71 @@ a kick that held the core in it or a relaxation of kicks and overshoots
 (343 mV and 315 mV). The comparator currents were restored, and the EN
 switches alone were added. The start-up stays at 1.44 µA until the core's
 recovery from a kick is faster.
+
+34. Push-pull buffer
+--------------------
+
+The class-A sink of 55 µA was replaced by an NMOS output MNO driven from a
+quarter-size leg of the second stage's mirror (MP6 into the diode MN6), so
+MNO runs at about 19 µA and tracks VBP's PTAT current. The design failures
+on the way, all schematic runs:
+
+- The DFC stage as a 1:8 replica of the push-pull output took typ to 49°,
+  and at 1/60 of it the inner pole pair lost its damping (+0.9 dB at
+  18.8 MHz at fast_cold). About 1/30 (MP5 2/0.3 µm, MN5 1.4/0.5 µm) gives
+  61° at fast_cold.
+- The V2 pull-up switch at l = 0.13 µm failed every source step at
+  fast_hot. It is 0.5 µm long, which also cuts its leakage.
+- The tail raised to 4.8 µA on the old 1/8 µm loads put MN2's VGS at
+  0.66 V at slow_hot and took MP2 out of saturation (56 dB, 0.72 MHz). The
+  loads were scaled with the tail (2/8 µm at 6.4 µA) and MN3 drawn as two
+  load units.
+- Cm1 at 2.9 pF crossed at 0.96 MHz at slow_hot; 2.5 pF gives 1.10 MHz.
+- MNO at 13 µA read 54.4° at fast_hot; MN6 at 5.5 µm (MNO 19 µA) gives
+  56.1°, and 4.5 µm already gives 25 µA because of the DIBL at 0.5 µm.
+- After the rebalance the bias mirror MB and MNB reached 157 µV and 109 µV
+  at VOUT. A 1.9 pF capacitor on NB (pole near 0.8 MHz) brings MB to 60 µV.
+
+35. Loop amplifier noise
+------------------------
+
+The loads MP5/MP6 went from 24/12 µm to 16/24 µm, the tail from 0.45 to
+0.68 µA, and a 20 pF capacitor CF on VPTAT forms a pole near 130 kHz with
+R2, which filters M3 and R2 too. The failures, schematic unless named:
+
+- MP9 mirrors MP5, so the lower-gm loads alone set the second stage at
+  4.5 µA. MP7/MP9 were sized at the loads' current density (22/4 µm).
+- Loads of 16/32 µm left the input pair 20 mV from saturation at
+  slow_cold; 16/24 µm leave 35 mV.
+- A longer pair (18/72 µm) gave headroom but lost gm, and the core's share
+  rose to 392 µV. Degenerating the loads with 270 kΩ gave 443 µV, because
+  the slower mirror raised the pair's and tail's noise. Neither was kept.
+- CC as two parallel MIM units left the -40 C operating point at
+  slow_cold unsolved from the live nodeset on the schematic and the
+  extraction alike, so CC is one 74.9 µm MIM (8.4 pF).
+
+36. Power-down switches of the core
+-----------------------------------
+
+- One 155 × 86 µm CF and an 83.6 µm CC broke the kit's MIM area rule
+  (5625 µm² a device). CF is three bridged units and CC 74.9 µm, with
+  TopMetal1 bridges 2.0 µm wide for its width rule.
+- PMOS switches 1 µm wide shorted VDD to VBP in LVS, because below 1.2 µm
+  source and drain share one strap column and the source must cross the
+  drain strip. The switches are 1.5 µm wide.
+- With EN low, MP10 leaked about 19 nA at fast_hot through MP9 into MN9.
+  MPD takes D1 to VDD, so MP5, MP6 and MP9 are off, and the core alone
+  drew 141 nA at fast_hot against 156 nA (scratch deck, schematic).
+
+37. Model fit
+-------------
+
+- A two-pole output stage cannot match the droop and the settling time at
+  once; with equal weights typ came out 9 % short and 25 % long. Settling
+  is weighted six times, and slow_hot needed a second starting point.
+- Supply sweeps downward through the core's collapse took over 10 minutes
+  of CPU at 125 C at typ against 1 to 2 minutes at 25 C, so the minimum
+  supply is swept at -40 C and 25 C in 20 mV steps and extrapolated to
+  125 C.
+- Mismatch sample 6 at typ had no operating point at -40 C (a singular
+  matrix at the core's CZ) on the sparse solver.
