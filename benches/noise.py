@@ -4,10 +4,9 @@
 # ----------------------------------------------------------------------------
 """python3 benches/noise.py, run by signoff as a command bench.
 
-ngspice has no .noise with KLU, so the noise runs on the sparse solver,
-whose gmin-stepped operating point of the macro took 7 minutes against
-21 s before the EN switches, so plain Newton from the nodeset is tried
-first.
+The gmin-stepped operating point of the macro took 7 minutes against 21 s
+before the EN switches, so plain Newton from the nodeset is tried first.
+ngspice has no .noise on KLU, so the gmin-stepping start on KLU is left out.
 
 A .noise of the settled macro with the sampling switch closed, 20 points a
 decade from 10 Hz to 10 MHz.  The spectrum is written to noise.txt and the
@@ -29,7 +28,7 @@ from sasket.spice import read_table                                       # noqa
 ANALYSIS = f"noise v(vout) vsup dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1"
 SWEEP = f"ac dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
 LISTED = 20
-NOISE_STARTS = (STARTS[1], STARTS[0], STARTS[2])
+NOISE_STARTS = (STARTS[1], STARTS[2])
 
 
 def simulate(session):

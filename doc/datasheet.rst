@@ -15,7 +15,8 @@ VPTAT at 0.8 mV/K. A three-stage buffer with damping-factor-control (DFC)
 compensation amplifies VPTAT by 2.5 through a tapped rppd divider. Six trim
 pins select the divider tap and set the gain within ±4 % in steps near
 0.13 %. A static start-up circuit removes the zero-current state of the core.
-Sasket has no clock and no logic.
+The EN pin powers the macro down. Sasket has no clock, and its only logic is
+the pair of kit inverters that buffer EN.
 
 The block diagram below shows the four cells.
 
@@ -56,6 +57,9 @@ The macro has the following pins.
    * - VOUT
      - analog output
      - 2.0 mV/K × T into 10 pF plus a switched 4 pF sampling capacitor
+   * - EN
+     - digital input
+     - high turns the macro on, low powers it down with VOUT pulled to VSS
    * - TRIM0 to TRIM5
      - digital inputs
      - gain trim code, binary, TRIM5 most significant, code 32 nominal
@@ -82,6 +86,9 @@ Every figure of section 4 holds under the following conditions.
      - discharged to 0 V before each sample
    * - TRIM0 to TRIM5
      - static logic levels, 0 V or VDD
+   * - EN
+     - 0 V or VDD, high for every figure of section 4 except the power
+       rows
 
 The trim pins drive only gates in the trim network and draw no DC current.
 A change of code moves VOUT by one or more steps, so the code must not
@@ -434,13 +441,109 @@ margin were verified with 10 pF.
 The kick draws its charge (about 3.2 pC at 125 C) from VDD through the
 output stage within a fraction of a microsecond, so VDD should be decoupled
 close to the macro. The benches drive VDD through 1 Ω. The supply_shift row
-bounds the DC effect of VDD on VOUT. The rejection of supply ripple has not
-been simulated.
+bounds the DC effect of VDD on VOUT. The noise bench also sweeps 1 V of
+ripple on VDD at the settled point with the switch closed, and at typ
+(extracted core, single run with ``signoff sim``) VOUT rejects it by
+55.9 dB at 1 kHz and 13.6 dB at 1 MHz. Ripple near the buffer's crossing
+therefore reaches VOUT almost in full, and the supply must be quiet in the
+ADC's sampling window.
 
 VOUT is valid from 20 µs after the end of a 10 µs supply ramp (the powerup
 row, which takes the largest error from 20 to 30 µs after the ramp's end). Before then it can lie well above its final value, up to 0.93 V at
 fast_hot in the power-up curve of section 10, so readings taken during
 power-up must be discarded.
+
+6.4 Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+EN low takes VBP to VDD, which stops every current mirrored from it, holds
+the start-up's detector and kick off, takes the bias nodes of the loop
+amplifier and the buffer to their off rails and the output devices' gates
+off, and pulls VOUT to VSS through an NMOS switch. The ADC then reads a
+defined zero and the feedback string carries no current. The power bench
+(benches/power.py) drives EN through 1 kΩ, holds it low for 100 µs and
+takes it high again. The table below gives its figures at typ, extracted
+core, from a single run with ``signoff sim``. The rows off_discharge and
+wake_up hold at every corner, off_current at typ, and the fast_hot figure
+is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - typ
+     - Limit of the project
+   * - VOUT 10 µs after EN falls
+     - 0.004 mV
+     - at most 5 mV
+   * - Supply current 100 µs after EN falls
+     - 10.4 nA
+     - at most 100 nA
+   * - Largest VOUT error 30 µs to 40 µs after EN rises
+     - 0.0006 mV
+     - at most 1 mV
+   * - Largest VOUT error 20 µs to 40 µs after EN rises (goal)
+     - 0.061 mV
+     - at most 1 mV
+
+The wake-up starts from the state 100 µs after EN fell, because the
+operating point with EN low has no DC solution in the simulator (every node
+floats on leakage). VOUT must not be sampled within 30 µs after EN rises.
+
+6.5 Digital inputs
+~~~~~~~~~~~~~~~~~~
+
+EN and the six TRIM pins drive only the gates of kit inverters (EN) and of
+the trim network's inverters and switches (TRIM), and they draw no DC
+current. The inverters switch near half of VDD: the model bench reads
+50.5 % of VDD for EN and 51.9 % for the trim inverters (schematic, typ).
+None of the inputs has a pull resistor, so a floating pin is undefined. A
+floating EN leaves the inverters' input at an unknown level, where they can
+draw shoot-through current and leave the macro in neither state, and a
+floating TRIM5 can move VOUT by about 4 %. Every pin must be tied or
+driven.
+
+6.6 Reading the temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the one-point trim of section 5.2 the temperature is read from VOUT
+as
+
+::
+
+    T = VOUT / (2.0 mV/K) - 273.15 C
+
+with no other constant. The trim makes VOUT equal 596.3 mV at 25 C at one
+point, and the remaining error over -40 C to 125 C is the trim_error row
+of section 4. The ADC's reference enters the reading directly, so an ADC
+reference error of 0.1 % reads as 0.3 C at 25 C.
+
+6.7 Output noise
+~~~~~~~~~~~~~~~~
+
+A single ADC sample of VOUT sees the macro's whole noise band. The noise
+bench (benches/noise.py) runs a .noise of the settled macro with the
+sampling switch closed from 10 Hz to 10 MHz. At typ (extracted core, single
+run with ``signoff sim``) it reads 0.426 mV rms over the band (the
+project's row output_noise, at most 0.5 mV), which is 0.21 C rms a sample,
+with 6.47 µV/√Hz at 10 Hz and 1.06 µV/√Hz at 1 kHz. The core gives
+0.34 mV of it, the buffer 0.23 mV and the trim network 0.10 mV (schematic
+runs of each block's design). Averaging N samples spread over more than
+the noise's correlation time divides the white part by √N, but not the
+1/f part.
+
+6.8 ADC interface
+~~~~~~~~~~~~~~~~~
+
+The ADC's sampling capacitor must be discharged to 0 V before each sample
+(section 6.1), and the switch must stay closed at least 2 µs before the
+sample is taken, which the kick_settling row verifies at every corner.
+VOUT settles to 1 mV in 0.21 µs to 0.34 µs, so 2 µs leaves a wide margin.
+Besides the 10 pF of the load, VOUT carries about 2.8 pF inside the macro
+(the Miller capacitor Cm1 of 2.5 pF, 0.13 pF to FB and 0.16 pF to the
+middle tap, plus the drains of the output devices and of the off switch),
+counted from the schematic and not simulated.
 
 7. Layout and area
 ------------------
@@ -514,132 +617,54 @@ their area from contacts and spacing rather than from their gates.
 model/sasket.va is a Verilog-A model of the macro for simulations of the
 SoC around it. It is compiled by OpenVAF (``make model`` writes
 build/model/sasket.osdi, which ngspice loads with ``osdi`` or
-``pre_osdi``) and has the pins VDD, VSS, VOUT and TRIM0 to TRIM5. It
-computes the output as follows, with temperatures in kelvin and dT taken
-from tnom for n(T) and from tref for K(T)::
+``pre_osdi``) and has the pins VDD, VSS, VOUT, EN and TRIM0 to TRIM5 in
+that order. It computes the output as follows, with temperatures in kelvin,
+dT taken from tnom for n(T) and from tref for the other terms, and q(x)
+standing for x (1 + tc1 dT + tc2 dT²) with each term's own coefficients::
 
     ΔVBE  = n(T) · kT/q · ln(8 · (1 + dQ)),  n(T) = nf (1 + tnf dT + tnf2 dT²)
-    VPTAT = K(T) · (ΔVBE + VOS_core),          K(T) = K0 (1 + tc1 dT + tc2 dT²)
-    VOUT  = (VPTAT + VOS_buffer) / tap(code),  tap(code) = tap_first - code · tap_step
+    VPTAT = q(K0) · (ΔVBE + q(VOS_core))
+    VOUT  = (VPTAT + q(VOS_buffer)) / tap(code),  tap(code) = q(tap_first) - code · q(tap_step)
 
-The output follows this value through a first-order response with the time
-constant tau and drives VOUT through rout. The supply draws idd. A trim
-pin above half of VDD reads as 1.
+The value is reached through a first-order power-up state with the time
+constant tau_on that the powerup bench gives, and only above the minimum
+supply vdd_min, through a smooth transition. A buffer loop of unity
+frequency ugf, slew limit and output resistance rout drives VOUT from VDD
+and into VSS with separate current limits, fitted to the kick bench at each
+corner, so the model reproduces the droop and the settling of the sampling
+kick. The supply current is drawn from VDD and includes the current the
+output delivers. EN and the TRIM pins switch at their inverters' measured
+points, and EN low pulls VOUT to VSS and draws idd_off.
 
-The model bench (benches/model.py) takes the parameters from operating
-points of the transistor macro, core extracted, at the corner and mismatch
-draw that it runs in. At -40, 25 and 125 C it reads ΔVBE (Q1 against Q2),
-the loop amplifier's offset (VB - VA), the core gain VPTAT / (VB - VE2)
-and the buffer offset (FB - VPTAT), and at 25 C it reads every tap of the
-string against VOUT. nf stays the kit's, and its temperature terms, dQ and
-the quadratic K(T) pass exactly through the three temperatures. The offsets
-are taken at 25 C, where the trim is made. The tap line is fitted over the
-64 taps, and tap_first is then set so that the chosen code has the
-string's own ratio. The model then chooses the code at 25 C as the trim
-bench does, and sweeps -40 to 125 C. The following table gives every
-parameter with its default and its value at typ in run R.
+The defaults in model/sasket_typ.vams and the cards model/corners/CORNER.spice
+are written by scripts/model_params.py (``make model-params``) from a run
+folder of the model, kick and powerup benches, and each file's first line
+names the run it was written from. The model bench (benches/model.py)
+takes its parameters from operating points of the transistor macro, core
+extracted, at the corner and mismatch draw that it runs in, with the
+offsets as quadratics in temperature. model_agreement compares model and
+macro at points that did not set the parameters (-35, 5, 30, 80, 105 and
+120 C at the chosen code, and codes 0 and 63 at -35 C and 120 C).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 18 44 18 20
+The trim statistics are carried over a larger population by the
+population bench (benches/population.py): 4,000 parameter sets drawn with
+a fixed seed from the spreads of the transistor samples (model/spreads.txt,
+generated with the cards), at typ, slow_cold and fast_hot. Its row
+model_population_trim_error bounds the 99.865th percentile of the error
+after trim at 2.5 C. The kick bench runs the model's kick beside the
+transistors' at every corner, and the rows model_kick_droop and
+model_kick_settling hold the model's droop and settling time within 20 %
+of the transistors'.
 
-   * - Parameter
-     - Meaning
-     - Default
-     - typ, run R
-   * - ratio
-     - emitter area ratio of Q2 to Q1
-     - 8
-     - 8
-   * - area_error
-     - dQ, error of that ratio, with the mirror's ratio error
-     - 0
-     - 1.125 %
-   * - nf, tnom
-     - emission coefficient at tnom, the kit's
-     - 1.018, 27 C
-     - 1.018, 27 C
-   * - tnf
-     - linear temperature term of n
-     - 1.5e-4 /K
-     - 168.3e-6 /K
-   * - tnf2
-     - quadratic temperature term of n
-     - 0
-     - 0.017e-6 /K²
-   * - core_gain, tref
-     - K0, (I3/I1)(R2/R1) at tref
-     - 4.386, 25 C
-     - 4.3599, 25 C
-   * - gain_tc1
-     - linear temperature term of K
-     - 0
-     - -172.3e-6 /K
-   * - gain_tc2
-     - quadratic temperature term of K
-     - 0
-     - 0.056e-6 /K²
-   * - core_offset
-     - VOS_core, loop amplifier offset at the ΔVBE node
-     - 0
-     - 0.064 mV
-   * - buffer_offset
-     - VOS_buffer, at the buffer input
-     - 0
-     - 0.084 mV
-   * - tap_first
-     - R_below / R_total at code 0
-     - 0.41667
-     - 0.41708
-   * - tap_step
-     - fall of R_below / R_total per code
-     - 5.09e-4
-     - 5.328e-4
-   * - rout
-     - output resistance
-     - 1 Ω
-     - default
-   * - tau
-     - time constant of the output
-     - 0.11 µs
-     - default
-   * - idd
-     - supply current
-     - 113 µA
-     - default
-
-The kit's VBIC card gives tnf = 1.5e-4 /K. The pair in the macro rises
-faster, because the base current and the collector-substrate leakage of
-the low-density Q2 devices add to the card's own term, and a model with the
-card's term alone read 2.46 mV under the macro at 125 C. The temperature
-terms are therefore read from the pair. rout, tau and idd are not set by
-the bench. tau is the time constant of the buffer loop's lowest unity
-crossing (1.45 MHz at slow_hot), idd is the supply_current figure, and
-rout is a nominal 1 Ω. The model's transient response has not been
-compared with the transistors, so it suits the DC value of VOUT and not the
-kick.
-
-The model and the macro, swept at the model's code (32 at typ) in 10 C
-steps, agree within 0.429 mV in run R (model_agreement). Most of the
-difference lies at 125 C, where the buffer offset has grown from 0.084 mV
-at 25 C to 0.203 mV and the model keeps its 25 C value.
-
-At each of the 40 mismatch samples at typ, the same bench takes the
-sample's parameters from its own draw and reports the model's error after
-the 25 C trim over -40 to 125 C. The mean plus three sigma is 2.10 C
-(model_trim_error, limit 2.5 C), the worst sample reads 1.80 C, and the
-chosen codes run from 14 to 48. The buffer offset spreads from -1.89 mV to
-2.44 mV over the samples (σ 0.90 mV), the loop amplifier offset from
--0.34 mV to 0.83 mV (σ 0.27 mV), and dQ from -2.70 % to 4.32 %
-(σ 1.56 %). The loop amplifier offset's spread grew from σ 0.14 mV in the
-release run before the leakage devices and the repaired cascode; its
-cause has not been traced. The curve of section 10 shows every sample.
+The cards committed with these sources were fitted to schematic runs of
+the circuit before the push-pull buffer and the core's noise changes, and
+the cards of slow_cold, slow_hot, fast_cold and fast_hot carry typ's static
+parameters, which their first lines state. The spreads come from five
+mismatch samples at typ. Section 9 lists this.
 
 A planted fault checks that the model row sees a circuit slip: MP2, one
-device of the buffer's input pair, is drawn at w = 16 µm against 20 µm.
-The model bench then read a buffer offset of -11.86 mV at typ, chose code
-63 and gave 5.34 C after the trim, and over the population the mean plus
-three sigma rose to 11.2 C, so model_trim_error fails.
+device of the buffer's input pair, is drawn narrower than MP1, which gives
+about 12 mV of buffer offset at typ, and model_trim_error must fail.
 
 9. Checks not met or not run
 ----------------------------
@@ -649,9 +674,11 @@ The following items are not met or were not run.
 - The macro's area is an estimate (section 7), because only the core is
   drawn. The start-up, the buffer and the trim network are simulated as
   schematics with estimated wire loads.
-- The model's transient response (rout, tau) is not compared with the
-  transistors (section 8).
-- The rejection of supply ripple has not been simulated (section 6.3).
+- The start-up draws 1.44 µA against its 0.5 µA budget (Design notes,
+  note 33).
+- The model's cards and spreads were fitted before the push-pull buffer and
+  the core's noise changes; four corner cards carry typ's static
+  parameters, and the spreads come from five samples (section 8).
 
 10. Curves
 ----------

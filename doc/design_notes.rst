@@ -570,3 +570,18 @@ R2, which filters M3 and R2 too. The failures, schematic unless named:
   125 C.
 - Mismatch sample 6 at typ had no operating point at -40 C (a singular
   matrix at the core's CZ) on the sparse solver.
+
+38. Operating points of the new circuit
+---------------------------------------
+
+With the EN switches, the push-pull buffer and the core's CF, fresh
+operating points at reltol 1e-6 failed at some temperatures of every
+transfer sweep on the sparse solver (-35 C at typ on the schematic, -25 C
+at fast_hot extracted). KLU as the only solver made it worse: 26 of the 36
+trim samples and the typ sweep at 90 C failed, while KLU solved the points
+that the sparse solver's fill-in made slow. The first start is therefore
+gmin stepping on KLU and the later starts run on the sparse solver, which
+solved the trim point at code 31 of a slow_cold sample in 12 s that KLU did
+not. A temperature point that no start solves is tried again in a new
+ngspice run of the same deck, and then by a two-point DC sweep from the
+nearest solved temperature, whose second point starts from the first.

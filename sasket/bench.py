@@ -111,6 +111,10 @@ class Session:
                 return float(match.group(2))
         raise SpiceError(f"print {expression} gave no number:\n{reply[-800:]}")
 
+    def restart(self):
+        """A new ngspice run of the same deck, with the same mismatch draw."""
+        return Session(self.path.read_text(), self.folder, f"{self.path.stem}_again")
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
@@ -126,9 +130,17 @@ class Session:
 # costing minutes, while gmin stepping from the live nodeset solved every
 # one of them and every trim point; source stepping, which ramps every
 # source from zero as a slow power-up does, is kept as the last start.
-STARTS = (("gmin stepping", "option noopiter"),
-          ("plain Newton", None),
-          ("source stepping", "option noopiter gminsteps=0"))
+#
+# gmin stepping runs on KLU, the later starts on the sparse solver.  With a source on the EN pin, or with
+# the start-up's EN switches at slow_cold, the sparse solver reordered the
+# matrix into a fill-in that took 217 s (over 300 s at slow_cold) where KLU
+# took 9 s (6 s) for the same 1020 iterations.  KLU alone is not enough:
+# at reltol 1e-6 it found no point at code 31 of a trim sample at slow_cold
+# that the sparse solver solved in 12 s by gmin stepping and in 18 s by
+# plain Newton.
+STARTS = (("gmin stepping", "option klu noopiter"),
+          ("plain Newton", "option sparse"),
+          ("source stepping", "option sparse noopiter gminsteps=0"))
 
 # The starts that begin from the nodeset guess; source stepping ignores it,
 # and failed at reltol 1e-6 in every trim point tried.
@@ -191,7 +203,9 @@ def set_code(session, code, vdd, source="@v.xb.vb{bit}[dc]"):
 # taken from the solution at the nearest solved temperature by a
 # two-point DC sweep of temperature, whose second point starts from the
 # first.  A second op after a changed temperature does not: it starts over
-# and fell to the zero-current state.
+# and fell to the zero-current state.  Before that the point is tried in a
+# new ngspice run of the same deck: a trim point at code 0 that failed every
+# start after the point at code 63 converged in 9 s in a new run.
 def dc_point(session, temp, code, vdd, probes, near=None):
     """Named values of one operating point at the tight tolerances, solved as a DC state."""
     def setup_at(at):
@@ -204,8 +218,16 @@ def dc_point(session, temp, code, vdd, probes, near=None):
     try:
         solve(session, "op", setup_at(temp), FROM_GUESS)
     except SpiceError as fresh:
-        if near is None:
-            raise
+        again = session.restart()
+        try:
+            solve(again, "op", setup_at(temp), FROM_GUESS)
+            check_tight(tolerances(again.command("option")))
+            return {name: again.value(expression) for name, expression in probes.items()}
+        except SpiceError:
+            if near is None:
+                raise fresh from None
+        finally:
+            again.close()
         try:
             solve(session, f"dc temp {near:g} {temp:g} {temp - near:g}", setup_at(near),
                   FROM_GUESS)

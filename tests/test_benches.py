@@ -60,6 +60,13 @@ class FakeSession:
     def value(self, expression):
         return self.probe(self, expression)
 
+    def restart(self):
+        self.commands.append("restart")
+        return self
+
+    def close(self):
+        return 0
+
 
 # ----------------------------------------------------------------------------
 # Line
@@ -75,17 +82,17 @@ def test_line_sweep_known_answer():
     vout = line.sweep(session)
     assert line.SUPPLIES[0] == 1.08 and line.SUPPLIES[-1] == 1.32 and len(line.SUPPLIES) == 13
     assert np.ptp(vout) * 1e3 == pytest.approx(0.96, abs=1e-9)
-    assert session.commands[:4] == ["reset", "alter vsup dc=1.08", "option noopiter", "op"]
+    assert session.commands[:4] == ["reset", "alter vsup dc=1.08", "option klu noopiter", "op"]
 
 
 def test_line_alter_is_set_again_after_each_reset():
     session = FakeSession([FALLBACK, SpiceError("op: singular"), "ok\n"] + ["ok\n"] * 12,
                           supply_vout)
     line.sweep(session)
-    assert session.commands[:12] == ["reset", "alter vsup dc=1.08", "option noopiter", "op",
-                                     "reset", "alter vsup dc=1.08", "op", "reset",
-                                     "alter vsup dc=1.08", "option noopiter gminsteps=0", "op",
-                                     "reset"]
+    assert session.commands[:13] == ["reset", "alter vsup dc=1.08", "option klu noopiter", "op",
+                                     "reset", "alter vsup dc=1.08", "option sparse", "op",
+                                     "reset", "alter vsup dc=1.08",
+                                     "option sparse noopiter gminsteps=0", "op", "reset"]
 
 
 def test_line_point_from_a_transient_fallback_fails():
@@ -202,26 +209,27 @@ def test_transfer_point_takes_the_next_start(tmp_path):
     session = TransferSession([FALLBACK, "ok\n"] + ["ok\n"] * 33, ptat_vout, tmp_path)
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert session.commands.count("op") == 35
-    assert session.commands.count("option noopiter") == 34
+    assert session.commands.count("option klu noopiter") == 34
+    assert session.commands.count("option sparse") == 1
     assert session.commands.count("reset") == 35
     assert vout[0] == pytest.approx(0.4663)
 
 
 def test_transfer_point_from_a_transient_fallback_fails(tmp_path):
-    session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 4, ptat_vout, tmp_path)
+    session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 6, ptat_vout, tmp_path)
     with pytest.raises(SpiceError, match="from -30 C: dc temp -30 -25 5: no operating point"):
         temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
-    first = TransferSession([FALLBACK] * 2, ptat_vout, tmp_path)
+    first = TransferSession([FALLBACK] * 4, ptat_vout, tmp_path)
     with pytest.raises(SpiceError, match="no operating point from any start"):
         temperature_sweep(first, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
 
 
 def test_transfer_point_that_no_fresh_start_solves_steps_from_its_neighbour(tmp_path):
-    replies = ["ok\n"] * 3 + [FALLBACK] * 2 + ["ok\n"] * 31
+    replies = ["ok\n"] * 3 + [FALLBACK] * 4 + ["ok\n"] * 31
     session = TransferSession(replies, ptat_vout, tmp_path)
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert vout[3] == pytest.approx(2e-3 * (-25 + 273.15))
-    assert "dc temp -30 -25 5" in session.commands
+    assert "dc temp -30 -25 5" in session.commands and "restart" in session.commands
     assert "let sasket_point = v(vout)" in session.commands
     assert not session.replies
     assert not session.replies
@@ -316,3 +324,12 @@ def test_population_without_spreads_fails(monkeypatch, tmp_path):
     with pytest.raises(MeasureError):
         population.population({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path),
                                "SIGNOFF_CORNER": "typ"})
+
+
+def test_transfer_point_solved_in_a_new_run_keeps_its_value(tmp_path):
+    replies = ["ok\n"] * 3 + [FALLBACK] * 2 + ["ok\n"] * 31
+    session = TransferSession(replies, ptat_vout, tmp_path)
+    vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
+    assert vout[3] == pytest.approx(2e-3 * (-25 + 273.15))
+    assert session.commands.count("restart") == 1
+    assert not any(command.startswith("dc temp") for command in session.commands)

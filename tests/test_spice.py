@@ -186,15 +186,16 @@ def test_solve_tries_each_start_once_in_order():
                                "  Note: Transient op started\n", "v(vout) = 0.596\n"])
     reply = solve(session, "op", lambda s: s.command("option temp=25"))
     assert reply == "v(vout) = 0.596\n"
-    assert session.commands == ["reset", "option temp=25", "option noopiter", "op",
-                                "reset", "option temp=25", "op",
-                                "reset", "option temp=25", "option noopiter gminsteps=0", "op"]
+    assert session.commands == ["reset", "option temp=25", "option klu noopiter", "op",
+                                "reset", "option temp=25", "option sparse", "op",
+                                "reset", "option temp=25", "option sparse noopiter gminsteps=0",
+                                "op"]
 
 
 def test_solve_takes_the_first_start_that_converges():
     session = ScriptedSession(["first\n", "second\n", "third\n"])
     assert solve(session, "op") == "first\n"
-    assert session.commands == ["reset", "option noopiter", "op"]
+    assert session.commands == ["reset", "option klu noopiter", "op"]
     session = ScriptedSession([SpiceError("op: singular"), "second\n", "third\n"])
     assert solve(session, "op", lambda s: None) == "second\n"
 
@@ -213,7 +214,8 @@ def test_solve_fails_when_no_start_gives_a_dc_state(replies):
 def test_solve_from_the_guess_skips_source_stepping():
     session = ScriptedSession([SpiceError("op: singular"), "second\n"])
     assert solve(session, "op", starts=FROM_GUESS) == "second\n"
-    assert session.commands == ["reset", "option noopiter", "op", "reset", "op"]
+    assert session.commands == ["reset", "option klu noopiter", "op", "reset", "option sparse",
+                                "op"]
 
 
 def test_set_code_drives_each_bit_least_significant_first():
