@@ -414,3 +414,84 @@ typ and 83.2 µV at fast_hot with two rings (160 devices). The core now
 carries 184 devices, and the CI run of the README's results met
 linearity_stretch at all three corners: 0.341 mV at typ, 0.290 mV at
 slow_cold and 0.472 mV at fast_hot.
+
+5. Cases of the third and fourth rounds on the model, current, power-down and noise
+-----------------------------------------------------------------------------------
+
+The cases below were fixed in the circuit, the benches and the model.
+Results named ``signoff sim`` come from single bench runs on these sources
+with the core extracted unless stated; the clean-clone run of ``.ci/run``
+named in the README's results judges every row at its corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 27
+     - The model's defaults were not the product (2.098 mV/K, 6.0 C after
+       trim).
+     - a failing part for the integrator
+     - defaults generated into model/sasket_typ.vams and per-corner cards
+       by scripts/model_params.py from a run folder
+     - tests/test_model_params.py compiles the model and checks that its
+       defaults meet function_typ and trim_error; the cards were fitted
+       before the push-pull buffer, and four of them carry typ's static
+       parameters (signoff/pending, model_cards)
+   * - 28
+     - The model ignored its supply and gave a valid VOUT at VDD = 0.
+     - false readings in power sequencing
+     - VOUT valid only above vdd_min through a smooth transition, the
+       power-up time of the powerup bench, the supply current from VDD
+       with the output's included, EN, and TRIM at the inverters'
+       switching point
+     - tests/test_model.py at VDD = 0, during a ramp, below the minimum
+       supply and with EN low
+   * - 29
+     - The model's output was ideal at the sampling kick.
+     - acquisition simulations wrong by about 200 times
+     - an output stage with slew, source and sink limits fitted to the kick
+       bench at each corner
+     - model_kick_droop and model_kick_settling, within 20 % at every
+       corner; on the schematic before the push-pull buffer the errors
+       were at most 15.7 % and 16.7 % (slow_hot)
+   * - 30
+     - Three compared points were exact by construction, and the offsets
+       at -40 C and 125 C were dropped.
+     - the model halved its own error
+     - offsets as quadratics in temperature; model_agreement at -35, 5,
+       30, 80, 105 and 120 C and at codes 0 and 63
+     - model_agreement in the release run
+   * - 31
+     - Mean plus three sigma of a folded distribution understated the tail.
+     - the trim statistic read low
+     - the population bench draws 4,000 parameter sets from the samples'
+       spreads and reads the 99.865th percentile
+     - model_population_trim_error at typ, slow_cold and fast_hot; 1.41 C
+       on the schematic before the push-pull buffer, with spreads from
+       five samples
+   * - 36
+     - A 30 µA class-A output would take the worst phase margin to 51°.
+     - blocks phase_margin
+     - a push-pull output, MNO driven from a mirror leg of the second stage
+       at about 19 µA (design note 34)
+     - supply_current_budget, 83.9 µA at typ (``signoff sim`` of a scratch
+       operating point with each cell's supply current); phase_margin
+       56.1° at fast_hot on the schematic core
+   * - 38
+     - No bench woke the macro from its off state.
+     - a wake-up row that fails at the slow corners
+     - the power bench takes EN low for 100 µs and high again
+     - wake_up at every corner; 0.0006 mV at 30 µs and 0.061 mV at 20 µs
+       at typ (``signoff sim``)
+   * - 40
+     - VOUT carried 0.90 mV rms, 0.45 C a sample.
+     - a reading needs 20 averaged samples
+     - the loop amplifier's loads at lower gm, CF on VPTAT, and the
+       buffer's rebalanced second stage (design notes 34 and 35)
+     - output_noise, 0.426 mV at typ from 10 Hz to 10 MHz (``signoff
+       sim``), with 6.47 µV/√Hz at 10 Hz and 1.06 µV/√Hz at 1 kHz
