@@ -438,7 +438,7 @@ named in the README's results judges every row at its corners.
      - a failing part for the integrator
      - defaults generated into model/sasket_typ.vams and per-corner cards
        by scripts/model_params.py from a run folder
-     - tests/test_model_params.py compiles the model and checks that its
+     - tests/test_model.py compiles the model and checks that its
        defaults meet function_typ and trim_error; the cards were fitted
        before the push-pull buffer, and four of them carry typ's static
        parameters (signoff/pending, model_cards)
