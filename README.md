@@ -117,6 +117,7 @@ The macro has the following pins.
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | substrate and analog ground |
 | VOUT | analog output | 2.0 mV/K × T into 10 pF plus a switched 4 pF sampling capacitor |
+| EN | digital input | high turns the macro on; low powers it down with VOUT pulled to VSS |
 | TRIM0 to TRIM5 | digital inputs | gain trim code, TRIM5 most significant, code 32 nominal |
 
 The leaf cells ptat_core, startup and dfc_buffer are xschem schematics drawn
@@ -167,11 +168,17 @@ has the macro's pins and computes
     VPTAT = K(T) · (ΔVBE + VOS_core),       K(T) = K0 (1 + tc1 dT + tc2 dT²)
     VOUT  = (VPTAT + VOS_buffer) / tap(code)
 
-with an output resistance and a first-order response. Its defaults are
-nominal figures; benches/model.py sets every block parameter from
-operating points of the transistor macro at the corner and mismatch draw it
-runs in (section 1), and the datasheet, doc/datasheet.rst, gives the
-parameters and the model's figures.
+with the offsets and taps as quadratics in temperature. VOUT is valid only
+above the minimum supply and after the power-up time, the supply current
+is drawn from VDD with the output's included, EN turns the model off, the
+pins switch at their inverters' measured points, and an output stage
+fitted to the kick bench gives the droop and settling of the sampling
+kick. Its defaults (model/sasket_typ.vams) and the per-corner cards
+(model/corners/) are written by scripts/model_params.py (`make
+model-params MODEL_RUNS=folder`) from a run folder; benches/model.py sets
+every block parameter from operating points of the transistor macro at the
+corner and mismatch draw it runs in, and the datasheet, doc/datasheet.rst,
+gives the model's figures.
 
 ## 3. Use
 
@@ -203,10 +210,11 @@ Further targets:
 | `make layout` | draws the core into build/layout/ptat_core.gds |
 | `make extracted` | extracts the core for the macro benches |
 | `make model` | compiles the Verilog-A model with OpenVAF |
+| `make model-params MODEL_RUNS=folder` | writes the model's defaults, corner cards and spreads from a run folder of the model, kick and powerup benches |
 | `make plots` | remakes the datasheet's curves in doc/plots from a run folder (`RUN=`, default build/signoff/sasket); needs matplotlib (`python3 -m pip install matplotlib`) |
 | `make layout-rules` | the project's own measurements of LU.b and of the spacing beside wide lines on the drawn core, printed as margins |
 | `make block-runs` | the block runs of the design review, outside sign-off |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside sign-off |
 
-Sasket has no logic: the trim bits are pins, so there is no logic bench and
-no OpenROAD flow.
+Sasket's only logic is the pair of kit inverters that buffer EN; the trim
+bits are pins, so there is no logic bench and no OpenROAD flow.
