@@ -585,3 +585,10 @@ solved the trim point at code 31 of a slow_cold sample in 12 s that KLU did
 not. A temperature point that no start solves is tried again in a new
 ngspice run of the same deck, and then by a two-point DC sweep from the
 nearest solved temperature, whose second point starts from the first.
+
+One sweep point at a time, with these fallbacks, took over a minute a
+point in the first clean-clone run (typ, extracted), about 50 minutes for
+one corner's 34 points. The sweep now runs as one DC sweep of temperature,
+each point starting from the one before, and took 63 s at typ for the
+whole transfer bench. The point-by-point path is kept for a sweep that
+fails.

@@ -12,7 +12,8 @@ import numpy as np
 
 from sasket.measure import MeasureError
 from sasket.netlist import NetlistError
-from sasket.spice import DC_OPTIONS, FALLBACK, FATAL, SpiceError, check_tight, tolerances
+from sasket.spice import (DC_OPTIONS, FALLBACK, FATAL, SpiceError, check_tight, read_table,
+                          tolerances)
 
 ROOT = Path(__file__).resolve().parent.parent
 MARK = "@@sasket-done@@"
@@ -243,17 +244,49 @@ def dc_point(session, temp, code, vdd, probes, near=None):
     return {name: session.value(expression) for name, expression in probes.items()}
 
 
+# A whole sweep runs as one DC sweep of temperature, each point starting
+# from the one before: 34 points at reltol 1e-6 took 46 s at typ, where fresh
+# operating points took over a minute each.  A sweep that fails is taken
+# point by point.
 def temperature_sweep(session, temps, code, vdd, name, probe="v(vout)"):
-    """probe at each temperature by dc_point, also written to NAME.txt as a wrdata table."""
-    values = []
-    solved = None
-    for temp in temps:
-        values.append(dc_point(session, temp, code, vdd, {"value": probe}, near=solved)["value"])
-        solved = temp
-    values = np.array(values)
+    """probe at each temperature, also written to NAME.txt as a wrdata table."""
+    temps = np.asarray(temps, dtype=float)
+    try:
+        values = dc_sweep(session, temps, code, vdd, probe)
+    except SpiceError:
+        values = []
+        solved = None
+        for temp in temps:
+            values.append(dc_point(session, temp, code, vdd, {"value": probe},
+                                   near=solved)["value"])
+            solved = temp
+        values = np.array(values)
     np.savetxt(Path(session.folder) / f"{name}.txt", np.column_stack([temps, values]),
                fmt="%.10e", header=f"temp-sweep {probe}", comments=" ")
     return values
+
+
+def dc_sweep(session, temps, code, vdd, probe):
+    """probe over evenly spaced temps from one DC sweep at the tight tolerances."""
+    steps = np.diff(temps)
+    if len(temps) < 2 or not np.allclose(steps, steps[0]) or steps[0] <= 0:
+        raise SpiceError("the temperatures are not one rising, even sweep")
+
+    def setup(session):
+        session.command(DC_OPTIONS)
+        set_code(session, code, vdd)
+        session.command(f"option temp={temps[0]:g}")
+
+    solve(session, f"dc temp {temps[0]:g} {temps[-1]:g} {steps[0]:g}", setup, FROM_GUESS)
+    check_tight(tolerances(session.command("option")))
+    session.command("set wr_singlescale")
+    session.command("set wr_vecnames")
+    session.command(f"let sweep_value = {probe}")
+    session.command("wrdata sweep_value.txt sweep_value")
+    scale, values = read_table(Path(session.folder) / "sweep_value.txt", ["sweep_value"])
+    if len(scale) != len(temps) or not np.allclose(scale, temps, atol=1e-6):
+        raise SpiceError(f"the DC sweep ran {len(scale)} points, not the {len(temps)} asked")
+    return np.real(values)
 
 
 def report(name, compute):

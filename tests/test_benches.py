@@ -166,13 +166,29 @@ OPTIONS = "reltol (real) = 1e-06\nvntol (real) = 1e-09\n"
 
 
 class TransferSession(FakeSession):
-    """Keeps the temperature of the last option line and lists tight tolerances."""
+    """Keeps the temperature of the last option line and lists tight tolerances.
+
+    The whole sweep as one DC analysis fails unless sweep is set, so that
+    the point-by-point path is tested.
+    """
 
     temp = None
+    sweep = False
 
     def command(self, text):
         if text.startswith("option temp="):
             self.temp = float(text.split("=")[1])
+        if text == "dc temp -40 125 5":
+            self.commands.append(text)
+            if not self.sweep:
+                raise SpiceError("dc temp -40 125 5: Error")
+            return ""
+        if text.startswith("wrdata sweep_value.txt") and self.sweep:
+            self.commands.append(text)
+            rows = [f"{t:.6e} {ptat_vout(self, 'v(vout)', t):.9e}" for t in transfer.TEMPS]
+            (Path(self.folder) / "sweep_value.txt").write_text(
+                " temp-sweep sweep_value\n" + "\n".join(rows) + "\n")
+            return ""
         if text.startswith("dc temp "):
             self.commands.append(text)
             self.temp = float(text.split()[3])
@@ -186,9 +202,10 @@ class TransferSession(FakeSession):
         return super().command(text)
 
 
-def ptat_vout(session, expression):
+def ptat_vout(session, expression, temp=None):
     assert expression in ("v(vout)", "sasket_point[1]")
-    return 2e-3 * (session.temp + 273.15) + 1e-6 * (session.temp == 125.0) * 300
+    temp = session.temp if temp is None else temp
+    return 2e-3 * (temp + 273.15) + 1e-6 * (temp == 125.0) * 300
 
 
 def test_transfer_sweep_known_answer(tmp_path):
@@ -209,9 +226,9 @@ def test_transfer_point_takes_the_next_start(tmp_path):
     session = TransferSession([FALLBACK, "ok\n"] + ["ok\n"] * 33, ptat_vout, tmp_path)
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert session.commands.count("op") == 35
-    assert session.commands.count("option klu noopiter") == 34
-    assert session.commands.count("option sparse") == 1
-    assert session.commands.count("reset") == 35
+    assert session.commands.count("option klu noopiter") == 35
+    assert session.commands.count("option sparse") == 2
+    assert session.commands.count("reset") == 37
     assert vout[0] == pytest.approx(0.4663)
 
 
@@ -332,4 +349,24 @@ def test_transfer_point_solved_in_a_new_run_keeps_its_value(tmp_path):
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert vout[3] == pytest.approx(2e-3 * (-25 + 273.15))
     assert session.commands.count("restart") == 1
-    assert not any(command.startswith("dc temp") for command in session.commands)
+    assert not any(command.startswith("dc temp") and command != "dc temp -40 125 5"
+                   for command in session.commands)
+
+
+def test_transfer_sweep_as_one_dc_analysis(tmp_path):
+    session = TransferSession([], ptat_vout, tmp_path)
+    session.sweep = True
+    vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
+    assert vout[0] == pytest.approx(0.4663) and vout[-1] == pytest.approx(0.7966)
+    assert session.commands.count("dc temp -40 125 5") == 1 and "op" not in session.commands
+    assert "let sweep_value = v(vout)" in session.commands
+    temps, table = read_table(tmp_path / "transfer.txt", ["v(vout)"])
+    assert np.allclose(table, vout)
+
+
+def test_transfer_sweep_of_missing_points_is_taken_point_by_point(tmp_path):
+    session = TransferSession(["ok\n"] * 34, ptat_vout, tmp_path)
+    session.sweep = True
+    short = transfer.TEMPS[:-1]
+    vout = temperature_sweep(session, np.append(short, 130.0), transfer.MID_CODE, 1.2, "transfer")
+    assert session.commands.count("op") == 34 and len(vout) == 34
