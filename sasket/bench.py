@@ -12,8 +12,8 @@ import numpy as np
 
 from sasket.measure import MeasureError
 from sasket.netlist import NetlistError
-from sasket.spice import (DC_OPTIONS, FALLBACK, FATAL, SpiceError, check_tight, read_table,
-                          tolerances)
+from sasket.spice import (DC_OPTIONS, FALLBACK, FATAL, SpiceError, check_tight, outward_sweep,
+                          read_table, tolerances)
 
 ROOT = Path(__file__).resolve().parent.parent
 MARK = "@@sasket-done@@"
@@ -147,6 +147,11 @@ STARTS = (("gmin stepping", "option klu noopiter"),
 # and failed at reltol 1e-6 in every trim point tried.
 FROM_GUESS = STARTS[:2]
 
+# A point tried again in a new run takes gmin stepping on the sparse solver,
+# which solved a trim point at code 31 that both starts from the guess
+# missed.
+RESTART_STARTS = (("gmin stepping on the sparse solver", "option sparse noopiter"),)
+
 
 def solve(session, analysis, setup=None, starts=STARTS):
     """Run one analysis whose operating point is solved as a DC state.
@@ -221,7 +226,7 @@ def dc_point(session, temp, code, vdd, probes, near=None):
     except SpiceError as fresh:
         again = session.restart()
         try:
-            solve(again, "op", setup_at(temp), FROM_GUESS)
+            solve(again, "op", setup_at(temp), RESTART_STARTS)
             check_tight(tolerances(again.command("option")))
             return {name: again.value(expression) for name, expression in probes.items()}
         except SpiceError:
@@ -267,26 +272,45 @@ def temperature_sweep(session, temps, code, vdd, name, probe="v(vout)"):
 
 
 def dc_sweep(session, temps, code, vdd, probe):
-    """probe over evenly spaced temps from one DC sweep at the tight tolerances."""
-    steps = np.diff(temps)
-    if len(temps) < 2 or not np.allclose(steps, steps[0]) or steps[0] <= 0:
-        raise SpiceError("the temperatures are not one rising, even sweep")
+    """probe at rising temps from DC sweeps at the tight tolerances.
 
-    def setup(session):
-        session.command(DC_OPTIONS)
-        set_code(session, code, vdd)
-        session.command(f"option temp={temps[0]:g}")
+    The sweeps step by the largest step that reaches every temperature.
 
-    solve(session, f"dc temp {temps[0]:g} {temps[-1]:g} {steps[0]:g}", setup, FROM_GUESS)
-    check_tight(tolerances(session.command("option")))
-    session.command("set wr_singlescale")
-    session.command("set wr_vecnames")
-    session.command(f"let sweep_value = {probe}")
-    session.command("wrdata sweep_value.txt sweep_value")
-    scale, values = read_table(Path(session.folder) / "sweep_value.txt", ["sweep_value"])
-    if len(scale) != len(temps) or not np.allclose(scale, temps, atol=1e-6):
-        raise SpiceError(f"the DC sweep ran {len(scale)} points, not the {len(temps)} asked")
-    return np.real(values)
+    The sweeps run outwards from the temperature nearest 25 C, where the
+    trim's operating points are solved, because a fresh point at -40 C
+    failed in a trim sample where the same sample's 25 C point did not.
+    """
+    offsets = np.round((temps - temps[0]) * 1000).astype(int)
+    if len(temps) < 2 or np.any(np.diff(offsets) <= 0):
+        raise SpiceError("the temperatures do not rise")
+    step_milli = int(np.gcd.reduce(np.diff(offsets)))
+    grid = temps[0] + step_milli / 1000 * np.arange(offsets[-1] // step_milli + 1)
+    if len(grid) < 3:
+        raise SpiceError("the temperatures give fewer than three sweep points")
+    step = step_milli / 1000
+    start = float(grid[np.argmin(np.abs(grid - 25.0))])
+    if start in (grid[0], grid[-1]):
+        start = float(grid[1])
+
+    def part(stop, increment):
+        def setup(session):
+            session.command(DC_OPTIONS)
+            set_code(session, code, vdd)
+            session.command(f"option temp={start:g}")
+
+        solve(session, f"dc temp {start:g} {stop:g} {increment:g}", setup, FROM_GUESS)
+        check_tight(tolerances(session.command("option")))
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        session.command(f"let sweep_value = {probe}")
+        session.command("wrdata sweep_value.txt sweep_value")
+        scale, values = read_table(Path(session.folder) / "sweep_value.txt", ["sweep_value"])
+        return scale, np.real(values)
+
+    scale, values = outward_sweep(part(float(grid[0]), -step), part(float(grid[-1]), step))
+    if len(scale) != len(grid) or not np.allclose(scale, grid, atol=1e-6):
+        raise SpiceError(f"the DC sweeps ran {len(scale)} points, not the {len(grid)} asked")
+    return values[np.searchsorted(scale, temps - 1e-6)]
 
 
 def report(name, compute):

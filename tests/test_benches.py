@@ -178,14 +178,16 @@ class TransferSession(FakeSession):
     def command(self, text):
         if text.startswith("option temp="):
             self.temp = float(text.split("=")[1])
-        if text == "dc temp -40 125 5":
+        if text.startswith("dc temp 25 "):
             self.commands.append(text)
             if not self.sweep:
-                raise SpiceError("dc temp -40 125 5: Error")
+                raise SpiceError(f"{text}: Error")
+            start, stop, step = (float(word) for word in text.split()[2:])
+            self.span = np.arange(start, stop + step / 2, step)
             return ""
         if text.startswith("wrdata sweep_value.txt") and self.sweep:
             self.commands.append(text)
-            rows = [f"{t:.6e} {ptat_vout(self, 'v(vout)', t):.9e}" for t in transfer.TEMPS]
+            rows = [f"{t:.6e} {ptat_vout(self, 'v(vout)', t):.9e}" for t in self.span]
             (Path(self.folder) / "sweep_value.txt").write_text(
                 " temp-sweep sweep_value\n" + "\n".join(rows) + "\n")
             return ""
@@ -349,7 +351,7 @@ def test_transfer_point_solved_in_a_new_run_keeps_its_value(tmp_path):
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert vout[3] == pytest.approx(2e-3 * (-25 + 273.15))
     assert session.commands.count("restart") == 1
-    assert not any(command.startswith("dc temp") and command != "dc temp -40 125 5"
+    assert not any(command.startswith("dc temp") and not command.startswith("dc temp 25 ")
                    for command in session.commands)
 
 
@@ -358,7 +360,8 @@ def test_transfer_sweep_as_one_dc_analysis(tmp_path):
     session.sweep = True
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert vout[0] == pytest.approx(0.4663) and vout[-1] == pytest.approx(0.7966)
-    assert session.commands.count("dc temp -40 125 5") == 1 and "op" not in session.commands
+    assert session.commands.count("dc temp 25 -40 -5") == 1 and "op" not in session.commands
+    assert session.commands.count("dc temp 25 125 5") == 1
     assert "let sweep_value = v(vout)" in session.commands
     temps, table = read_table(tmp_path / "transfer.txt", ["v(vout)"])
     assert np.allclose(table, vout)
@@ -367,6 +370,16 @@ def test_transfer_sweep_as_one_dc_analysis(tmp_path):
 def test_transfer_sweep_of_missing_points_is_taken_point_by_point(tmp_path):
     session = TransferSession(["ok\n"] * 34, ptat_vout, tmp_path)
     session.sweep = True
-    short = transfer.TEMPS[:-1]
-    vout = temperature_sweep(session, np.append(short, 130.0), transfer.MID_CODE, 1.2, "transfer")
+    falling = transfer.TEMPS[::-1]
+    vout = temperature_sweep(session, falling, transfer.MID_CODE, 1.2, "transfer")
     assert session.commands.count("op") == 34 and len(vout) == 34
+    assert vout[0] == pytest.approx(2e-3 * (125 + 273.15) + 300e-6)
+
+
+def test_uneven_temperatures_are_read_from_a_finer_sweep(tmp_path):
+    session = TransferSession([], ptat_vout, tmp_path)
+    session.sweep = True
+    temps = np.array([-40.0, 25.0, 125.0])
+    vout = temperature_sweep(session, temps, transfer.MID_CODE, 1.2, "sweep")
+    assert vout == pytest.approx(2e-3 * (temps + 273.15) + 300e-6 * (temps == 125.0))
+    assert "dc temp 25 -40 -5" in session.commands and "dc temp 25 125 5" in session.commands
