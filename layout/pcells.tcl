@@ -47,7 +47,13 @@ proc pcell::make {folder name specs} {
         join [list $cell $pcell $values $rotation $anchor] ","
     }] "|"]
     set ::env(KLAYOUT_PATH) $klayout_path
-    exec -ignorestderr klayout -zz -r $script_file -rd specs=$joined -rd path=$path
+
+    # One of two fault builds run side by side lost its KLayout child ("child
+    # process exited abnormally") where the same build passed alone, so a
+    # failed run is repeated once before the error stands.
+    if {[catch {exec -ignorestderr klayout -zz -r $script_file -rd specs=$joined -rd path=$path}]} {
+        exec -ignorestderr klayout -zz -r $script_file -rd specs=$joined -rd path=$path
+    }
     gds readonly true
     gds read $path
 }
