@@ -29,84 +29,62 @@ tapped rppd divider. Six trim pins set the gain within ±4 % in steps near
 The macro's rows are judged by `signoff run signoff/sasket.toml`, whose
 benches simulate the whole macro with the PTAT core extracted from its
 drawn layout (`make extracted`) and the start-up, buffer and trim network as
-schematics. The table below gives the worst figure of each row over its
-locked corners, all from one clean-clone run of `.ci/run` with an empty
-HOME, on these sources before the trim and kick runs were allowed an hour
-each, which changes no figure (the spec check of `signoff run signoff/sasket.toml`
-took 2438 s on 8 cores). Every macro bench in it simulated the extracted
-core, and the model bench set the Verilog-A model's parameters from that
-macro.
+schematics. These sources add the EN pin, the push-pull buffer and the
+core's lower noise to the release whose clean-clone run signed off every
+row (SIGNOFF PASS for both configurations, 3155 s for the whole `.ci/run`).
 
-| Row | Limit | Worst, core extracted | Corner | Status |
-|---|---|---|---|---|
-| function_typ, VOUT slope at code 32 | 1.92 to 2.08 mV/K | 1.9988 mV/K | typ | met |
-| function_corners, VOUT at 25 C | 575 to 620 mV | 595.20 to 597.99 mV | slow_cold, fast_hot | met |
-| linearity, deviation from the fitted line | ≤ 1.0 mV | 0.472 mV | fast_hot | met |
-| linearity_stretch (stretch goal) | ≤ 0.5 mV | 0.472 mV | fast_hot | met |
-| trim_error, after a 25 C trim, 12 samples at each of three corners | ≤ 2.5 C | 1.53 C, all 36 samples | slow_cold, sample 12 | met |
-| loop_ugf | ≥ 1 MHz | 1.42 MHz | slow_hot | met |
-| phase_margin | ≥ 55 deg | 62.8 deg | fast_hot | met |
-| kick_settling | ≤ 1 mV | 0.0085 mV | typ | met |
-| supply_shift | ≤ 2 mV | 0.494 mV | fast_hot, 125 C | met |
-| powerup, worst error from 30 to 40 µs after the ramp starts | ≤ 1 mV | 0.481 mV | slow_hot | met |
-| supply_current | ≤ 120 µA | 112.85 µA | typ | met |
-| core_phase_margin | ≥ 55 deg | 64.1 deg | fast_cold | met |
-| startup | ≤ 1 mV | 0.104 mV | slow_cold | met |
-| startup_mismatch (project row), 8 samples at each slow corner | ≤ 1 mV | 0.357 mV | slow_cold, sample 2 | met |
-| aux_phase_margin (project row) | ≥ 55 deg | 120.1 deg | fast_cold | met |
-| buffer_gain_margin (project row) | ≥ 10 dB | 17.3 dB | slow_hot | met |
-| model_agreement, Verilog-A model against the macro over -40 to 125 C | ≤ 1 mV, typ | 0.429 mV (model against extracted core) | typ | met |
-| model_trim_error, model error after trim, mean + 3σ of 40 samples | ≤ 2.5 C, typ | 2.10 C (model) | typ | met |
-| core_area (reported) | none | 66,817 µm² (drawn core) | | reported |
+No clean-clone run of `.ci/run` has passed on these sources yet. In the
+last one, `signoff run signoff/ptat_core.toml` passed DRC, LVS, extraction
+and its rows, and caught the bunched-R1 fault, but one of its two layout
+fault builds lost its KLayout child process while the other ran beside it,
+so the run stopped before the macro's configuration (the same build passed
+alone and in the run before). layout/pcells.tcl now repeats a failed
+KLayout run once. The figures below come from single bench runs
+(`signoff sim`) on these sources with the core extracted, at typ unless
+named.
 
-In the same run linearity read 0.341 mV at typ, 0.290 mV at slow_cold and
-0.472 mV at fast_hot. trim_error was at most 1.46 C at typ, 1.53 C at
-slow_cold and 1.17 C at fast_hot, with no sample lost, and the untrimmed
-error at code 32, which has no limit, spread from 0.45 to 9.23 C over the
-36 samples. The kick settled to within 1 mV of its final value in at most
-0.34 µs (fast_hot). startup read at most 0.104 mV over the ramp, the
-zero-current start and the three held states at every corner, and at most
-0.357 mV over the 16 mismatch samples of startup_mismatch. powerup reads
-the largest error from 30 to 40 µs after the supply ramp starts, which is
-20 to 30 µs after it ends.
+| Row | Limit | Figure, core extracted | Status |
+|---|---|---|---|
+| supply_current | ≤ 120 µA, typ | 83.9 µA (was 112.85 µA) | met |
+| supply_current_budget (project row) | ≤ 85 µA, typ | 83.9 µA | met |
+| output_noise (project row), 10 Hz to 10 MHz | ≤ 0.5 mV, typ | 0.426 mV (was 0.734 mV on the schematic); 6.47 µV/√Hz at 10 Hz, 1.06 µV/√Hz at 1 kHz | met |
+| off_current (project row), 100 µs after EN falls | ≤ 100 nA, typ | 10.4 nA | met |
+| off_discharge (project row), VOUT 10 µs after EN falls | ≤ 5 mV | 0.004 mV | met at typ |
+| wake_up (project row), 30 to 40 µs after EN rises | ≤ 1 mV | 0.0006 mV; 0.061 mV from 20 µs (goal) | met at typ |
+| linearity | ≤ 1.0 mV | 0.531 mV at typ, 0.458 mV at slow_cold, 0.933 mV at fast_hot | met |
+| linearity_stretch (stretch goal) | ≤ 0.5 mV | 0.531 mV at typ, 0.933 mV at fast_hot | missed |
+| function_typ | 1.92 to 2.08 mV/K | 1.9983 mV/K | met |
+| powerup | ≤ 1 mV | 0.029 mV at slow_cold | met |
 
-The run ended in SIGNOFF PASS for both configurations, with every planted
-fault caught. The start-up's pull-down removed was caught by powerup at
-four corners (up to 582.9 mV; one corner read 0.025 mV) and, with the slow
-ramp, by startup at four corners (up to 777.8 mV; one read 0.38 mV). One
-device of the buffer's input pair drawn at w = 16 µm against 20 µm failed
-model_trim_error with 11.83 C. The whole `.ci/run` took 3155 s.
-
-The datasheet, doc/datasheet.rst, gives every row with its typical and
-worst figure, the trim codes, application notes for the ADC load, the area
-and the model's parameters, with its curves in doc/plots (`make plots`).
-Every part of the specification is built and every binding row is met.
-signoff/pending, which CI prints, holds one item of the project's own,
-which gates no row: the regulated-cascode loop's gain rises in phase from
-0 deg at low frequency, so the margin that aux_phase_margin reads (about
-120 deg) has not been reviewed for such a loop, although a current step
-into C3 settles with at most 3.4 % of undershoot. The design failures
-met on the way, with their causes and fixes, are in doc/design_notes.rst,
-and the reviews of the plan and of the signed-off macro, with the run that
-covers each finding, the block runs and the corner crossings, are in
-doc/design_review.rst.
+The push-pull buffer's own schematic runs gave phase margins of 63.0°,
+66.2°, 64.0° and 56.1° at typ, slow_cold, slow_hot and fast_hot (61.1° at
+fast_cold) and unity crossings from 1.10 MHz (slow_hot) to 1.54 MHz, and
+the redrawn core signed off alone (section 1.1). The rows that were not
+re-run here, among them trim_error, kick_settling, the model rows and the
+start-up with mismatch, are judged by the next clean-clone run.
+signoff/pending lists what is open: the start-up's 0.5 µA budget (it
+draws 1.44 µA after three recorded attempts), the model cards that were
+fitted before the push-pull buffer, and the auxiliary loop's margin
+reading. The design failures met on the way, with their causes and fixes,
+are in doc/design_notes.rst, and the reviews, with the run that covers
+each finding, are in doc/design_review.rst.
 
 ### 1.1 Drawn and extracted core
 
-The following figures come from the same run's `signoff run
-signoff/ptat_core.toml` and `make layout-rules`, both on the GDS that
-`make layout` writes.
+The following figures come from `signoff run signoff/ptat_core.toml` in
+the last clean-clone run on these sources, on the GDS that `make layout`
+writes. The layout-rule figures are those of the release before the core
+gained its switches and CF, and were not re-read here.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation (density rules off for a block) |
-| LVS, Magic and netgen | match, 578 devices and 7 ports, the 184 leakage devices QL included |
-| core_slope, VPTAT slope of the core alone | 0.7988 mV/K at typ, 0.7959 mV/K at slow_cold, 0.8025 mV/K at fast_hot (limit 0.768 to 0.832), extracted |
+| LVS, Magic and netgen | match, 586 devices and 9 ports, EN and ENB included |
+| Extraction | 2489 fF and 45 resistors of wiring |
+| core_slope, VPTAT slope of the core alone | 0.7951 to 0.7997 mV/K over typ, slow_cold and fast_hot (limit 0.768 to 0.832), extracted |
 | Placement, own script | centroids of Q1 and Q2, R1 and R2, M1 to M3, ML1 and ML2 coincide (0 µm, limit 0.5 µm); 184 ring devices; no MIM over a matched group |
-| Area | 256.2 × 260.8 µm, 66,817 µm² |
-| LU.b, own measurement | 14.15 µm of margin (largest N+ to tie distance 5.85 µm) |
-| Spacing beside wide lines, own measurement | smallest margin 0.135 µm (Metal2); no place applies on Metal4, Metal5 or the 10 µm and TopMetal2 rules |
-| Planted layout faults | one R2 unit drawn into R1, caught by LVS; R1's four units bunched at one end of the row, caught by r_centroid (36.9 µm) |
+| Area | 69,687 µm² |
+| Planted layout faults | R1's four units bunched at one end of the row, caught by r_centroid (36.9 µm); one R2 unit drawn into R1 not judged, because its build lost its KLayout run |
 
 ## 2. Blocks
 
