@@ -102,8 +102,11 @@ as such) or the drawn core's own row. A row of the specification carries
 the specification's limit, and the other rows carry the project's. The
 typical figure is taken at the typ corner (tt, 1.20 V, 25 C), and for a row
 with samples it is the worst sample there. The worst figure is the worst
-over the row's corners. Figures come from one clean-clone run of
-``.ci/run`` on these sources:
+over the row's corners. The table's figures come from one clean-clone run
+of ``.ci/run`` on the release before the EN pin, the push-pull buffer and
+the core's noise changes, and have not been re-run on the present circuit
+as a whole. The figures of the present circuit from single bench runs are
+in section 6 and in the README's results. The release run was:
 
 - Run R is its whole ``signoff run signoff/sasket.toml``, whose spec check
   took 2438 s on 8 cores. Every macro bench in it simulated the PTAT core
