@@ -55,6 +55,10 @@ named.
 | linearity_stretch (stretch goal) | ≤ 0.5 mV | 0.531 mV at typ, 0.933 mV at fast_hot | missed |
 | function_typ | 1.92 to 2.08 mV/K | 1.9983 mV/K | met |
 | powerup | ≤ 1 mV | 0.029 mV at slow_cold | met |
+| trim_error, after a 25 C trim | ≤ 2.5 C | 1.30 C worst over 35 of the 36 samples (clean-clone sign-off, stopped with one typ sample still solving its 25 C point after 20 minutes) | met where run |
+| phase_margin, loop_ugf, buffer_gain_margin | ≥ 55°, ≥ 1 MHz, ≥ 10 dB | 67.1° and 1.59 MHz at fast_cold, 71.2° and 1.19 MHz at slow_cold, 68.4° and 1.13 MHz at slow_hot, gain margin at least 18.5 dB (same run; typ and fast_hot not finished) | met where run |
+| kick_settling | ≤ 1 mV | at most 0.0038 mV (fast_cold), settling in 0.20 to 0.44 µs (same run) | met |
+| model_kick_droop, model_kick_settling (project rows) | within 20 % | droop within 16.1 %; settling 22.5 % at typ and 25.3 % at slow_hot (same run) | settling missed |
 
 The push-pull buffer's own schematic runs gave phase margins of 63.0°,
 66.2°, 64.0° and 56.1° at typ, slow_cold, slow_hot and fast_hot (61.1° at
