@@ -33,11 +33,7 @@ NOISE_STARTS = (STARTS[1], STARTS[2])
 
 def simulate(session):
     """The spectrum of VOUT and the noise2 listing of every source."""
-    def setup(session):
-        session.command("option sparse")
-        session.command("alter vsup ac=1")
-
-    solve(session, ANALYSIS, setup, NOISE_STARTS)
+    solve(session, ANALYSIS, lambda session: session.command("alter vsup ac=1"), NOISE_STARTS)
     session.command("setplot noise1")
     session.command("set wr_singlescale")
     session.command("set wr_vecnames")

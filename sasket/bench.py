@@ -132,10 +132,10 @@ class Session:
 # one of them and every trim point; source stepping, which ramps every
 # source from zero as a slow power-up does, is kept as the last start.
 #
-# gmin stepping runs on KLU, the later starts on the sparse solver.  With a source on the EN pin, or with
-# the start-up's EN switches at slow_cold, the sparse solver reordered the
-# matrix into a fill-in that took 217 s (over 300 s at slow_cold) where KLU
-# took 9 s (6 s) for the same 1020 iterations.  KLU alone is not enough:
+# gmin stepping runs on KLU, the later starts on the sparse solver.  With a
+# source on the EN pin, or with the start-up's EN switches at slow_cold, the
+# sparse solver reordered the matrix into a fill-in that took 217 s (over
+# 300 s at slow_cold) where KLU took 9 s (6 s) for the same 1020 iterations.  KLU alone is not enough:
 # at reltol 1e-6 it found no point at code 31 of a trim sample at slow_cold
 # that the sparse solver solved in 12 s by gmin stepping and in 18 s by
 # plain Newton.
@@ -201,32 +201,28 @@ def set_code(session, code, vdd, source="@v.xb.vb{bit}[dc]"):
         session.command(f"alter {source.format(bit=bit)} = {level}")
 
 
-# Each operating point starts afresh from the live nodeset.  Following on
-# from the last solution, one stalled for over 20 minutes at fast_hot where
-# a fresh start converged in 4 s (on the sparse solver).  With the EN
-# switches and the push-pull buffer, fresh starts failed at one or two
-# temperatures of every corner, so a point that no fresh start solves is
-# taken from the solution at the nearest solved temperature by a
-# two-point DC sweep of temperature, whose second point starts from the
-# first.  A second op after a changed temperature does not: it starts over
-# and fell to the zero-current state.  Before that the point is tried in a
-# new ngspice run of the same deck: a trim point at code 0 that failed every
-# start after the point at code 63 converged in 9 s in a new run.
+def dc_setup(code, vdd, temp):
+    """A setup for solve(): the tight tolerances, the trim code and the temperature."""
+    def setup(session):
+        session.command(DC_OPTIONS)
+        set_code(session, code, vdd)
+        session.command(f"option temp={temp:g}")
+    return setup
+
+
+# Each operating point starts afresh from the live nodeset.  A point that no
+# start solves is tried in a new ngspice run of the same deck, then by a
+# two-point DC sweep from the nearest solved temperature, whose second point
+# starts from the first.  A second op after a changed temperature does not:
+# it starts over, and fell to the zero-current state.
 def dc_point(session, temp, code, vdd, probes, near=None):
     """Named values of one operating point at the tight tolerances, solved as a DC state."""
-    def setup_at(at):
-        def setup(session):
-            session.command(DC_OPTIONS)
-            set_code(session, code, vdd)
-            session.command(f"option temp={at:g}")
-        return setup
-
     try:
-        solve(session, "op", setup_at(temp), FROM_GUESS)
+        solve(session, "op", dc_setup(code, vdd, temp), FROM_GUESS)
     except SpiceError as fresh:
         again = session.restart()
         try:
-            solve(again, "op", setup_at(temp), RESTART_STARTS)
+            solve(again, "op", dc_setup(code, vdd, temp), RESTART_STARTS)
             check_tight(tolerances(again.command("option")))
             return {name: again.value(expression) for name, expression in probes.items()}
         except SpiceError:
@@ -235,8 +231,8 @@ def dc_point(session, temp, code, vdd, probes, near=None):
         finally:
             again.close()
         try:
-            solve(session, f"dc temp {near:g} {temp:g} {temp - near:g}", setup_at(near),
-                  FROM_GUESS)
+            solve(session, f"dc temp {near:g} {temp:g} {temp - near:g}",
+                  dc_setup(code, vdd, near), FROM_GUESS)
         except SpiceError as stepped:
             raise SpiceError(f"{fresh}; from {near:g} C: {stepped}") from None
         check_tight(tolerances(session.command("option")))
@@ -274,9 +270,8 @@ def temperature_sweep(session, temps, code, vdd, name, probe="v(vout)"):
 def dc_sweep(session, temps, code, vdd, probe):
     """probe at rising temps from DC sweeps at the tight tolerances.
 
-    The sweeps step by the largest step that reaches every temperature.
-
-    The sweeps run outwards from the temperature nearest 25 C, where the
+    The sweeps step by the largest step that reaches every temperature and
+    run outwards from the temperature nearest 25 C, where the
     trim's operating points are solved, because a fresh point at -40 C
     failed in a trim sample where the same sample's 25 C point did not.
     """
@@ -293,12 +288,8 @@ def dc_sweep(session, temps, code, vdd, probe):
         start = float(grid[1])
 
     def part(stop, increment):
-        def setup(session):
-            session.command(DC_OPTIONS)
-            set_code(session, code, vdd)
-            session.command(f"option temp={start:g}")
-
-        solve(session, f"dc temp {start:g} {stop:g} {increment:g}", setup, FROM_GUESS)
+        solve(session, f"dc temp {start:g} {stop:g} {increment:g}", dc_setup(code, vdd, start),
+              FROM_GUESS)
         check_tight(tolerances(session.command("option")))
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
