@@ -94,12 +94,12 @@ N 820 -100 820 -170 {lab=INP}
 N 820 -170 860 -170 {lab=INP}
 N 900 -170 980 -170 {lab=VDD}
 C {lab_pin.sym} 980 -170 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 270 0 1 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=2u l=8u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 270 0 1 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=6u l=8u ng=2 m=1 as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to MN1} 560 150 0 0 0.2 0.2 {}
 N 660 300 660 270 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 270 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=2u l=8u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {16 um2 strong inversion,
-mirror pole near 8 MHz} 910 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 270 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=6u l=8u ng=2 m=1 as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {48 um2: VGS low enough that MP1
+keeps 0.35 V of VDS at 125 C, 1.08 V} 910 135 0 0 0.2 0.2 {}
 N 900 300 900 270 {lab=VSS}
 N 660 -140 660 200 {lab=D2}
 N 660 200 660 240 {lab=D2}
@@ -114,7 +114,7 @@ N 900 200 1100 200 {lab=V1}
 N 1100 200 1140 200 {lab=V1}
 C {lab_wire.sym} 1100 200 0 0 {name=l10 lab=V1}
 N 1140 200 1140 270 {lab=V1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 270 0 0 {name=MN3 model=sg13_lv_nmos spiceprefix=X w=4u l=8u ng=2 m=1 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 270 0 0 {name=MN3 model=sg13_lv_nmos spiceprefix=X w=12u l=8u ng=4 m=1 as=3.18e-12 ad=2.28e-12 ps=2.012e-05 pd=1.352e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {two units of MN1 at twice
 its current, no systematic
 offset} 1190 135 0 0 0.2 0.2 {}
