@@ -34,7 +34,7 @@ TOP = [("XB", "bench_top"), ("XDUT", "sasket")]
 # A loop broken at its probe starts from source stepping: from the live
 # nodeset, gmin stepping took 26 minutes for the auxiliary loop at
 # fast_cold, where source stepping gave the same operating point in 31 s.
-SOURCE_FIRST = STARTS[2:] + STARTS[:2]
+SOURCE_FIRST = STARTS[-1:] + STARTS[:-1]
 
 
 def probe_loop(env, name, chain, net, instances, sample):

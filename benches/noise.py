@@ -20,7 +20,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import MACRO, STARTS, Session, deck, environment, report, solve  # noqa: E402
+from sasket.bench import MACRO, SOURCE_SPARSE, Session, deck, environment, report, solve  # noqa: E402
 from sasket.measure import (NOISE_BAND, noise_contributors, noise_figures,  # noqa: E402
                             supply_rejection)
 from sasket.spice import read_table                                       # noqa: E402
@@ -28,7 +28,9 @@ from sasket.spice import read_table                                       # noqa
 ANALYSIS = f"noise v(vout) vsup dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1"
 SWEEP = f"ac dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
 LISTED = 20
-NOISE_STARTS = (STARTS[1], STARTS[2])
+# Plain Newton here falls through ngspice's own chain of methods on the
+# sparse solver when it fails, as it did from the nodeset on this circuit.
+NOISE_STARTS = (("plain Newton", "option sparse"), SOURCE_SPARSE)
 
 
 def simulate(session):

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -86,6 +87,7 @@ class Session:
         """Run one command and return its output; any ngspice error stops the bench."""
         if self.process.poll() is not None:
             raise SpiceError(f"ngspice has ended before: {line}")
+        started = time.monotonic()
         self.process.stdin.write(f"{line}\necho {MARK}\n")
         self.process.stdin.flush()
         out = []
@@ -98,6 +100,8 @@ class Session:
             out.append(text)
         reply = "".join(out)
         self.log.write(reply)
+        # Each command's wall time, for reading where a bench spends it.
+        self.log.write(f"@@ {time.monotonic() - started:.2f} s: {line}\n")
         bad = FATAL.search(reply)
         if bad:
             raise SpiceError(f"{line}: {bad.group(0).strip()}\n{reply[-1500:]}")
@@ -132,25 +136,33 @@ class Session:
 # one of them and every trim point; source stepping, which ramps every
 # source from zero as a slow power-up does, is kept as the last start.
 #
-# gmin stepping runs on KLU, the later starts on the sparse solver.  With a
-# source on the EN pin, or with the start-up's EN switches at slow_cold, the
-# sparse solver reordered the matrix into a fill-in that took 217 s (over
-# 300 s at slow_cold) where KLU took 9 s (6 s) for the same 1020 iterations.  KLU alone is not enough:
-# at reltol 1e-6 it found no point at code 31 of a trim sample at slow_cold
-# that the sparse solver solved in 12 s by gmin stepping and in 18 s by
-# plain Newton.
-STARTS = (("gmin stepping", "option klu noopiter"),
-          ("plain Newton", "option sparse"),
-          ("source stepping", "option sparse noopiter gminsteps=0"))
+# Plain Newton alone failed at every trim point tried (codes 0, 32 and 63
+# of a typ sample, on KLU and on the sparse solver), with ngspice naming the
+# MOS model's noise node as singular, so every start here is a stepping one,
+# and each runs one method only: a start that fell through ngspice's chain
+# of methods on the sparse solver ground for minutes.  gmin stepping
+# runs on KLU first: with a source on the EN pin, or with the start-up's EN
+# switches at slow_cold, the sparse solver reordered the matrix into a
+# fill-in that took 217 s (over 300 s at slow_cold) where KLU took 9 s (6 s)
+# for the same 1020 iterations.  At reltol 1e-6, KLU's dynamic gmin stepping
+# from its default factor of 10 failed at code 63 of a trim sample at typ
+# (20 s) where a factor of 3 solved it in 7 s and the sparse solver's in
+# 14 s; the factor of 3 took 12 s where the default took 8 s on an easy
+# point, so the default goes first.
+GMIN_KLU = ("gmin stepping", "option klu noopiter srcsteps=0")
+GMIN_KLU_GENTLE = ("gmin stepping in steps of 3", "option klu noopiter srcsteps=0 gminfactor=3")
+GMIN_SPARSE = ("gmin stepping on the sparse solver", "option sparse noopiter srcsteps=0")
+SOURCE_SPARSE = ("source stepping", "option sparse noopiter gminsteps=0")
+STARTS = (GMIN_KLU, GMIN_KLU_GENTLE, GMIN_SPARSE, SOURCE_SPARSE)
 
 # The starts that begin from the nodeset guess; source stepping ignores it,
 # and failed at reltol 1e-6 in every trim point tried.
-FROM_GUESS = STARTS[:2]
+FROM_GUESS = STARTS[:3]
 
 # A point tried again in a new run takes gmin stepping on the sparse solver,
-# which solved a trim point at code 31 that both starts from the guess
-# missed.
-RESTART_STARTS = (("gmin stepping on the sparse solver", "option sparse noopiter"),)
+# which solved a trim point at code 31 that the starts from the guess
+# missed in the first run.
+RESTART_STARTS = (GMIN_SPARSE,)
 
 
 def solve(session, analysis, setup=None, starts=STARTS):

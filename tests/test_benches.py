@@ -82,21 +82,24 @@ def test_line_sweep_known_answer():
     vout = line.sweep(session)
     assert line.SUPPLIES[0] == 1.08 and line.SUPPLIES[-1] == 1.32 and len(line.SUPPLIES) == 13
     assert np.ptp(vout) * 1e3 == pytest.approx(0.96, abs=1e-9)
-    assert session.commands[:4] == ["reset", "alter vsup dc=1.08", "option klu noopiter", "op"]
+    assert session.commands[:4] == ["reset", "alter vsup dc=1.08", "option klu noopiter srcsteps=0",
+                                    "op"]
 
 
 def test_line_alter_is_set_again_after_each_reset():
     session = FakeSession([FALLBACK, SpiceError("op: singular"), "ok\n"] + ["ok\n"] * 12,
                           supply_vout)
     line.sweep(session)
-    assert session.commands[:13] == ["reset", "alter vsup dc=1.08", "option klu noopiter", "op",
-                                     "reset", "alter vsup dc=1.08", "option sparse", "op",
+    assert session.commands[:13] == ["reset", "alter vsup dc=1.08",
+                                     "option klu noopiter srcsteps=0", "op",
                                      "reset", "alter vsup dc=1.08",
-                                     "option sparse noopiter gminsteps=0", "op", "reset"]
+                                     "option klu noopiter srcsteps=0 gminfactor=3", "op",
+                                     "reset", "alter vsup dc=1.08",
+                                     "option sparse noopiter srcsteps=0", "op", "reset"]
 
 
 def test_line_point_from_a_transient_fallback_fails():
-    session = FakeSession(["ok\n"] * 5 + [FALLBACK] * 3, supply_vout)
+    session = FakeSession(["ok\n"] * 5 + [FALLBACK] * 4, supply_vout)
     with pytest.raises(SpiceError, match="no operating point from any start"):
         line.sweep(session)
 
@@ -133,8 +136,8 @@ def test_powerup_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("replies", [
-    [FALLBACK, FALLBACK, FALLBACK, "ok\n"],
-    ["ok\n", FALLBACK, SpiceError("tran: timestep too small"), FALLBACK],
+    [FALLBACK, FALLBACK, FALLBACK, FALLBACK, "ok\n"],
+    ["ok\n", FALLBACK, SpiceError("tran: timestep too small"), FALLBACK, FALLBACK],
 ])
 def test_powerup_from_a_transient_fallback_fails(tmp_path, replies):
     session = FakeSession(replies, live_vout, tmp_path, ramp())
@@ -228,14 +231,15 @@ def test_transfer_point_takes_the_next_start(tmp_path):
     session = TransferSession([FALLBACK, "ok\n"] + ["ok\n"] * 33, ptat_vout, tmp_path)
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert session.commands.count("op") == 35
-    assert session.commands.count("option klu noopiter") == 35
-    assert session.commands.count("option sparse") == 2
-    assert session.commands.count("reset") == 37
+    assert session.commands.count("option klu noopiter srcsteps=0") == 35
+    assert session.commands.count("option klu noopiter srcsteps=0 gminfactor=3") == 2
+    assert session.commands.count("option sparse noopiter srcsteps=0") == 1
+    assert session.commands.count("reset") == 38
     assert vout[0] == pytest.approx(0.4663)
 
 
 def test_transfer_point_from_a_transient_fallback_fails(tmp_path):
-    session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 6, ptat_vout, tmp_path)
+    session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 7, ptat_vout, tmp_path)
     with pytest.raises(SpiceError, match="from -30 C: dc temp -30 -25 5: no operating point"):
         temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     first = TransferSession([FALLBACK] * 4, ptat_vout, tmp_path)
@@ -346,7 +350,7 @@ def test_population_without_spreads_fails(monkeypatch, tmp_path):
 
 
 def test_transfer_point_solved_in_a_new_run_keeps_its_value(tmp_path):
-    replies = ["ok\n"] * 3 + [FALLBACK] * 2 + ["ok\n"] * 31
+    replies = ["ok\n"] * 3 + [FALLBACK] * 3 + ["ok\n"] * 31
     session = TransferSession(replies, ptat_vout, tmp_path)
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert vout[3] == pytest.approx(2e-3 * (-25 + 273.15))

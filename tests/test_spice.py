@@ -4,7 +4,7 @@
 
 import pytest
 
-from sasket.bench import FROM_GUESS, Session, environment, set_code, solve
+from sasket.bench import FROM_GUESS, STARTS, Session, environment, set_code, solve
 from sasket.spice import (DC_OPTIONS, SpiceError, check_tight, deck_tolerances, outward_sweep,
                           read_table, tolerances)
 
@@ -183,27 +183,38 @@ class ScriptedSession:
 
 def test_solve_tries_each_start_once_in_order():
     session = ScriptedSession([SpiceError("op: Timestep too small"),
-                               "  Note: Transient op started\n", "v(vout) = 0.596\n"])
+                               "  Note: Transient op started\n", SpiceError("op: singular"),
+                               "v(vout) = 0.596\n"])
     reply = solve(session, "op", lambda s: s.command("option temp=25"))
     assert reply == "v(vout) = 0.596\n"
-    assert session.commands == ["reset", "option temp=25", "option klu noopiter", "op",
-                                "reset", "option temp=25", "option sparse", "op",
+    assert session.commands == ["reset", "option temp=25", "option klu noopiter srcsteps=0", "op",
+                                "reset", "option temp=25",
+                                "option klu noopiter srcsteps=0 gminfactor=3", "op",
+                                "reset", "option temp=25", "option sparse noopiter srcsteps=0",
+                                "op",
                                 "reset", "option temp=25", "option sparse noopiter gminsteps=0",
                                 "op"]
+
+
+def test_each_start_runs_one_stepping_method():
+    for name, option in STARTS:
+        words = option.split()
+        assert "noopiter" in words, name
+        assert ("srcsteps=0" in words) != ("gminsteps=0" in words), name
 
 
 def test_solve_takes_the_first_start_that_converges():
     session = ScriptedSession(["first\n", "second\n", "third\n"])
     assert solve(session, "op") == "first\n"
-    assert session.commands == ["reset", "option klu noopiter", "op"]
+    assert session.commands == ["reset", "option klu noopiter srcsteps=0", "op"]
     session = ScriptedSession([SpiceError("op: singular"), "second\n", "third\n"])
     assert solve(session, "op", lambda s: None) == "second\n"
 
 
 @pytest.mark.parametrize("replies", [
-    [SpiceError("op: Timestep too small")] * 3,
-    ["Note: Transient op started\n", SpiceError("op: singular"), SpiceError("op: singular")],
-    [SpiceError("op: singular"), SpiceError("op: singular"), "  Note: Transient op started\n"],
+    [SpiceError("op: Timestep too small")] * 4,
+    ["Note: Transient op started\n"] + [SpiceError("op: singular")] * 3,
+    [SpiceError("op: singular")] * 3 + ["  Note: Transient op started\n"],
 ])
 def test_solve_fails_when_no_start_gives_a_dc_state(replies):
     session = ScriptedSession(replies)
@@ -212,10 +223,15 @@ def test_solve_fails_when_no_start_gives_a_dc_state(replies):
 
 
 def test_solve_from_the_guess_skips_source_stepping():
-    session = ScriptedSession([SpiceError("op: singular"), "second\n"])
-    assert solve(session, "op", starts=FROM_GUESS) == "second\n"
-    assert session.commands == ["reset", "option klu noopiter", "op", "reset", "option sparse",
-                                "op"]
+    session = ScriptedSession([SpiceError("op: singular"), SpiceError("op: singular"), "third\n"])
+    assert solve(session, "op", starts=FROM_GUESS) == "third\n"
+    assert session.commands == ["reset", "option klu noopiter srcsteps=0", "op",
+                                "reset", "option klu noopiter srcsteps=0 gminfactor=3", "op",
+                                "reset", "option sparse noopiter srcsteps=0", "op"]
+    session = ScriptedSession([SpiceError("op: singular")] * 3 + ["fourth\n"])
+    with pytest.raises(SpiceError, match="no operating point from any start"):
+        solve(session, "op", starts=FROM_GUESS)
+    assert not any("gminsteps=0" in command for command in session.commands)
 
 
 def test_set_code_drives_each_bit_least_significant_first():
