@@ -19,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sasket.bench import (MACRO, Session, dc_point, deck, environment,  # noqa: E402
                           report, temperature_sweep)
 from sasket.measure import (check_alive, choose_code,                  # noqa: E402
-                            ideal_vout, temperature_error)
+                            ideal_vout, predicted_code, temperature_error)
 
 # A mismatch sample can lie beyond the reach of the trim and still be
 # alive; it is measured, and fails its row, rather than stopping the bench.
@@ -27,6 +27,7 @@ DEAD = 0.25
 
 TEMP_TRIM = 25.0
 MID_CODE = 32
+TAPS = 64
 
 
 def vout_at(session, temp, code, vdd):
@@ -46,8 +47,13 @@ def sweep(session, code, vdd, name, temps):
     return abs(temperature_error(temps, vout))
 
 
+# The code search starts from the code that the string's taps at the middle
+# code predict, and simulates codes until the target is bracketed, so it
+# takes the code that a binary search over simulated codes takes, in three
+# operating points where the binary search took eight.
 def trim(env):
     vdd = float(env["SIGNOFF_VDD"])
+    target = float(ideal_vout(TEMP_TRIM))
     session = Session(deck("trim: code search at 25 C and sweeps", env, MACRO),
                       env["SIGNOFF_DIR"], "trim")
     try:
@@ -56,7 +62,14 @@ def trim(env):
             check_alive([TEMP_TRIM], [value], reach=DEAD)
             return value
 
-        code, seen = choose_code(vout_at_code, float(ideal_vout(TEMP_TRIM)))
+        probes = {"vout": "v(vout)", "fb": "v(xb.xdut.fb)"}
+        probes.update({f"t{code}": f"v(xb.xdut.xtrim.t{code})" for code in range(TAPS)})
+        mid = dc_point(session, TEMP_TRIM, MID_CODE, vdd, probes)
+        check_alive([TEMP_TRIM], [mid["vout"]], reach=DEAD)
+        guess = predicted_code(mid["fb"], mid["vout"], [mid[f"t{code}"] for code in range(TAPS)],
+                               target)
+        code, seen = choose_code(vout_at_code, target, guess=guess,
+                                 known={MID_CODE: mid["vout"]})
         untrimmed = sweep(session, MID_CODE, vdd, "sweep_mid", UNTRIMMED_TEMPS)
         trimmed = sweep(session, code, vdd, "sweep_trimmed", TRIMMED_TEMPS)
     finally:

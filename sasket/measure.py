@@ -106,14 +106,17 @@ def temperature_error(temps_c, vout_v):
     return float(error[worst])
 
 
-def choose_code(vout_at_code, target_v, codes=64):
+def choose_code(vout_at_code, target_v, codes=64, guess=None, known=None):
     """Trim code whose VOUT at the trim temperature lies nearest the target.
 
     vout_at_code(code) simulates one code.  VOUT rises with the code, so a
-    binary search finds the bracket, and the nearer neighbour is taken.
-    Returns (code, {code: vout}) with every code that was simulated.
+    binary search finds the bracket, and the nearer neighbour is taken.  With
+    a guess, the bracket is sought from guess and guess + 1 outwards a code
+    at a time instead, which takes two simulations when the guess is right.
+    known holds VOUT of codes already simulated.  Returns (code, {code: vout})
+    with every code that was simulated or known.
     """
-    seen = {}
+    seen = dict(known or {})
 
     def probe(code):
         if code not in seen:
@@ -123,18 +126,52 @@ def choose_code(vout_at_code, target_v, codes=64):
             seen[code] = value
         return seen[code]
 
-    low, high = 0, codes - 1
-    if probe(high) <= probe(low):
-        raise MeasureError(f"VOUT does not rise with the code: {seen[low]} V at 0, "
-                           f"{seen[high]} V at {high}")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if probe(middle) < target_v:
-            low = middle
-        else:
-            high = middle
+    def rising(low, high):
+        if probe(high) <= probe(low):
+            raise MeasureError(f"VOUT does not rise with the code: {seen[low]} V at {low}, "
+                               f"{seen[high]} V at {high}")
+
+    if guess is None:
+        low, high = 0, codes - 1
+        rising(low, high)
+        while high - low > 1:
+            middle = (low + high) // 2
+            if probe(middle) < target_v:
+                low = middle
+            else:
+                high = middle
+    else:
+        low = min(max(int(guess), 0), codes - 2)
+        high = low + 1
+        rising(low, high)
+        while low > 0 and probe(low) >= target_v:
+            low, high = low - 1, low
+            rising(low, high)
+        while high < codes - 1 and probe(high) < target_v:
+            low, high = high, high + 1
+            rising(low, high)
     code = low if abs(probe(low) - target_v) <= abs(probe(high) - target_v) else high
     return code, seen
+
+
+def predicted_code(fb_v, vout_v, taps_v, target_v):
+    """The code below the target from one operating point, as a guess for choose_code.
+
+    The buffer holds FB, a gate, at its input, so VOUT at code c is close to
+    FB * VOUT / V(tap c) with the string's ratios of the point solved.
+    Returns the highest code predicted below the target, 0 if none is.
+    """
+    taps = np.asarray(taps_v, dtype=float)
+    values = (fb_v, vout_v)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"FB {fb_v} V and VOUT {vout_v} V must be positive")
+    if taps.ndim != 1 or len(taps) < 2 or not np.all(np.isfinite(taps)) or np.any(taps <= 0):
+        raise MeasureError("the tap voltages must be positive, one a code")
+    predicted = fb_v * vout_v / taps
+    if np.any(np.diff(predicted) <= 0):
+        raise MeasureError("the taps do not predict a VOUT that rises with the code")
+    below = np.flatnonzero(predicted < target_v)
+    return int(below[-1]) if len(below) else 0
 
 
 # ----------------------------------------------------------------------------

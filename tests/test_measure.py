@@ -9,8 +9,8 @@ import pytest
 
 from sasket import measure
 from sasket.measure import (MeasureError, check_alive, choose_code, fit_line, hot_end_deviation,
-                            loop_gain, loop_margins, quadratic_residual, temperature_error,
-                            transfer_figures)
+                            loop_gain, loop_margins, predicted_code, quadratic_residual,
+                            temperature_error, transfer_figures)
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 
@@ -89,6 +89,70 @@ def test_code_search_finds_nearest():
     assert set(seen) == set(calls)
     assert choose_code(vout, 0.0)[0] == 0
     assert choose_code(vout, 1.0)[0] == 63
+
+
+def test_code_search_from_a_guess_takes_the_binary_search_code():
+    def vout(code):
+        calls.append(code)
+        return 0.58 + 0.0005 * code
+
+    for target in (0.5963, 0.5801, 0.0, 1.0, 0.61):
+        calls = []
+        expected = choose_code(vout, target)[0]
+        for guess in (32, 0, 63, expected, expected - 1, -5, 90):
+            calls = []
+            code, seen = choose_code(vout, target, guess=guess, known={32: vout(32)})
+            assert code == expected, (target, guess)
+            assert set(seen) == set(calls)
+    calls = []
+    assert choose_code(vout, 0.5963, guess=32, known={32: 0.596})[0] == 33
+    assert calls == [33]
+
+
+def test_code_search_from_a_guess_picks_the_nearer_of_unequal_neighbours():
+    # VOUT 0.596 at 32 and 0.5965 at 33: 0.5963 is nearer 33, 0.5962 nearer 32
+    def vout(code):
+        return 0.58 + 0.0005 * code
+
+    assert choose_code(vout, 0.5963, guess=32)[0] == 33
+    assert choose_code(vout, 0.5962, guess=32)[0] == 32
+    assert choose_code(vout, 0.5962, guess=33)[0] == 32
+
+
+def test_code_search_from_a_guess_rejects_falling_or_dead_trim():
+    with pytest.raises(MeasureError, match="does not rise"):
+        choose_code(lambda code: 0.6 - 0.0005 * code, 0.5963, guess=10)
+    with pytest.raises(MeasureError, match="gave no VOUT"):
+        choose_code(lambda code: math.nan, 0.5963, guess=10)
+
+
+def test_predicted_code_from_the_taps():
+    # a string of 64 equal steps from 0.5 V to 0.3 V of a 1 V VOUT, FB 0.2 V
+    vout = 1.0
+    taps = 0.5 - 0.2 * np.arange(64) / 63
+    fb = 0.2
+    predicted = fb * vout / taps          # 0.4 V at code 0 to 0.667 V at code 63
+    target = 0.5
+    code = predicted_code(fb, vout, taps, target)
+    assert predicted[code] < target <= predicted[code + 1]
+    assert code == 31
+    assert predicted_code(fb, vout, taps, 0.1) == 0
+    assert predicted_code(fb, vout, taps, 10.0) == 63
+    # twice FB predicts twice the VOUT, so a much lower code
+    assert predicted_code(2 * fb, vout, taps, 2 * target) == 31
+    assert predicted_code(2 * fb, vout, taps, target) == 0
+
+
+def test_predicted_code_rejects_bad_taps():
+    taps = 0.5 - 0.2 * np.arange(64) / 63
+    with pytest.raises(MeasureError, match="rises"):
+        predicted_code(0.2, 1.0, taps[::-1], 0.5)
+    with pytest.raises(MeasureError, match="positive"):
+        predicted_code(0.2, 1.0, np.append(taps[:-1], np.nan), 0.5)
+    with pytest.raises(MeasureError, match="positive"):
+        predicted_code(-0.2, 1.0, taps, 0.5)
+    with pytest.raises(MeasureError, match="positive"):
+        predicted_code(0.2, 1.0, [], 0.5)
 
 
 def test_code_search_rejects_falling_or_dead_trim():
