@@ -592,3 +592,37 @@ one corner's 34 points. The sweep now runs as one DC sweep of temperature,
 each point starting from the one before, and took 63 s at typ for the
 whole transfer bench. The point-by-point path is kept for a sweep that
 fails.
+
+39. Buffer input pair out of saturation at the hot end
+------------------------------------------------------
+
+supply_shift failed at fast_hot, 125 C: 2.03 mV against 2 mV in the
+clean-clone sign-off, where the release before the push-pull output gave
+0.49 mV, and linearity at fast_hot had fallen to 0.93 mV. VOUT fell with
+the supply while VPTAT rose 0.15 mV, so the buffer's own offset moved. At
+1.08 V and 125 C the first stage's NMOS mirror (MN1, MN2, 2/8 µm at 4.7 µA)
+sat at VGS 0.53 V, which left MP1 0.145 V of VDS against a saturation
+voltage of 0.170 V: the input pair was in triode, the first stage's gain
+was about 11, and its systematic offset went from 1.6 mV at 1.08 V to
+0.8 mV at 1.32 V. The mirror is now 6/8 µm in two fingers and MN3 12/8 µm
+in four, the same two units to one; VGS falls to 0.34 V and MP1 keeps
+0.35 V of VDS. On a scratch deck of the buffer and trim network alone
+(ideal VPTAT and VBP, schematic, fast_hot 125 C) VOUT moved 0.34 mV across
+1.08 to 1.32 V against 2.35 mV, and the line bench on the macro (core
+extracted, fast_hot) gives 0.093 mV at 125 C. The same fault bent the
+transfer at the hot end: the transfer bench (core extracted) gives 0.237 mV
+at typ and 0.340 mV at fast_hot against 0.531 and 0.933 mV.
+
+40. Starts that grind
+---------------------
+
+In the clean-clone sign-off one trim sample's operating point ran for over
+20 minutes, and five of the model bench's forty samples gave no value, the
+first of them for an operating point that no start solved. The second start was plain Newton on the sparse solver; plain Newton
+never converged on these decks (ngspice names the MOS model's noise node
+as singular), so ngspice fell through to its own gmin and source stepping
+on the sparse solver, which ground for minutes where KLU had failed in
+20 s. Each start now runs one method: KLU's gmin stepping from its default
+factor, then in steps of 3 (code 63 of trim sample 4 at typ in 7 s, code 21
+of sample 2 in 13 s, both points where the first start failed), then the
+sparse solver's gmin stepping (14 s on both), then source stepping.
