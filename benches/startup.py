@@ -27,7 +27,7 @@ from sasket.bench import (FROM_GUESS, STARTS, Session, deck, environment,  # noq
                           report, solve)
 from sasket.measure import (check_alive, held_start_error,            # noqa: E402
                             powerup_error, worst_error)
-from sasket.spice import read_table                                   # noqa: E402
+from sasket.spice import SpiceError, read_table                       # noqa: E402
 
 CIRCUIT = """
 VSUP  SUP 0 dc {{vdd}} pwl(0 0 10u 0 1010u {{vdd}})
@@ -72,22 +72,35 @@ def operating_point(env, name, guess, starts=STARTS):
 
 
 # The start-up passes through picoampere currents, so the transients take
-# abstol and chgtol a thousand times below ngspice's defaults: at the
-# defaults the 1 ms ramp at fast_cold stopped on "timestep too small" at
-# 467 us, as the core began to conduct.
+# abstol and chgtol below ngspice's defaults: at the defaults the 1 ms ramp
+# at fast_cold stopped on "timestep too small" at 467 us (476 us with the
+# push-pull buffer), as the core began to conduct.  A thousand times below,
+# the ramp of one mismatch sample at slow_hot ran for over 24 minutes,
+# against 168 s a hundred times below; but a hundred times below, one
+# sample's ramp at slow_cold stopped on "timestep too small" at 910 us.  A
+# transient is therefore run a hundred times below, and once more a
+# thousand times below if that stops.
+TOLERANCES = ("option abstol=1e-14 chgtol=1e-16", "option abstol=1e-15 chgtol=1e-17")
+
+
 # A run from held initial conditions (uic) has no operating point to
-# start, so it runs once; the starts of solve() would only repeat it.
+# start, so it takes the first start only; the others would repeat it.
 def transient(env, name, title, body, tran, probes, uic=False):
     session = Session(deck(f"startup: {title}", env, body), env["SIGNOFF_DIR"], name)
-    tolerances = "option abstol=1e-15 chgtol=1e-17"
+    analysis = f"{tran} uic" if uic else tran
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
-        if uic:
-            session.command(tolerances)
-            session.command(f"{tran} uic")
+        misses = []
+        for tolerances in TOLERANCES:
+            try:
+                solve(session, analysis, lambda session: session.command(tolerances),
+                      STARTS[:1] if uic else FROM_GUESS[:2])
+                break
+            except SpiceError as problem:
+                misses.append(f"{tolerances}: {problem}")
         else:
-            solve(session, tran, lambda session: session.command(tolerances))
+            raise SpiceError("; ".join(misses))
         session.command(f"wrdata {name}.txt {' '.join(probes)}")
     finally:
         session.close()

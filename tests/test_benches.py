@@ -387,3 +387,40 @@ def test_uneven_temperatures_are_read_from_a_finer_sweep(tmp_path):
     vout = temperature_sweep(session, temps, transfer.MID_CODE, 1.2, "sweep")
     assert vout == pytest.approx(2e-3 * (temps + 273.15) + 300e-6 * (temps == 125.0))
     assert "dc temp 25 -40 -5" in session.commands and "dc temp 25 125 5" in session.commands
+
+
+# ----------------------------------------------------------------------------
+# Start-up transients
+# ----------------------------------------------------------------------------
+
+startup = load("startup")
+
+
+def startup_session(monkeypatch, tmp_path, replies):
+    session = FakeSession(replies, lambda s, e: 0.0, tmp_path,
+                          ([0.0, 1e-6, 2e-6], [[0.0, 0.6, 1.2], [0.0, 0.3, 0.6]]))
+    monkeypatch.setattr(startup, "Session", lambda *args: session)
+    monkeypatch.setattr(startup, "deck", lambda *args: "")
+    return session
+
+
+def test_startup_transient_tighter_after_a_stop(monkeypatch, tmp_path):
+    stop = SpiceError("tran: Timestep too small")
+    session = startup_session(monkeypatch, tmp_path, [stop, stop, "ok\n"])
+    time, supply, vout = startup.transient({"SIGNOFF_DIR": str(tmp_path)}, "ramp", "t", "",
+                                           "tran 1u 1070u 0 1u", ["v(sup)", "v(vout)"])
+    assert np.allclose(time, [0.0, 1e-6, 2e-6]) and np.allclose(vout, [0.0, 0.3, 0.6])
+    assert np.allclose(supply, [0.0, 0.6, 1.2])
+    tolerances = [c for c in session.commands if c.startswith("option abstol")]
+    assert tolerances == [startup.TOLERANCES[0]] * 2 + [startup.TOLERANCES[1]]
+    assert startup.TOLERANCES[0] == "option abstol=1e-14 chgtol=1e-16"
+
+
+def test_startup_held_transient_runs_once_a_tolerance(monkeypatch, tmp_path):
+    stop = SpiceError("tran: Timestep too small")
+    session = startup_session(monkeypatch, tmp_path, [stop, stop])
+    with pytest.raises(SpiceError, match="abstol=1e-14.*abstol=1e-15"):
+        startup.transient({"SIGNOFF_DIR": str(tmp_path)}, "held", "t", "",
+                          "tran 20n 36u 0 20n", ["v(sup)", "v(vout)"], uic=True)
+    assert session.commands.count("tran 20n 36u 0 20n uic") == 2
+    assert not session.replies
