@@ -121,13 +121,15 @@ def startup(env):
     errors = {"ramp_error_mv": powerup_error(time, supply, vout, T_RAMP_READ, live["v(vout)"], temp),
               "zero_start_error_mv": abs(zero["v(vout)"] - live["v(vout)"]) * 1e3}
 
-    # held states
+    # held states; a step of at most 100 ns read VOUT at 35 us within 0.6 uV
+    # of a step of at most 20 ns and took 32 s against 48 s (slow_hot, VBP
+    # held at VDD, core extracted)
     levels = {"vdd": vdd, "zero": 0.0, "partial": live["v(xb.xdut.vbp)"] + PARTIAL_STEP}
     held_supply = {}
     for state, level in levels.items():
         time, vbp, vout, current = transient(
             env, f"startup_held_{state}", f"VBP held at {level:.4f} V, released at 5 us",
-            HELD.format(level=f"{level:.6f}"), "tran 20n 36u 0 20n",
+            HELD.format(level=f"{level:.6f}"), "tran 20n 36u 0 100n",
             ["v(xb.xdut.vbp)", "v(vout)", "i(vsup)"], uic=True)
         errors[f"held_{state}_error_mv"] = held_start_error(
             time, vbp, vout, level, T_RELEASE, T_HELD_READ, live["v(vout)"], temp)
