@@ -13,6 +13,7 @@ macro at temperatures and codes that set no parameter.  Every parameter
 found is written to parameters.txt, which scripts/model_params.py reads.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -63,22 +64,63 @@ DEAD = 0.25
 TAP_MATCH = 100e-6
 
 
-def macro_point(session, temp, code, probes, supply, enable=True, tight=True,
-                starts=FROM_GUESS):
-    """Named values of one operating point at a supply, solved as a DC state."""
-    def setup(session):
-        if tight:
-            session.command(DC_OPTIONS)
-        set_code(session, code, supply)
-        for source in ("vsup", "vsmp"):
-            session.command(f"alter {source} dc={supply:g}")
-        session.command(f"alter ven dc={0.0 if enable else -supply:g}")
-        session.command(f"option temp={temp:g}")
+# A point that no fresh start solves is stepped from a solved temperature
+# near it by a DC sweep of temperature in steps of at most 5 C, each point
+# starting from the one before, as the transfer sweeps run: in the model
+# bench's 40 samples at typ, four points at 125 C found no fresh solution
+# (one of them after 311 s of gmin stepping on the sparse solver).
+SWEEP_STEP = 5.0
 
-    solve(session, "op", setup, starts)
+
+def macro_point(session, temp, code, probes, supply, enable=True, tight=True,
+                starts=FROM_GUESS, near=None):
+    """Named values of one operating point at a supply, solved as a DC state."""
+    def setup_at(at):
+        def setup(session):
+            if tight:
+                session.command(DC_OPTIONS)
+            set_code(session, code, supply)
+            for source in ("vsup", "vsmp"):
+                session.command(f"alter {source} dc={supply:g}")
+            session.command(f"alter ven dc={0.0 if enable else -supply:g}")
+            session.command(f"option temp={at:g}")
+        return setup
+
+    try:
+        solve(session, "op", setup_at(temp), starts)
+    except SpiceError as fresh:
+        if near is None or near == temp:
+            raise
+        steps = math.ceil(abs(temp - near) / SWEEP_STEP)
+        try:
+            solve(session, f"dc temp {near:g} {temp:g} {(temp - near) / steps:g}",
+                  setup_at(near), starts)
+        except SpiceError as stepped:
+            raise SpiceError(f"{fresh}; from {near:g} C: {stepped}") from None
+        if tight:
+            check_tight(tolerances(session.command("option")))
+        return swept_point(session, probes, temp, steps)
     if tight:
         check_tight(tolerances(session.command("option")))
     return {name: session.value(expression) for name, expression in probes.items()}
+
+
+def swept_point(session, probes, temp, steps):
+    """Named values at the last point of a DC sweep of temperature, from a wrdata table."""
+    names = list(probes)
+    vectors = [f"sasket_p{index}" for index in range(len(names))]
+    for vector, name in zip(vectors, names):
+        session.command(f"let {vector} = {probes[name]}")
+    path = Path(session.folder) / "swept_point.txt"
+    path.unlink(missing_ok=True)
+    session.command("set wr_singlescale")
+    session.command("set wr_vecnames")
+    session.command(f"wrdata {path.name} {' '.join(vectors)}")
+    scale, *columns = read_table(path, vectors)
+    if len(scale) != steps + 1 or abs(scale[-1] - temp) > 1e-6:
+        raise SpiceError(f"the sweep to {temp:g} C ran {len(scale)} points ending at "
+                         f"{scale[-1]:g} C, not {steps + 1} ending there")
+    return {name: float(np.real(column[-1])) for name, column in zip(names, columns)}
 
 
 def block_parameters(session, vdd):
@@ -89,7 +131,7 @@ def block_parameters(session, vdd):
     """
     points, taps = {}, {}
     for temp in CURVE_TEMPS:
-        nodes = macro_point(session, temp, MID_CODE, dict(PROBES, **STRING), vdd)
+        nodes = macro_point(session, temp, MID_CODE, dict(PROBES, **STRING), vdd, near=TREF)
         check_alive([temp], [nodes["vout"]], reach=DEAD)
         points[temp] = dict(block_figures(nodes), idd=nodes["idd"])
         taps[temp] = np.array([nodes[name] for name in STRING]) / nodes["vout"]
@@ -265,7 +307,7 @@ def compare(macro, folder, parameters, keys, code, vdd):
     points = check_points(code)
     vout_macro = []
     for temp, point_code in points:
-        value = macro_point(macro, temp, point_code, {"vout": "v(vout)"}, vdd)["vout"]
+        value = macro_point(macro, temp, point_code, {"vout": "v(vout)"}, vdd, near=TREF)["vout"]
         vout_macro.append(value)
     session = model_session(folder, "model_check", parameters, vdd, keys)
     try:

@@ -424,3 +424,60 @@ def test_startup_held_transient_runs_once_a_tolerance(monkeypatch, tmp_path):
                           "tran 20n 36u 0 20n", ["v(sup)", "v(vout)"], uic=True)
     assert session.commands.count("tran 20n 36u 0 20n uic") == 2
     assert not session.replies
+
+
+# ----------------------------------------------------------------------------
+# Model bench operating points
+# ----------------------------------------------------------------------------
+
+model_bench = load("model")
+
+
+class SweptSession(FakeSession):
+    """Fresh operating points fail; a DC sweep of temperature writes its table."""
+
+    def __init__(self, folder, points):
+        super().__init__([], None, folder)
+        self.points = points
+
+    def command(self, text):
+        self.commands.append(text)
+        words = text.split()
+        if words[0] == "op":
+            raise SpiceError("op: Error")
+        if words[:2] == ["dc", "temp"]:
+            start, stop, step = (float(word) for word in words[2:])
+            self.scale = np.arange(start, stop + step / 2, step)[:self.points]
+            return "ok\n"
+        if text == "option":
+            return OPTIONS
+        if words[0] == "wrdata":
+            names = words[2:]
+            rows = [" ".join(f"{v:.9e}" for v in (t, *[2e-3 * (t + 273.15) + i for i in
+                                                          range(len(names))]))
+                    for t in self.scale]
+            (Path(self.folder) / words[1]).write_text(
+                " temp-sweep " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+        return ""
+
+
+def test_model_point_steps_from_a_solved_temperature(tmp_path):
+    session = SweptSession(tmp_path, 100)
+    values = model_bench.macro_point(session, 125.0, 32, {"vout": "v(vout)", "idd": "-i(vsup)"},
+                                     1.2, near=25.0)
+    assert values["vout"] == pytest.approx(2e-3 * 398.15) and values["idd"] == pytest.approx(
+        2e-3 * 398.15 + 1)
+    assert "dc temp 25 125 5" in session.commands
+    assert "let sasket_p1 = -i(vsup)" in session.commands
+    session = SweptSession(tmp_path, 100)
+    values = model_bench.macro_point(session, -40.0, 32, {"vout": "v(vout)"}, 1.2, near=25.0)
+    assert "dc temp 25 -40 -5" in session.commands
+    assert values["vout"] == pytest.approx(2e-3 * 233.15)
+
+
+def test_model_point_without_a_neighbour_or_with_a_short_sweep_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no operating point from any start"):
+        model_bench.macro_point(SweptSession(tmp_path, 100), 125.0, 32, {"vout": "v(vout)"}, 1.2)
+    with pytest.raises(SpiceError, match="ran 7 points"):
+        model_bench.macro_point(SweptSession(tmp_path, 7), 125.0, 32, {"vout": "v(vout)"}, 1.2,
+                                near=25.0)
