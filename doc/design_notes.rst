@@ -624,5 +624,10 @@ as singular), so ngspice fell through to its own gmin and source stepping
 on the sparse solver, which ground for minutes where KLU had failed in
 20 s. Each start now runs one method: KLU's gmin stepping from its default
 factor, then in steps of 3 (code 63 of trim sample 4 at typ in 7 s, code 21
-of sample 2 in 13 s, both points where the first start failed), then the
-sparse solver's gmin stepping (14 s on both), then source stepping.
+of sample 2 in 13 s, both points where the first start failed), then in
+steps of 2 (the 25 C point of model sample 17 at typ in 8 s, where the
+sparse solver also failed), then the sparse solver's gmin stepping (14 s
+on both trim points), then source stepping. A point of the model bench at
+-40 or 125 C that no start solves is stepped from 25 C by a DC sweep of
+temperature in 5 C steps, which solved the four samples of forty at 125 C
+that had none.

@@ -148,16 +148,21 @@ class Session:
 # from its default factor of 10 failed at code 63 of a trim sample at typ
 # (20 s) where a factor of 3 solved it in 7 s and the sparse solver's in
 # 14 s; the factor of 3 took 12 s where the default took 8 s on an easy
-# point, so the default goes first.
+# point, so the default goes first.  In one model sample at typ, 25 C, the
+# factors of 10 and 3 and the sparse solver (63 s) failed where a factor of
+# 2 solved the point in 8 s, so the sparse solver, whose failures took up
+# to 311 s, comes after it.
 GMIN_KLU = ("gmin stepping", "option klu noopiter srcsteps=0")
 GMIN_KLU_GENTLE = ("gmin stepping in steps of 3", "option klu noopiter srcsteps=0 gminfactor=3")
+GMIN_KLU_GENTLER = ("gmin stepping in steps of 2",
+                    "option klu noopiter srcsteps=0 gminfactor=2")
 GMIN_SPARSE = ("gmin stepping on the sparse solver", "option sparse noopiter srcsteps=0")
 SOURCE_SPARSE = ("source stepping", "option sparse noopiter gminsteps=0")
-STARTS = (GMIN_KLU, GMIN_KLU_GENTLE, GMIN_SPARSE, SOURCE_SPARSE)
+STARTS = (GMIN_KLU, GMIN_KLU_GENTLE, GMIN_KLU_GENTLER, GMIN_SPARSE, SOURCE_SPARSE)
 
 # The starts that begin from the nodeset guess; source stepping ignores it,
 # and failed at reltol 1e-6 in every trim point tried.
-FROM_GUESS = STARTS[:3]
+FROM_GUESS = STARTS[:4]
 
 # A point tried again in a new run takes gmin stepping on the sparse solver,
 # which solved a trim point at code 31 that the starts from the guess

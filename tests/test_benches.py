@@ -95,11 +95,11 @@ def test_line_alter_is_set_again_after_each_reset():
                                      "reset", "alter vsup dc=1.08",
                                      "option klu noopiter srcsteps=0 gminfactor=3", "op",
                                      "reset", "alter vsup dc=1.08",
-                                     "option sparse noopiter srcsteps=0", "op", "reset"]
+                                     "option klu noopiter srcsteps=0 gminfactor=2", "op", "reset"]
 
 
 def test_line_point_from_a_transient_fallback_fails():
-    session = FakeSession(["ok\n"] * 5 + [FALLBACK] * 4, supply_vout)
+    session = FakeSession(["ok\n"] * 5 + [FALLBACK] * 5, supply_vout)
     with pytest.raises(SpiceError, match="no operating point from any start"):
         line.sweep(session)
 
@@ -136,8 +136,8 @@ def test_powerup_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("replies", [
-    [FALLBACK, FALLBACK, FALLBACK, FALLBACK, "ok\n"],
-    ["ok\n", FALLBACK, SpiceError("tran: timestep too small"), FALLBACK, FALLBACK],
+    [FALLBACK] * 5 + ["ok\n"],
+    ["ok\n", FALLBACK, SpiceError("tran: timestep too small"), FALLBACK, FALLBACK, FALLBACK],
 ])
 def test_powerup_from_a_transient_fallback_fails(tmp_path, replies):
     session = FakeSession(replies, live_vout, tmp_path, ramp())
@@ -233,22 +233,23 @@ def test_transfer_point_takes_the_next_start(tmp_path):
     assert session.commands.count("op") == 35
     assert session.commands.count("option klu noopiter srcsteps=0") == 35
     assert session.commands.count("option klu noopiter srcsteps=0 gminfactor=3") == 2
+    assert session.commands.count("option klu noopiter srcsteps=0 gminfactor=2") == 1
     assert session.commands.count("option sparse noopiter srcsteps=0") == 1
-    assert session.commands.count("reset") == 38
+    assert session.commands.count("reset") == 39
     assert vout[0] == pytest.approx(0.4663)
 
 
 def test_transfer_point_from_a_transient_fallback_fails(tmp_path):
-    session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 7, ptat_vout, tmp_path)
+    session = TransferSession(["ok\n"] * 3 + [FALLBACK] * 9, ptat_vout, tmp_path)
     with pytest.raises(SpiceError, match="from -30 C: dc temp -30 -25 5: no operating point"):
         temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
-    first = TransferSession([FALLBACK] * 4, ptat_vout, tmp_path)
+    first = TransferSession([FALLBACK] * 5, ptat_vout, tmp_path)
     with pytest.raises(SpiceError, match="no operating point from any start"):
         temperature_sweep(first, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
 
 
 def test_transfer_point_that_no_fresh_start_solves_steps_from_its_neighbour(tmp_path):
-    replies = ["ok\n"] * 3 + [FALLBACK] * 4 + ["ok\n"] * 31
+    replies = ["ok\n"] * 3 + [FALLBACK] * 5 + ["ok\n"] * 31
     session = TransferSession(replies, ptat_vout, tmp_path)
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert vout[3] == pytest.approx(2e-3 * (-25 + 273.15))
@@ -350,7 +351,7 @@ def test_population_without_spreads_fails(monkeypatch, tmp_path):
 
 
 def test_transfer_point_solved_in_a_new_run_keeps_its_value(tmp_path):
-    replies = ["ok\n"] * 3 + [FALLBACK] * 3 + ["ok\n"] * 31
+    replies = ["ok\n"] * 3 + [FALLBACK] * 4 + ["ok\n"] * 31
     session = TransferSession(replies, ptat_vout, tmp_path)
     vout = temperature_sweep(session, transfer.TEMPS, transfer.MID_CODE, 1.2, "transfer")
     assert vout[3] == pytest.approx(2e-3 * (-25 + 273.15))

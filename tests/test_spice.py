@@ -184,16 +184,16 @@ class ScriptedSession:
 def test_solve_tries_each_start_once_in_order():
     session = ScriptedSession([SpiceError("op: Timestep too small"),
                                "  Note: Transient op started\n", SpiceError("op: singular"),
-                               "v(vout) = 0.596\n"])
+                               SpiceError("op: singular"), "v(vout) = 0.596\n"])
     reply = solve(session, "op", lambda s: s.command("option temp=25"))
     assert reply == "v(vout) = 0.596\n"
-    assert session.commands == ["reset", "option temp=25", "option klu noopiter srcsteps=0", "op",
-                                "reset", "option temp=25",
-                                "option klu noopiter srcsteps=0 gminfactor=3", "op",
-                                "reset", "option temp=25", "option sparse noopiter srcsteps=0",
-                                "op",
-                                "reset", "option temp=25", "option sparse noopiter gminsteps=0",
-                                "op"]
+    options = ["option klu noopiter srcsteps=0",
+               "option klu noopiter srcsteps=0 gminfactor=3",
+               "option klu noopiter srcsteps=0 gminfactor=2",
+               "option sparse noopiter srcsteps=0",
+               "option sparse noopiter gminsteps=0"]
+    assert session.commands == [command for option in options
+                                for command in ("reset", "option temp=25", option, "op")]
 
 
 def test_each_start_runs_one_stepping_method():
@@ -212,9 +212,9 @@ def test_solve_takes_the_first_start_that_converges():
 
 
 @pytest.mark.parametrize("replies", [
-    [SpiceError("op: Timestep too small")] * 4,
-    ["Note: Transient op started\n"] + [SpiceError("op: singular")] * 3,
-    [SpiceError("op: singular")] * 3 + ["  Note: Transient op started\n"],
+    [SpiceError("op: Timestep too small")] * 5,
+    ["Note: Transient op started\n"] + [SpiceError("op: singular")] * 4,
+    [SpiceError("op: singular")] * 4 + ["  Note: Transient op started\n"],
 ])
 def test_solve_fails_when_no_start_gives_a_dc_state(replies):
     session = ScriptedSession(replies)
@@ -223,12 +223,13 @@ def test_solve_fails_when_no_start_gives_a_dc_state(replies):
 
 
 def test_solve_from_the_guess_skips_source_stepping():
-    session = ScriptedSession([SpiceError("op: singular"), SpiceError("op: singular"), "third\n"])
-    assert solve(session, "op", starts=FROM_GUESS) == "third\n"
+    session = ScriptedSession([SpiceError("op: singular")] * 3 + ["fourth\n"])
+    assert solve(session, "op", starts=FROM_GUESS) == "fourth\n"
     assert session.commands == ["reset", "option klu noopiter srcsteps=0", "op",
                                 "reset", "option klu noopiter srcsteps=0 gminfactor=3", "op",
+                                "reset", "option klu noopiter srcsteps=0 gminfactor=2", "op",
                                 "reset", "option sparse noopiter srcsteps=0", "op"]
-    session = ScriptedSession([SpiceError("op: singular")] * 3 + ["fourth\n"])
+    session = ScriptedSession([SpiceError("op: singular")] * 4 + ["fifth\n"])
     with pytest.raises(SpiceError, match="no operating point from any start"):
         solve(session, "op", starts=FROM_GUESS)
     assert not any("gminsteps=0" in command for command in session.commands)
