@@ -629,5 +629,7 @@ steps of 2 (the 25 C point of model sample 17 at typ in 8 s, where the
 sparse solver also failed), then the sparse solver's gmin stepping (14 s
 on both trim points), then source stepping. A point of the model bench at
 -40 or 125 C that no start solves is stepped from 25 C by a DC sweep of
-temperature in 5 C steps, which solved the four samples of forty at 125 C
-that had none.
+temperature in 5 C steps. Of the model bench's forty samples at typ, four
+had no operating point on the first three starts: three at 125 C, which
+the sweep from 25 C solved, and sample 17 at 25 C, which the steps of 2
+solved (scratch reruns of those samples with the bench).
