@@ -22,8 +22,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import (FROM_GUESS, STARTS, Session, deck, environment, report,  # noqa: E402
-                          set_code, solve)
+from sasket.bench import (CHAIN_SPARSE, FROM_GUESS, STARTS, Session, deck,  # noqa: E402
+                          environment, report, set_code, solve)
 from sasket.measure import check_alive, choose_code, ideal_vout, temperature_error  # noqa: E402
 from sasket.model import (MID_CODE, STATIC, TRANSFER, TREF, agreement,  # noqa: E402
                           block_figures, current_curve, gain_curve, lowest_supply,
@@ -196,7 +196,7 @@ def supply_parameters(session, vdd):
 
     # EN low: ENABLE is SUP less the corner's supply
     off = macro_point(session, TREF, MID_CODE, {"vout": "v(vout)", "idd": "-i(vsup)"}, vdd,
-                      enable=False, tight=False, starts=STARTS)
+                      enable=False, tight=False, starts=STARTS + (CHAIN_SPARSE,))
     if abs(off["vout"]) < OFF_VOUT and 0 <= off["idd"] < OFF_CURRENT:
         parameters["idd_off"] = off["idd"]
     return parameters, floors, off

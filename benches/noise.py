@@ -20,7 +20,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import MACRO, SOURCE_SPARSE, Session, deck, environment, report, solve  # noqa: E402
+from sasket.bench import (CHAIN_SPARSE, MACRO, SOURCE_SPARSE, Session, deck,  # noqa: E402
+                          environment, report, solve)
 from sasket.measure import (NOISE_BAND, noise_contributors, noise_figures,  # noqa: E402
                             supply_rejection)
 from sasket.spice import read_table                                       # noqa: E402
@@ -28,9 +29,7 @@ from sasket.spice import read_table                                       # noqa
 ANALYSIS = f"noise v(vout) vsup dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1"
 SWEEP = f"ac dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
 LISTED = 20
-# Plain Newton here falls through ngspice's own chain of methods on the
-# sparse solver when it fails, as it did from the nodeset on this circuit.
-NOISE_STARTS = (("plain Newton", "option sparse"), SOURCE_SPARSE)
+NOISE_STARTS = (CHAIN_SPARSE, SOURCE_SPARSE)
 
 
 def simulate(session):

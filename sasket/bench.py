@@ -160,6 +160,12 @@ GMIN_SPARSE = ("gmin stepping on the sparse solver", "option sparse noopiter src
 SOURCE_SPARSE = ("source stepping", "option sparse noopiter gminsteps=0")
 STARTS = (GMIN_KLU, GMIN_KLU_GENTLE, GMIN_KLU_GENTLER, GMIN_SPARSE, SOURCE_SPARSE)
 
+# Plain Newton with ngspice's own chain of methods after it, on the sparse
+# solver: the slow start above, kept for states that the single methods
+# miss, such as the macro with EN low at slow_cold, where every node lies
+# at a rail through leakage alone.
+CHAIN_SPARSE = ("plain Newton and ngspice's own stepping on the sparse solver", "option sparse")
+
 # The starts that begin from the nodeset guess; source stepping ignores it,
 # and failed at reltol 1e-6 in every trim point tried.
 FROM_GUESS = STARTS[:4]
