@@ -23,8 +23,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np                                                    # noqa: E402
 
-from sasket.bench import (FROM_GUESS, STARTS, Session, deck, environment,  # noqa: E402
-                          report, solve)
+from sasket.bench import (FROM_GUESS, GMIN_KLU, GMIN_SPARSE, STARTS, Session,  # noqa: E402
+                          deck, environment, report, solve)
 from sasket.measure import (check_alive, held_start_error,            # noqa: E402
                             powerup_error, worst_error)
 from sasket.spice import SpiceError, read_table                       # noqa: E402
@@ -83,8 +83,16 @@ def operating_point(env, name, guess, starts=STARTS):
 TOLERANCES = ("option abstol=1e-14 chgtol=1e-16", "option abstol=1e-15 chgtol=1e-17")
 
 
-# A run from held initial conditions (uic) has no operating point to
-# start, so it takes the first start only; the others would repeat it.
+# The transients run on the sparse solver: on KLU the ramp of one mismatch
+# sample at slow_hot took over 30 minutes as the supply passed through the
+# macro's minimum, where the sparse solver took 45 s for the whole ramp
+# (3,759 iterations).  KLU is kept as the ramp's second start.  A run from
+# held initial conditions (uic) has no operating point to start, so it
+# takes one start only; others would repeat it.
+RAMP_STARTS = (GMIN_SPARSE, GMIN_KLU)
+HELD_STARTS = (GMIN_SPARSE,)
+
+
 def transient(env, name, title, body, tran, probes, uic=False):
     session = Session(deck(f"startup: {title}", env, body), env["SIGNOFF_DIR"], name)
     analysis = f"{tran} uic" if uic else tran
@@ -95,7 +103,7 @@ def transient(env, name, title, body, tran, probes, uic=False):
         for tolerances in TOLERANCES:
             try:
                 solve(session, analysis, lambda session: session.command(tolerances),
-                      STARTS[:1] if uic else FROM_GUESS[:2])
+                      HELD_STARTS if uic else RAMP_STARTS)
                 break
             except SpiceError as problem:
                 misses.append(f"{tolerances}: {problem}")

@@ -414,6 +414,10 @@ def test_startup_transient_tighter_after_a_stop(monkeypatch, tmp_path):
     assert np.allclose(supply, [0.0, 0.6, 1.2])
     tolerances = [c for c in session.commands if c.startswith("option abstol")]
     assert tolerances == [startup.TOLERANCES[0]] * 2 + [startup.TOLERANCES[1]]
+    solvers = [c for c in session.commands if c.startswith("option klu") or
+               c.startswith("option sparse")]
+    assert solvers == ["option sparse noopiter srcsteps=0", "option klu noopiter srcsteps=0",
+                       "option sparse noopiter srcsteps=0"]
     assert startup.TOLERANCES[0] == "option abstol=1e-14 chgtol=1e-16"
 
 
@@ -424,6 +428,7 @@ def test_startup_held_transient_runs_once_a_tolerance(monkeypatch, tmp_path):
         startup.transient({"SIGNOFF_DIR": str(tmp_path)}, "held", "t", "",
                           "tran 20n 36u 0 20n", ["v(sup)", "v(vout)"], uic=True)
     assert session.commands.count("tran 20n 36u 0 20n uic") == 2
+    assert session.commands.count("option sparse noopiter srcsteps=0") == 2
     assert not session.replies
 
 
