@@ -633,3 +633,18 @@ temperature in 5 C steps. Of the model bench's forty samples at typ, four
 had no operating point on the first three starts: three at 125 C, which
 the sweep from 25 C solved, and sample 17 at 25 C, which the steps of 2
 solved (scratch reruns of those samples with the bench).
+
+41. The start-up ramp on KLU
+----------------------------
+
+In the clean-clone sign-off five of the sixteen start-up runs with
+mismatch did not finish in 30 minutes. The ramp of slow_hot sample 3 on
+KLU ran through the first 800 µs in 58 s and then for over 30 minutes as
+the supply rose through the macro's minimum (0.85 to 1 V), where Newton
+took tens of iterations a time point; a step bound of 1 µs, the
+trapezoidal rule and a 1e12 Ω shunt on every node did not help. On the
+sparse solver the whole ramp took 45 s (3,759 iterations against over
+20,000). The start-up transients run on the sparse solver, with KLU as the
+ramp's second start, a hundred times below ngspice's default abstol and
+chgtol and a thousand times below after a stop (note 40's sample at
+slow_cold stopped at 910 µs a hundred times below).
