@@ -641,10 +641,13 @@ In the clean-clone sign-off five of the sixteen start-up runs with
 mismatch did not finish in 30 minutes. The ramp of slow_hot sample 3 on
 KLU ran through the first 800 µs in 58 s and then for over 30 minutes as
 the supply rose through the macro's minimum (0.85 to 1 V), where Newton
-took tens of iterations a time point; a step bound of 1 µs, the
-trapezoidal rule and a 1e12 Ω shunt on every node did not help. On the
-sparse solver the whole ramp took 45 s (3,759 iterations against over
-20,000). The start-up transients run on the sparse solver, with KLU as the
-ramp's second start, a hundred times below ngspice's default abstol and
-chgtol and a thousand times below after a stop (note 40's sample at
-slow_cold stopped at 910 µs a hundred times below).
+took tens of iterations a time point; the trapezoidal rule ran over 10
+minutes and a 1e12 Ω shunt on every node over 4 minutes before they were
+stopped. On the sparse solver the whole ramp took 45 s (3,759 iterations;
+slow_hot sample 1 took 23,871 on KLU). Tolerances cost as much: a thousand
+times below ngspice's default abstol and chgtol, sample 1's ramp ran for
+over 24 minutes on KLU, against 168 s a hundred times below, but a hundred
+times below, slow_cold sample 2 stopped on "timestep too small" at 910 µs.
+The start-up transients run on the sparse solver, with KLU as the ramp's
+second start, a hundred times below the defaults and a thousand times
+below after a stop.
