@@ -194,12 +194,45 @@ def supply_parameters(session, vdd):
     floors = [supply_sweep(session, temp, vdd) for temp in SUPPLY_TEMPS]
     parameters = supply_curve(SUPPLY_TEMPS, floors)
 
-    # EN low: ENABLE is SUP less the corner's supply
-    off = macro_point(session, TREF, MID_CODE, {"vout": "v(vout)", "idd": "-i(vsup)"}, vdd,
-                      enable=False, tight=False, starts=STARTS + (CHAIN_SPARSE,))
+    off = off_point(session, vdd)
     if abs(off["vout"]) < OFF_VOUT and 0 <= off["idd"] < OFF_CURRENT:
         parameters["idd_off"] = off["idd"]
     return parameters, floors, off
+
+
+# EN low: ENABLE is SUP less the corner's supply.  With every node at a rail
+# through leakage alone, no start solved the point at slow_cold or slow_hot,
+# so it is then reached by a DC sweep of ENABLE from the live state down in
+# twenty steps, each point starting from the one before.
+EN_STEPS = 20
+
+
+def off_point(session, vdd):
+    """VOUT and the supply current with EN low, at 25 C and the middle code."""
+    probes = {"vout": "v(vout)", "idd": "-i(vsup)"}
+    try:
+        return macro_point(session, TREF, MID_CODE, probes, vdd, enable=False, tight=False,
+                           starts=STARTS + (CHAIN_SPARSE,))
+    except SpiceError as fresh:
+        def setup(session):
+            set_code(session, MID_CODE, vdd)
+            session.command(f"option temp={TREF:g}")
+
+        try:
+            solve(session, f"dc ven 0 {-vdd:g} {-vdd / EN_STEPS:g}", setup, FROM_GUESS)
+        except SpiceError as swept:
+            raise SpiceError(f"{fresh}; from EN high: {swept}") from None
+        names = list(probes)
+        vectors = [f"sasket_p{index}" for index in range(len(names))]
+        for vector, name in zip(vectors, names):
+            session.command(f"let {vector} = {probes[name]}")
+        path = Path(session.folder) / "off_point.txt"
+        path.unlink(missing_ok=True)
+        session.command(f"wrdata {path.name} {' '.join(vectors)}")
+        scale, *columns = read_table(path, vectors)
+        if len(scale) != EN_STEPS + 1 or abs(scale[-1] + vdd) > 1e-9:
+            raise SpiceError(f"the EN sweep ran {len(scale)} points ending at {scale[-1]:g} V")
+        return {name: float(np.real(column[-1])) for name, column in zip(names, columns)}
 
 
 # A macro whose VOUT and supply current stay above these with EN low has not

@@ -487,3 +487,27 @@ def test_model_point_without_a_neighbour_or_with_a_short_sweep_fails(tmp_path):
     with pytest.raises(SpiceError, match="ran 7 points"):
         model_bench.macro_point(SweptSession(tmp_path, 7), 125.0, 32, {"vout": "v(vout)"}, 1.2,
                                 near=25.0)
+
+
+class EnableSweptSession(SweptSession):
+    """A DC sweep of the enable source writes its table as the temperature sweep does."""
+
+    def command(self, text):
+        words = text.split()
+        if words[:2] == ["dc", "ven"]:
+            self.commands.append(text)
+            start, stop, step = (float(word) for word in words[2:])
+            self.scale = np.linspace(start, stop, round((stop - start) / step) + 1)[:self.points]
+            return "ok\n"
+        return super().command(text)
+
+
+def test_model_off_point_swept_from_en_high(tmp_path):
+    session = EnableSweptSession(tmp_path, 100)
+    off = model_bench.off_point(session, 1.2)
+    assert "dc ven 0 -1.2 -0.06" in session.commands
+    # the table's columns are 2e-3 * (scale + 273.15) + column index
+    assert off["vout"] == pytest.approx(2e-3 * (-1.2 + 273.15))
+    assert off["idd"] == pytest.approx(2e-3 * (-1.2 + 273.15) + 1)
+    with pytest.raises(SpiceError, match="EN sweep ran 5 points"):
+        model_bench.off_point(EnableSweptSession(tmp_path, 5), 1.2)
