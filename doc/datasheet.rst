@@ -447,7 +447,7 @@ close to the macro. The benches drive VDD through 1 Ω. The supply_shift row
 bounds the DC effect of VDD on VOUT. The noise bench also sweeps 1 V of
 ripple on VDD at the settled point with the switch closed, and at typ
 (extracted core, single run with ``signoff sim``) VOUT rejects it by
-55.9 dB at 1 kHz and 13.6 dB at 1 MHz. Ripple near the buffer's crossing
+56.4 dB at 1 kHz and 13.2 dB at 1 MHz. Ripple near the buffer's crossing
 therefore reaches VOUT almost in full, and the supply must be quiet in the
 ADC's sampling window.
 
@@ -528,11 +528,12 @@ reference error of 0.1 % reads as 0.3 C at 25 C.
 A single ADC sample of VOUT sees the macro's whole noise band. The noise
 bench (benches/noise.py) runs a .noise of the settled macro with the
 sampling switch closed from 10 Hz to 10 MHz. At typ (extracted core, single
-run with ``signoff sim``) it reads 0.426 mV rms over the band (the
+run with ``signoff sim``) it reads 0.411 mV rms over the band (the
 project's row output_noise, at most 0.5 mV), which is 0.21 C rms a sample,
-with 6.47 µV/√Hz at 10 Hz and 1.06 µV/√Hz at 1 kHz. The core gives
+with 6.40 µV/√Hz at 10 Hz and 1.05 µV/√Hz at 1 kHz. The core gives
 0.34 mV of it, the buffer 0.23 mV and the trim network 0.10 mV (schematic
-runs of each block's design). Averaging N samples spread over more than
+runs of each block's design, before the buffer's first-stage mirror was
+widened). Averaging N samples spread over more than
 the noise's correlation time divides the white part by √N, but not the
 1/f part.
 

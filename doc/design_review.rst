@@ -481,7 +481,9 @@ named in the README's results judges every row at its corners.
        at about 19 µA (design note 34)
      - supply_current_budget, 83.9 µA at typ (``signoff sim`` of a scratch
        operating point with each cell's supply current); phase_margin
-       56.1° at fast_hot on the schematic core
+       after the first stage's mirror was widened (design note 39) 61.5°
+       at fast_hot and 66.5° to 71.0° at the other corners, core extracted
+       (``signoff sim`` of the stability bench, one run a corner)
    * - 38
      - No bench woke the macro from its off state.
      - a wake-up row that fails at the slow corners
@@ -493,5 +495,6 @@ named in the README's results judges every row at its corners.
      - a reading needs 20 averaged samples
      - the loop amplifier's loads at lower gm, CF on VPTAT, and the
        buffer's rebalanced second stage (design notes 34 and 35)
-     - output_noise, 0.426 mV at typ from 10 Hz to 10 MHz (``signoff
-       sim``), with 6.47 µV/√Hz at 10 Hz and 1.06 µV/√Hz at 1 kHz
+     - output_noise, 0.411 mV at typ from 10 Hz to 10 MHz (``signoff
+       sim``, core extracted, after design note 39), with 6.40 µV/√Hz at
+       10 Hz and 1.05 µV/√Hz at 1 kHz
