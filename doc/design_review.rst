@@ -439,9 +439,8 @@ named in the README's results judges every row at its corners.
      - defaults generated into model/sasket_typ.vams and per-corner cards
        by scripts/model_params.py from a run folder
      - tests/test_model.py compiles the model and checks that its
-       defaults meet function_typ and trim_error; the cards were fitted
-       before the push-pull buffer, and four of them carry typ's static
-       parameters (signoff/pending, model_cards)
+       defaults meet function_typ and trim_error; the cards come from
+       runs of the present circuit at every corner (datasheet, section 8)
    * - 28
      - The model ignored its supply and gave a valid VOUT at VDD = 0.
      - false readings in power sequencing
@@ -457,8 +456,9 @@ named in the README's results judges every row at its corners.
      - an output stage with slew, source and sink limits fitted to the kick
        bench at each corner
      - model_kick_droop and model_kick_settling, within 20 % at every
-       corner; on the schematic before the push-pull buffer the errors
-       were at most 15.7 % and 16.7 % (slow_hot)
+       corner; with the cards refitted to the present circuit, at most
+       14.3 % (droop, slow_hot) and 7.0 % (settling, typ), core extracted
+       (``signoff sim`` of the kick bench at each corner)
    * - 30
      - Three compared points were exact by construction, and the offsets
        at -40 C and 125 C were dropped.
@@ -471,9 +471,9 @@ named in the README's results judges every row at its corners.
      - the trim statistic read low
      - the population bench draws 4,000 parameter sets from the samples'
        spreads and reads the 99.865th percentile
-     - model_population_trim_error at typ, slow_cold and fast_hot; 1.41 C
-       on the schematic before the push-pull buffer, with spreads from
-       five samples
+     - model_population_trim_error at typ, slow_cold and fast_hot; 1.65 C
+       at slow_cold with spreads from 40 samples of the present circuit
+       (``signoff sim`` of the population bench)
    * - 36
      - A 30 µA class-A output would take the worst phase margin to 51°.
      - blocks phase_margin
