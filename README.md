@@ -33,45 +33,46 @@ schematics. These sources add the EN pin, the push-pull buffer and the
 core's lower noise to the release whose clean-clone run signed off every
 row (SIGNOFF PASS for both configurations, 3155 s for the whole `.ci/run`).
 
-No clean-clone run of `.ci/run` has passed on these sources yet. In the
-last one, `signoff run signoff/ptat_core.toml` passed DRC, LVS, extraction
-and its rows, and caught the bunched-R1 fault, but one of its two layout
-fault builds lost its KLayout child process while the other ran beside it,
-so the run stopped before the macro's configuration (the same build passed
-alone and in the run before). layout/pcells.tcl now repeats a failed
-KLayout run once. The figures below come from single bench runs
-(`signoff sim`) on these sources with the core extracted, at typ unless
-named.
+The last clean-clone `.ci/run` before this revision did not finish within
+CI's 120 minutes: signoff/ptat_core.toml passed every check, and the
+macro's configuration spent 6055 s on its rows and failed supply_shift
+(2.03 mV at fast_hot, 125 C), model_trim_error and startup_mismatch (runs
+that found no operating point or did not finish in 30 minutes) and
+model_kick_settling. The buffer's first-stage mirror left the input pair
+in triode at the hot end, which also bent the transfer (design note 39);
+the operating points and the start-up ramp ground on their solvers
+(design notes 40 and 41); the model cards were refitted. The figures
+below come from single bench runs (`signoff sim`) on these sources with
+the core extracted, at typ unless named; the clean-clone run that judges
+them is named in the closing record of the revision.
 
 | Row | Limit | Figure, core extracted | Status |
 |---|---|---|---|
 | supply_current | ≤ 120 µA, typ | 83.9 µA (was 112.85 µA) | met |
 | supply_current_budget (project row) | ≤ 85 µA, typ | 83.9 µA | met |
-| output_noise (project row), 10 Hz to 10 MHz | ≤ 0.5 mV, typ | 0.426 mV (was 0.734 mV on the schematic); 6.47 µV/√Hz at 10 Hz, 1.06 µV/√Hz at 1 kHz | met |
-| off_current (project row), 100 µs after EN falls | ≤ 100 nA, typ | 10.4 nA | met |
-| off_discharge (project row), VOUT 10 µs after EN falls | ≤ 5 mV | 0.004 mV | met at typ |
-| wake_up (project row), 30 to 40 µs after EN rises | ≤ 1 mV | 0.0006 mV; 0.061 mV from 20 µs (goal) | met at typ |
-| linearity | ≤ 1.0 mV | 0.531 mV at typ, 0.458 mV at slow_cold, 0.933 mV at fast_hot | met |
-| linearity_stretch (stretch goal) | ≤ 0.5 mV | 0.531 mV at typ, 0.933 mV at fast_hot | missed |
-| function_typ | 1.92 to 2.08 mV/K | 1.9983 mV/K | met |
-| powerup | ≤ 1 mV | 0.029 mV at slow_cold | met |
-| trim_error, after a 25 C trim | ≤ 2.5 C | 1.30 C worst over 35 of the 36 samples (clean-clone sign-off, stopped with one typ sample still solving its 25 C point after 20 minutes) | met where run |
-| phase_margin, loop_ugf, buffer_gain_margin | ≥ 55°, ≥ 1 MHz, ≥ 10 dB | 67.1° and 1.59 MHz at fast_cold, 71.2° and 1.19 MHz at slow_cold, 68.4° and 1.13 MHz at slow_hot, gain margin at least 18.5 dB (same run; typ and fast_hot not finished) | met where run |
-| kick_settling | ≤ 1 mV | at most 0.0038 mV (fast_cold), settling in 0.20 to 0.44 µs (same run) | met |
-| model_kick_droop, model_kick_settling (project rows) | within 20 % | droop within 16.1 %; settling 22.5 % at typ and 25.3 % at slow_hot (same run) | settling missed |
+| output_noise (project row), 10 Hz to 10 MHz | ≤ 0.5 mV, typ | 0.411 mV (was 0.734 mV on the schematic); 6.40 µV/√Hz at 10 Hz, 1.05 µV/√Hz at 1 kHz | met |
+| off_current (project row), 100 µs after EN falls | ≤ 100 nA, typ | 10.4 nA (before the mirror change) | met |
+| off_discharge (project row), VOUT 10 µs after EN falls | ≤ 5 mV | 0.004 mV (before the mirror change) | met at typ |
+| wake_up (project row), 30 to 40 µs after EN rises | ≤ 1 mV | 0.0006 mV; 0.061 mV from 20 µs (goal; before the mirror change) | met at typ |
+| linearity | ≤ 1.0 mV | 0.237 mV at typ, 0.182 mV at slow_cold, 0.340 mV at fast_hot (were 0.531, 0.458 and 0.933 mV) | met |
+| linearity_stretch (stretch goal) | ≤ 0.5 mV | the same figures | met |
+| function_typ | 1.92 to 2.08 mV/K | 1.9953 mV/K | met |
+| supply_shift | ≤ 2 mV | 0.093 mV at fast_hot, 125 C (was 2.03 mV) | met at fast_hot |
+| powerup | ≤ 1 mV | 0.106 mV at slow_hot, at most 0.029 mV elsewhere | met |
+| startup, startup_mismatch | ≤ 1 mV | at most 0.021 mV at the five corners and 0.043 mV over 8 samples at slow_cold (ramp on KLU), 0.017 mV over 8 samples at slow_hot (ramp on the sparse solver) | met |
+| trim_error, after a 25 C trim | ≤ 2.5 C | 0.66 C worst of 2 samples at typ | met where run |
+| phase_margin, loop_ugf, buffer_gain_margin | ≥ 55°, ≥ 1 MHz, ≥ 10 dB | 61.5° and 1.57 MHz at fast_hot, 66.5° to 71.0° and 1.14 to 1.60 MHz at the other corners, gain margin at least 18.0 dB | met |
+| kick_settling | ≤ 1 mV | at most 0.0025 mV (fast_cold), settling in 0.33 to 0.63 µs | met |
+| model_agreement, model_trim_error | ≤ 1 mV, ≤ 2.5 C, typ | 0.124 mV; 1.18 C, mean plus three sigma of the 40 samples' printed figures | met |
+| model_kick_droop, model_kick_settling (project rows) | within 20 % | at most 14.3 % (droop, slow_hot) and 7.0 % (settling, typ) | met |
+| model_population_trim_error (project row) | ≤ 2.5 C | 1.65 C at slow_cold, 1.53 C at typ, 1.38 C at fast_hot | met |
 
-The push-pull buffer's own schematic runs gave phase margins of 63.0°,
-66.2°, 64.0° and 56.1° at typ, slow_cold, slow_hot and fast_hot (61.1° at
-fast_cold) and unity crossings from 1.10 MHz (slow_hot) to 1.54 MHz, and
-the redrawn core signed off alone (section 1.1). The rows that were not
-re-run here, among them trim_error, kick_settling, the model rows and the
-start-up with mismatch, are judged by the next clean-clone run.
-signoff/pending lists what is open: the start-up's 0.5 µA budget (it
-draws 1.44 µA after three recorded attempts), the model cards that were
-fitted before the push-pull buffer, and the auxiliary loop's margin
-reading. The design failures met on the way, with their causes and fixes,
-are in doc/design_notes.rst, and the reviews, with the run that covers
-each finding, are in doc/design_review.rst.
+The model rows took the cards that `make model-params` fitted to the
+same runs. signoff/pending lists what is open: the start-up's 0.5 µA
+budget (it draws 1.44 µA after three recorded attempts) and the auxiliary
+loop's margin reading. The design failures met on the way, with their
+causes and fixes, are in doc/design_notes.rst, and the reviews, with the
+run that covers each finding, are in doc/design_review.rst.
 
 ### 1.1 Drawn and extracted core
 
