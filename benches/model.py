@@ -106,21 +106,27 @@ def macro_point(session, temp, code, probes, supply, enable=True, tight=True,
 
 
 def swept_point(session, probes, temp, steps):
-    """Named values at the last point of a DC sweep of temperature, from a wrdata table."""
+    """Named values at the last point of a DC sweep of temperature."""
+    scale, values = sweep_end(session, probes)
+    if len(scale) != steps + 1 or abs(scale[-1] - temp) > 1e-6:
+        raise SpiceError(f"the sweep to {temp:g} C ran {len(scale)} points ending at "
+                         f"{scale[-1]:g} C, not {steps + 1} ending there")
+    return values
+
+
+def sweep_end(session, probes):
+    """The scale of the last DC sweep and the named values at its last point, from wrdata."""
     names = list(probes)
     vectors = [f"sasket_p{index}" for index in range(len(names))]
     for vector, name in zip(vectors, names):
         session.command(f"let {vector} = {probes[name]}")
-    path = Path(session.folder) / "swept_point.txt"
+    path = Path(session.folder) / "sweep_end.txt"
     path.unlink(missing_ok=True)
     session.command("set wr_singlescale")
     session.command("set wr_vecnames")
     session.command(f"wrdata {path.name} {' '.join(vectors)}")
     scale, *columns = read_table(path, vectors)
-    if len(scale) != steps + 1 or abs(scale[-1] - temp) > 1e-6:
-        raise SpiceError(f"the sweep to {temp:g} C ran {len(scale)} points ending at "
-                         f"{scale[-1]:g} C, not {steps + 1} ending there")
-    return {name: float(np.real(column[-1])) for name, column in zip(names, columns)}
+    return scale, {name: float(np.real(column[-1])) for name, column in zip(names, columns)}
 
 
 def block_parameters(session, vdd):
@@ -222,17 +228,10 @@ def off_point(session, vdd):
             solve(session, f"dc ven 0 {-vdd:g} {-vdd / EN_STEPS:g}", setup, FROM_GUESS)
         except SpiceError as swept:
             raise SpiceError(f"{fresh}; from EN high: {swept}") from None
-        names = list(probes)
-        vectors = [f"sasket_p{index}" for index in range(len(names))]
-        for vector, name in zip(vectors, names):
-            session.command(f"let {vector} = {probes[name]}")
-        path = Path(session.folder) / "off_point.txt"
-        path.unlink(missing_ok=True)
-        session.command(f"wrdata {path.name} {' '.join(vectors)}")
-        scale, *columns = read_table(path, vectors)
+        scale, values = sweep_end(session, probes)
         if len(scale) != EN_STEPS + 1 or abs(scale[-1] + vdd) > 1e-9:
             raise SpiceError(f"the EN sweep ran {len(scale)} points ending at {scale[-1]:g} V")
-        return {name: float(np.real(column[-1])) for name, column in zip(names, columns)}
+        return values
 
 
 # A macro whose VOUT and supply current stay above these with EN low has not
