@@ -51,9 +51,9 @@ them is named in the closing record of the revision.
 | supply_current | ≤ 120 µA, typ | 83.9 µA (was 112.85 µA) | met |
 | supply_current_budget (project row) | ≤ 85 µA, typ | 83.9 µA | met |
 | output_noise (project row), 10 Hz to 10 MHz | ≤ 0.5 mV, typ | 0.411 mV (was 0.734 mV on the schematic); 6.40 µV/√Hz at 10 Hz, 1.05 µV/√Hz at 1 kHz | met |
-| off_current (project row), 100 µs after EN falls | ≤ 100 nA, typ | 10.4 nA (before the mirror change) | met |
-| off_discharge (project row), VOUT 10 µs after EN falls | ≤ 5 mV | 0.004 mV (before the mirror change) | met at typ |
-| wake_up (project row), 30 to 40 µs after EN rises | ≤ 1 mV | 0.0006 mV; 0.061 mV from 20 µs (goal; before the mirror change) | met at typ |
+| off_current (project row), 100 µs after EN falls | ≤ 100 nA, typ | 11.8 nA; 889 nA at fast_hot (printed, stretch) | met |
+| off_discharge (project row), VOUT 10 µs after EN falls | ≤ 5 mV | at most 0.275 mV (fast_hot) | met |
+| wake_up (project row), 30 to 40 µs after EN rises | ≤ 1 mV | at most 0.017 mV (slow_cold); from 20 µs (goal, 1 mV) 1.97 mV at slow_cold and at most 0.90 mV elsewhere | met; goal missed at slow_cold |
 | linearity | ≤ 1.0 mV | 0.237 mV at typ, 0.182 mV at slow_cold, 0.340 mV at fast_hot (were 0.531, 0.458 and 0.933 mV) | met |
 | linearity_stretch (stretch goal) | ≤ 0.5 mV | the same figures | met |
 | function_typ | 1.92 to 2.08 mV/K | 1.9953 mV/K | met |
