@@ -57,7 +57,7 @@ them is named in the closing record of the revision.
 | linearity | ≤ 1.0 mV | 0.237 mV at typ, 0.182 mV at slow_cold, 0.340 mV at fast_hot (were 0.531, 0.458 and 0.933 mV) | met |
 | linearity_stretch (stretch goal) | ≤ 0.5 mV | the same figures | met |
 | function_typ | 1.92 to 2.08 mV/K | 1.9953 mV/K | met |
-| supply_shift | ≤ 2 mV | 0.093 mV at fast_hot, 125 C (was 2.03 mV) | met at fast_hot |
+| supply_shift | ≤ 2 mV | at most 0.386 mV (slow_cold, 25 C); 0.093 mV at fast_hot, 125 C (was 2.03 mV) | met |
 | powerup | ≤ 1 mV | 0.106 mV at slow_hot, at most 0.029 mV elsewhere | met |
 | startup, startup_mismatch | ≤ 1 mV | at most 0.021 mV at the five corners and 0.043 mV over 8 samples at slow_cold (ramp on KLU), 0.017 mV over 8 samples at slow_hot (ramp on the sparse solver) | met |
 | trim_error, after a 25 C trim | ≤ 2.5 C | 0.66 C worst of 2 samples at typ | met where run |
