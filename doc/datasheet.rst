@@ -478,21 +478,27 @@ is printed beside it.
      - typ
      - Limit of the project
    * - VOUT 10 µs after EN falls
-     - 0.004 mV
+     - 0.0038 mV
      - at most 5 mV
    * - Supply current 100 µs after EN falls
-     - 10.4 nA
+     - 11.8 nA
      - at most 100 nA
    * - Largest VOUT error 30 µs to 40 µs after EN rises
-     - 0.0006 mV
+     - 0.0004 mV
      - at most 1 mV
    * - Largest VOUT error 20 µs to 40 µs after EN rises (goal)
-     - 0.061 mV
+     - 0.062 mV
      - at most 1 mV
 
-The wake-up starts from the state 100 µs after EN fell, because the
-operating point with EN low has no DC solution in the simulator (every node
-floats on leakage). VOUT must not be sampled within 30 µs after EN rises.
+Over the five corners (the same sources, one run a corner) VOUT lies at
+most 0.275 mV 10 µs after EN falls (fast_hot), the wake-up error from
+30 µs is at most 0.017 mV (slow_cold), and from 20 µs it is 1.97 mV at
+slow_cold and at most 0.90 mV at the other corners, so the goal is missed
+at slow_cold. The supply current with EN low is 889 nA at fast_hot.
+
+The wake-up starts from the state 100 µs after EN fell, because fresh
+operating points with EN low failed in the simulator at the slow corners
+(every node floats on leakage). VOUT must not be sampled within 30 µs after EN rises.
 
 6.5 Digital inputs
 ~~~~~~~~~~~~~~~~~~
