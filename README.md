@@ -89,7 +89,7 @@ gained its switches and CF, and were not re-read here.
 | core_slope, VPTAT slope of the core alone | 0.7951 to 0.7997 mV/K over typ, slow_cold and fast_hot (limit 0.768 to 0.832), extracted |
 | Placement, own script | centroids of Q1 and Q2, R1 and R2, M1 to M3, ML1 and ML2 coincide (0 µm, limit 0.5 µm); 184 ring devices; no MIM over a matched group |
 | Area | 69,687 µm² |
-| Planted layout faults | R1's four units bunched at one end of the row, caught by r_centroid (36.9 µm); one R2 unit drawn into R1 not judged, because its build lost its KLayout run |
+| Planted layout faults | R1's four units bunched at one end of the row (caught by r_centroid, 36.9 µm, in the run before) and one R2 unit drawn into R1: both caught (faults, 2 of 2) in the last clean-clone run |
 
 ## 2. Blocks
 
