@@ -33,46 +33,49 @@ schematics. These sources add the EN pin, the push-pull buffer and the
 core's lower noise to the release whose clean-clone run signed off every
 row (SIGNOFF PASS for both configurations, 3155 s for the whole `.ci/run`).
 
-The last clean-clone `.ci/run` before this revision did not finish within
-CI's 120 minutes: signoff/ptat_core.toml passed every check, and the
-macro's configuration spent 6055 s on its rows and failed supply_shift
+The clean-clone `.ci/run` of these sources, with an empty HOME, passed:
+SIGNOFF PASS for signoff/ptat_core.toml and for signoff/sasket.toml, whose
+25 rows took 2417 s and its three planted faults 889 s, in 3628 s for the
+whole run (`make transfer` 120 s, `make test` 3500 s). The run before this
+revision did not finish within CI's 120 minutes and failed supply_shift
 (2.03 mV at fast_hot, 125 C), model_trim_error and startup_mismatch (runs
 that found no operating point or did not finish in 30 minutes) and
-model_kick_settling. The buffer's first-stage mirror left the input pair
-in triode at the hot end, which also bent the transfer (design note 39);
-the operating points and the start-up ramp ground on their solvers
-(design notes 40 and 41); the model cards were refitted. The figures
-below come from single bench runs (`signoff sim`) on these sources with
-the core extracted, at typ unless named; the clean-clone run that judges
-them is named in the closing record of the revision.
+model_kick_settling. The buffer's first-stage mirror had left the input
+pair in triode at the hot end, which also bent the transfer (design note
+39); the operating points and the start-up ramp ground on their solvers
+(design notes 40 and 41); the model cards were refitted. The figures below
+come from that clean-clone run, core extracted.
 
 | Row | Limit | Figure, core extracted | Status |
 |---|---|---|---|
 | supply_current | ≤ 120 µA, typ | 83.9 µA (was 112.85 µA) | met |
 | supply_current_budget (project row) | ≤ 85 µA, typ | 83.9 µA | met |
-| output_noise (project row), 10 Hz to 10 MHz | ≤ 0.5 mV, typ | 0.411 mV (was 0.734 mV on the schematic); 6.40 µV/√Hz at 10 Hz, 1.05 µV/√Hz at 1 kHz | met |
+| output_noise (project row), 10 Hz to 10 MHz | ≤ 0.5 mV, typ | 0.411 mV (was 0.734 mV on the schematic) | met |
 | off_current (project row), 100 µs after EN falls | ≤ 100 nA, typ | 11.8 nA; 889 nA at fast_hot (printed, stretch) | met |
 | off_discharge (project row), VOUT 10 µs after EN falls | ≤ 5 mV | at most 0.275 mV (fast_hot) | met |
-| wake_up (project row), 30 to 40 µs after EN rises | ≤ 1 mV | at most 0.017 mV (slow_cold); from 20 µs (goal, 1 mV) 1.97 mV at slow_cold and at most 0.90 mV elsewhere | met; goal missed at slow_cold |
-| linearity | ≤ 1.0 mV | 0.237 mV at typ, 0.182 mV at slow_cold, 0.340 mV at fast_hot (were 0.531, 0.458 and 0.933 mV) | met |
-| linearity_stretch (stretch goal) | ≤ 0.5 mV | the same figures | met |
-| function_typ | 1.92 to 2.08 mV/K | 1.9953 mV/K | met |
-| supply_shift | ≤ 2 mV | at most 0.386 mV (slow_cold, 25 C); 0.093 mV at fast_hot, 125 C (was 2.03 mV) | met |
-| powerup | ≤ 1 mV | 0.106 mV at slow_hot, at most 0.029 mV elsewhere | met |
-| startup, startup_mismatch | ≤ 1 mV | at most 0.021 mV at the five corners and 0.043 mV over 8 samples at slow_cold (ramp on KLU), 0.017 mV over 8 samples at slow_hot (ramp on the sparse solver) | met |
-| trim_error, after a 25 C trim | ≤ 2.5 C | 0.66 C worst of 2 samples at typ | met where run |
-| phase_margin, loop_ugf, buffer_gain_margin | ≥ 55°, ≥ 1 MHz, ≥ 10 dB | 61.5° and 1.57 MHz at fast_hot, 66.5° to 71.0° and 1.14 to 1.60 MHz at the other corners, gain margin at least 18.0 dB | met |
-| kick_settling | ≤ 1 mV | at most 0.0025 mV (fast_cold), settling in 0.33 to 0.63 µs | met |
-| model_agreement, model_trim_error | ≤ 1 mV, ≤ 2.5 C, typ | 0.124 mV; 1.18 C, mean plus three sigma of the 40 samples' printed figures | met |
-| model_kick_droop, model_kick_settling (project rows) | within 20 % | at most 14.3 % (droop, slow_hot) and 7.0 % (settling, typ) | met |
-| model_population_trim_error (project row) | ≤ 2.5 C | 1.65 C at slow_cold, 1.53 C at typ, 1.38 C at fast_hot | met |
+| wake_up (project row), 30 to 40 µs after EN rises | ≤ 1 mV | at most 0.017 mV (slow_cold); from 20 µs (goal, 1 mV) 1.97 mV at slow_cold | met; goal missed at slow_cold |
+| linearity, linearity_stretch | ≤ 1.0 mV, ≤ 0.5 mV (stretch) | 0.182 to 0.340 mV (fast_hot), was 0.933 mV at fast_hot | met |
+| function_typ, function_corners | 1.92 to 2.08 mV/K; 575 to 620 mV at 25 C | 1.9953 mV/K; 594.9 to 597.4 mV | met |
+| trim_error, after a 25 C trim | ≤ 2.5 C | 1.59 C worst of 36 samples (slow_cold sample 4) | met |
+| supply_shift | ≤ 2 mV | at most 0.386 mV (slow_cold, 25 C); was 2.03 mV at fast_hot | met |
+| powerup | ≤ 1 mV | at most 0.106 mV (slow_hot) | met |
+| startup, startup_mismatch | ≤ 1 mV | at most 0.017 mV at the five corners, 0.044 mV over 16 samples | met |
+| phase_margin, loop_ugf, buffer_gain_margin | ≥ 55°, ≥ 1 MHz, ≥ 10 dB | 61.5° (fast_hot) to 71.0°, 1.14 to 1.60 MHz, at least 18.0 dB | met |
+| core_phase_margin, aux_phase_margin | ≥ 55° | 67.3° to 70.8°; 95.1° to 105.2° | met |
+| kick_settling | ≤ 1 mV | at most 0.0025 mV (fast_cold) | met |
+| model_agreement, model_trim_error | ≤ 1 mV, ≤ 2.5 C, typ | 0.124 mV; 1.18 C over 40 samples | met |
+| model_kick_droop, model_kick_settling (project rows) | within 20 % | at most 14.3 % (slow_hot) and 7.0 % (typ) | met |
+| model_population_trim_error (project row) | ≤ 2.5 C | at most 1.65 C (slow_cold) | met |
+| Planted faults | caught | start-up pull-down removed (powerup, 596 mV; slow ramp, 791 mV), buffer pair width (model_trim_error, 14.3 C) | caught |
 
-The model rows took the cards that `make model-params` fitted to the
-same runs. signoff/pending lists what is open: the start-up's 0.5 µA
-budget (it draws 1.44 µA after three recorded attempts) and the auxiliary
-loop's margin reading. The design failures met on the way, with their
-causes and fixes, are in doc/design_notes.rst, and the reviews, with the
-run that covers each finding, are in doc/design_review.rst.
+signoff/pending lists what is open: the start-up's 0.5 µA budget (it
+draws 1.44 µA after three recorded attempts) and the auxiliary loop's
+margin reading. The run took 28 s more than the project's 60 minutes; the
+trim bench's temperature sweeps (5,122 of its 6,622 CPU seconds) and the
+planted buffer fault's 40 samples, which signoff runs two at a time, are
+the largest parts. The design failures met on the way, with their causes
+and fixes, are in doc/design_notes.rst, and the reviews, with the run that
+covers each finding, are in doc/design_review.rst.
 
 ### 1.1 Drawn and extracted core
 
