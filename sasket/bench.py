@@ -290,13 +290,33 @@ def temperature_sweep(session, temps, code, vdd, name, probe="v(vout)"):
     return values
 
 
+# The largest temperature step of each side of a sweep from 25 C.  Above
+# 25 C a point of a 5 C sweep took 2 s and a 25 C step (25 to 125 C in four)
+# took the whole side in 15 s against 49 s; below 25 C, 13 C steps failed
+# their first start where 5 C steps took 16 s for the side (trim sample 4 at
+# typ, core extracted).
+COLD_STEP = 5.0
+HOT_STEP = 25.0
+
+
+def side_step(offsets_milli, most):
+    """The largest step, at most `most` C, that reaches every offset of one side."""
+    whole = int(np.gcd.reduce(np.asarray(offsets_milli, dtype=int)))
+    cap = round(most * 1000)
+    for count in range(max(1, -(-whole // cap)), whole + 1):
+        if whole % count == 0:
+            return whole // count
+    raise SpiceError("no temperature step reaches the sweep's points")
+
+
 def dc_sweep(session, temps, code, vdd, probe):
     """probe at rising temps from DC sweeps at the tight tolerances.
 
-    The sweeps step by the largest step that reaches every temperature and
-    run outwards from the temperature nearest 25 C, where the
+    The sweeps run outwards from the temperature nearest 25 C, where the
     trim's operating points are solved, because a fresh point at -40 C
-    failed in a trim sample where the same sample's 25 C point did not.
+    failed in a trim sample where the same sample's 25 C point did not; each
+    side steps by the largest step up to COLD_STEP or HOT_STEP that reaches
+    every temperature on it.
     """
     offsets = np.round((temps - temps[0]) * 1000).astype(int)
     if len(temps) < 2 or np.any(np.diff(offsets) <= 0):
@@ -305,10 +325,15 @@ def dc_sweep(session, temps, code, vdd, probe):
     grid = temps[0] + step_milli / 1000 * np.arange(offsets[-1] // step_milli + 1)
     if len(grid) < 3:
         raise SpiceError("the temperatures give fewer than three sweep points")
-    step = step_milli / 1000
     start = float(grid[np.argmin(np.abs(grid - 25.0))])
     if start in (grid[0], grid[-1]):
         start = float(grid[1])
+    start_milli = round(start * 1000)
+    temps_milli = np.round(temps * 1000).astype(int)
+    cold = [start_milli - t for t in temps_milli if t < start_milli]
+    hot = [t - start_milli for t in temps_milli if t > start_milli]
+    cold_step = side_step(cold, COLD_STEP) if cold else step_milli
+    hot_step = side_step(hot, HOT_STEP) if hot else step_milli
 
     def part(stop, increment):
         solve(session, f"dc temp {start:g} {stop:g} {increment:g}", dc_setup(code, vdd, start),
@@ -321,10 +346,18 @@ def dc_sweep(session, temps, code, vdd, probe):
         scale, values = read_table(Path(session.folder) / "sweep_value.txt", ["sweep_value"])
         return scale, np.real(values)
 
-    scale, values = outward_sweep(part(float(grid[0]), -step), part(float(grid[-1]), step))
-    if len(scale) != len(grid) or not np.allclose(scale, grid, atol=1e-6):
-        raise SpiceError(f"the DC sweeps ran {len(scale)} points, not the {len(grid)} asked")
-    return values[np.searchsorted(scale, temps - 1e-6)]
+    scale, values = outward_sweep(part(float(temps[0]), -cold_step / 1000),
+                                  part(float(temps[-1]), hot_step / 1000))
+    wanted = np.concatenate([start_milli - cold_step * np.arange((start_milli - temps_milli[0])
+                                                                 // cold_step, 0, -1),
+                             start_milli + hot_step * np.arange(
+                                 (temps_milli[-1] - start_milli) // hot_step + 1)]) / 1000
+    if len(scale) != len(wanted) or not np.allclose(scale, wanted, atol=1e-6):
+        raise SpiceError(f"the DC sweeps ran {len(scale)} points, not the {len(wanted)} asked")
+    index = np.searchsorted(scale, temps - 1e-6)
+    if np.any(index >= len(scale)) or not np.allclose(scale[index], temps, atol=1e-6):
+        raise SpiceError("the DC sweeps missed a temperature asked")
+    return values[index]
 
 
 def report(name, compute):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sasket.bench import temperature_sweep
+from sasket.bench import side_step, temperature_sweep
 from sasket.measure import MeasureError
 from sasket.spice import SpiceError, read_table
 
@@ -387,7 +387,17 @@ def test_uneven_temperatures_are_read_from_a_finer_sweep(tmp_path):
     temps = np.array([-40.0, 25.0, 125.0])
     vout = temperature_sweep(session, temps, transfer.MID_CODE, 1.2, "sweep")
     assert vout == pytest.approx(2e-3 * (temps + 273.15) + 300e-6 * (temps == 125.0))
-    assert "dc temp 25 -40 -5" in session.commands and "dc temp 25 125 5" in session.commands
+    assert "dc temp 25 -40 -5" in session.commands and "dc temp 25 125 25" in session.commands
+
+
+def test_sweep_sides_take_the_largest_step_that_reaches_every_point():
+    assert side_step([65000], 5.0) == 5000
+    assert side_step([65000], 25.0) == 16250
+    assert side_step([100000], 25.0) == 25000
+    assert side_step([5000, 50000, 100000], 25.0) == 5000
+    assert side_step([30000, 60000], 25.0) == 15000
+    with pytest.raises(SpiceError):
+        side_step([], 25.0)
 
 
 # ----------------------------------------------------------------------------
