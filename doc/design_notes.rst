@@ -651,3 +651,17 @@ times below, slow_cold sample 2 stopped on "timestep too small" at 910 µs.
 The start-up transients run on the sparse solver, with KLU as the ramp's
 second start, a hundred times below the defaults and a thousand times
 below after a stop.
+
+42. CI time
+-----------
+
+The first clean-clone run of these sources passed every row and fault in
+3628 s, 28 s over the project's 60 minutes. The trim bench spent 5,122 of
+its 6,622 CPU seconds in temperature sweeps, and the sweep of the
+untrimmed code, which needs only -40, 25 and 125 C, stepped by 5 C to keep
+one grid. Each side of a sweep from 25 C now takes the largest step that
+reaches its points, up to 25 C above 25 C and 5 C below: on trim sample 1
+at typ the hot side of that sweep took 16.5 s against 43.8 s for the 5 C
+sweep of the trimmed code, and the sample printed the same error_c and
+untrimmed_error_c as in the clean-clone run. The transfer and trimmed
+sweeps keep their 5 C steps, because their points lie 5 C apart.
