@@ -35,8 +35,8 @@ row (SIGNOFF PASS for both configurations, 3155 s for the whole `.ci/run`).
 
 The clean-clone `.ci/run` of these sources, with an empty HOME, passed:
 SIGNOFF PASS for signoff/ptat_core.toml and for signoff/sasket.toml, whose
-25 rows took 2417 s and its three planted faults 889 s, in 3628 s for the
-whole run (`make transfer` 120 s, `make test` 3500 s). The run before this
+25 rows took 2036 s and its three planted faults 824 s, in 3258 s for the
+whole run (`make transfer` 135 s, `make test` 3113 s). The run before this
 revision did not finish within CI's 120 minutes and failed supply_shift
 (2.03 mV at fast_hot, 125 C), model_trim_error and startup_mismatch (runs
 that found no operating point or did not finish in 30 minutes) and
@@ -70,10 +70,10 @@ come from that clean-clone run, core extracted.
 
 signoff/pending lists what is open: the start-up's 0.5 µA budget (it
 draws 1.44 µA after three recorded attempts) and the auxiliary loop's
-margin reading. The run took 28 s more than the project's 60 minutes; the
-trim bench's temperature sweeps (5,122 of its 6,622 CPU seconds) and the
-planted buffer fault's 40 samples, which signoff runs two at a time, are
-the largest parts. The design failures met on the way, with their causes
+margin reading. The run before it, on the same circuit with 5 C steps in
+every temperature sweep, took 3628 s and gave the same figures (design
+note 42); the planted buffer fault's 40 samples, which signoff runs two at
+a time, are the last part of the run. The design failures met on the way, with their causes
 and fixes, are in doc/design_notes.rst, and the reviews, with the run that
 covers each finding, are in doc/design_review.rst.
 
