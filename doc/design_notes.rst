@@ -664,4 +664,6 @@ reaches its points, up to 25 C above 25 C and 5 C below: on trim sample 1
 at typ the hot side of that sweep took 16.5 s against 43.8 s for the 5 C
 sweep of the trimmed code, and the sample printed the same error_c and
 untrimmed_error_c as in the clean-clone run. The transfer and trimmed
-sweeps keep their 5 C steps, because their points lie 5 C apart.
+sweeps keep their 5 C steps, because their points lie 5 C apart. The next
+clean-clone run took 3258 s, with the rows in 2036 s against 2417 s, and
+printed the same figure for every row.
