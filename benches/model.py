@@ -67,7 +67,7 @@ TAP_MATCH = 100e-6
 # A point that no fresh start solves is stepped from a solved temperature
 # near it by a DC sweep of temperature in steps of at most 5 C, each point
 # starting from the one before, as the transfer sweeps run: in the model
-# bench's 40 samples at typ, four points at 125 C found no fresh solution
+# bench's 40 samples at typ, three points at 125 C found no fresh solution
 # (one of them after 311 s of gmin stepping on the sparse solver).
 SWEEP_STEP = 5.0
 

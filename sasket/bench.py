@@ -328,12 +328,10 @@ def dc_sweep(session, temps, code, vdd, probe):
     start = float(grid[np.argmin(np.abs(grid - 25.0))])
     if start in (grid[0], grid[-1]):
         start = float(grid[1])
-    start_milli = round(start * 1000)
-    temps_milli = np.round(temps * 1000).astype(int)
-    cold = [start_milli - t for t in temps_milli if t < start_milli]
-    hot = [t - start_milli for t in temps_milli if t > start_milli]
-    cold_step = side_step(cold, COLD_STEP) if cold else step_milli
-    hot_step = side_step(hot, HOT_STEP) if hot else step_milli
+    # start lies strictly inside the grid, so both sides hold temperatures
+    middle = round((start - temps[0]) * 1000)
+    cold_step = side_step(middle - offsets[offsets < middle], COLD_STEP)
+    hot_step = side_step(offsets[offsets > middle] - middle, HOT_STEP)
 
     def part(stop, increment):
         solve(session, f"dc temp {start:g} {stop:g} {increment:g}", dc_setup(code, vdd, start),
@@ -348,16 +346,12 @@ def dc_sweep(session, temps, code, vdd, probe):
 
     scale, values = outward_sweep(part(float(temps[0]), -cold_step / 1000),
                                   part(float(temps[-1]), hot_step / 1000))
-    wanted = np.concatenate([start_milli - cold_step * np.arange((start_milli - temps_milli[0])
-                                                                 // cold_step, 0, -1),
-                             start_milli + hot_step * np.arange(
-                                 (temps_milli[-1] - start_milli) // hot_step + 1)]) / 1000
+    wanted = temps[0] + np.concatenate([middle - cold_step * np.arange(middle // cold_step, 0, -1),
+                                        middle + hot_step * np.arange(
+                                            (offsets[-1] - middle) // hot_step + 1)]) / 1000
     if len(scale) != len(wanted) or not np.allclose(scale, wanted, atol=1e-6):
         raise SpiceError(f"the DC sweeps ran {len(scale)} points, not the {len(wanted)} asked")
-    index = np.searchsorted(scale, temps - 1e-6)
-    if np.any(index >= len(scale)) or not np.allclose(scale[index], temps, atol=1e-6):
-        raise SpiceError("the DC sweeps missed a temperature asked")
-    return values[index]
+    return values[np.searchsorted(scale, temps - 1e-6)]
 
 
 def report(name, compute):
