@@ -14,7 +14,7 @@ CELLS    := ptat_core startup dfc_buffer trim_network
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 
-.PHONY: all schematics netlist layout extracted model model-params layout-png plots layout-rules transfer test signoff block-runs crossings clean
+.PHONY: all schematics netlist layout extracted model model-params layout-png plots layout-rules transfer test signoff block-runs crossings resolved-wake clean
 
 all: netlist extracted model
 
@@ -142,6 +142,12 @@ block-runs: netlist
 	signoff sim $(BLOCKS) trim_drift --corner typ --schematic --out build/blocks/trim_drift_typ
 	signoff sim $(BLOCKS) trim_drift --corner slow_cold --schematic --out build/blocks/trim_drift_slow_cold
 	signoff sim $(BLOCKS) trim_drift --corner fast_hot --schematic --out build/blocks/trim_drift_fast_hot
+
+# Wake-up from EN with the sampling switch open, at steps that resolve the
+# output's inner loop, at every corner; too long for CI, and recorded in the
+# datasheet.
+resolved-wake: netlist extracted model
+	signoff sim benches/blocks/resolved.toml wake_open -j 5 --out build/resolved
 
 # Corner crossings of the specification's ranges, run once outside CI; their
 # printed results are recorded in the design review document.

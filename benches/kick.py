@@ -4,10 +4,11 @@
 # ----------------------------------------------------------------------------
 """python3 benches/kick.py, run by signoff as a command bench.
 
-A discharged 4 pF sampling capacitor is connected to VOUT at 5 us, first on
+A discharged 4 pF sampling capacitor is connected to VOUT at 1 us, first on
 the transistors and then on the Verilog-A model with the corner's committed
-parameter file in the same fixture.  The transistors' figures keep the names
-of the old deck bench, and the model's carry the prefix model_.
+parameter file in the same fixture.  The trim code is SIGNOFF_CODE where
+signoff sets it, else 32.  The transistors' figures keep the names of the old
+deck bench, and the model's carry the prefix model_.
 """
 
 import os
@@ -16,21 +17,32 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import ROOT, Session, deck, environment, report, solve  # noqa: E402
+from sasket.bench import (ROOT, Session, bench_code, deck, environment, report,  # noqa: E402
+                          resolved, solve, trim_bits)
 from sasket.measure import check_alive, kick_figures, relative_error      # noqa: E402
 from sasket.spice import SpiceError, read_table                           # noqa: E402
 
-T_KICK = 5e-6
+T_KICK = 1e-6
 
-# The record runs 15 us past the kick, because VOUT must stay within 1 mV
-# of the last sample over the final 5 us.
-TRAN = "tran 5n 20u 0 5n"
+# The record runs 8 us past the kick, because VOUT must stay within 1 mV of
+# the last sample over the final 5 us.  The steps resolve the output's
+# inner loop (sasket.bench.RESOLVED).
+TRAN = "tran 1n 9u 0 1n"
 
-CIRCUIT = """
-VSUP  SUP 0 {vdd}
-VSMP  SMP 0 pulse(0 {vdd} 5u 1n 1n 100u 200u)
-XB    SUP VOUT SMP SUP bench_top
+
+def circuit(code):
+    """The fixture with the switch closing at T_KICK, at one trim code."""
+    return f"""
+VSUP  SUP 0 {{vdd}}
+VSMP  SMP 0 pulse(0 {{vdd}} {T_KICK:g} 1n 1n 100u 200u)
+XB    SUP VOUT SMP SUP bench_top {trim_bits(code)}
 """
+
+
+def alive_reach(code):
+    """The alive check's reach, widened by up to 0.15 % a step for a code away from 32."""
+    return 0.04 + 0.0015 * abs(code - 32)
+
 
 # live state of the transistors: VBP held near its operating point
 NODESET = ".nodeset v(xb.xdut.vbp)={vdd-0.5}"
@@ -56,34 +68,36 @@ def record(env, name, title, body, top=None):
     try:
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
-        solve(session, TRAN)
+        solve(session, TRAN, resolved)
         session.command(f"wrdata {name}.txt v(vout)")
     finally:
         session.close()
     return read_table(folder / f"{name}.txt", ["v(vout)"])
 
 
-def transistors(env):
-    time, vout = record(env, "kick", "kick: discharged 4 pF sampling capacitor at 5 us",
-                        CIRCUIT + NODESET)
-    check_alive([float(env["SIGNOFF_TEMP"])], [vout[-1]])
+def transistors(env, code):
+    time, vout = record(env, "kick", "kick: discharged 4 pF sampling capacitor at 1 us",
+                        circuit(code) + NODESET)
+    check_alive([float(env["SIGNOFF_TEMP"])], [vout[-1]], alive_reach(code))
     return kick_figures(time, vout, T_KICK)
 
 
-def model(env):
+def model(env, code):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     card = parameter_file(corner)
     if not card.exists():
         raise SpiceError(f"no model parameter file for corner {corner}: {card} is missing")
     top = MODEL_TOP.format(card=card, corner=corner)
-    time, vout = record(env, "kick_model", "kick: the model at the sampling kick", CIRCUIT, top)
-    check_alive([float(env["SIGNOFF_TEMP"])], [vout[-1]])
+    time, vout = record(env, "kick_model", "kick: the model at the sampling kick", circuit(code),
+                        top)
+    check_alive([float(env["SIGNOFF_TEMP"])], [vout[-1]], alive_reach(code))
     return kick_figures(time, vout, T_KICK)
 
 
 def kick(env):
-    figures = transistors(env)
-    fitted = model(env)
+    code = bench_code()
+    figures = transistors(env, code)
+    fitted = model(env, code)
     figures.update({f"model_{key}": value for key, value in fitted.items()})
     figures["model_droop_error_pct"] = relative_error(fitted["droop_mv"], figures["droop_mv"])
     figures["model_settle_error_pct"] = relative_error(fitted["settle_us"], figures["settle_us"])

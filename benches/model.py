@@ -37,11 +37,11 @@ from sasket.spice import (DC_OPTIONS, FALLBACK, SpiceError, check_tight, read_ta
 # ----------------------------------------------------------------------------
 
 # The enable pin follows the supply through its own source, which pulls it
-# to 0 V for the off state.
+# to 0 V for the off state; in a transient it falls at 1 us.
 CIRCUIT = """
 VSUP  SUP 0 {vdd}
 VSMP  SMP 0 {vdd}
-VEN   ENABLE SUP 0
+VEN   ENABLE SUP dc 0 pwl(0 0 1u 0 1.01u {-vdd})
 XB    SUP VOUT SMP ENABLE bench_top
 .nodeset v(xb.xdut.vbp)={vdd-0.5}
 """
@@ -209,8 +209,13 @@ def supply_parameters(session, vdd):
 # EN low: ENABLE is SUP less the corner's supply.  With every node at a rail
 # through leakage alone, no start solved the point at slow_cold or slow_hot,
 # so it is then reached by a DC sweep of ENABLE from the live state down in
-# twenty steps, each point starting from the one before.
+# twenty steps, each point starting from the one before.  With the buffer's
+# short D3 mirror that sweep too stopped at slow_cold, near the EN
+# inverters' switching point, so the last resort reads the off state 100 us
+# after EN falls in a transient from the live state, as the power bench
+# does (17 s at slow_cold).
 EN_STEPS = 20
+OFF_TRAN = "tran 20n 101u 0 100n"
 
 
 def off_point(session, vdd):
@@ -227,7 +232,15 @@ def off_point(session, vdd):
         try:
             solve(session, f"dc ven 0 {-vdd:g} {-vdd / EN_STEPS:g}", setup, FROM_GUESS)
         except SpiceError as swept:
-            raise SpiceError(f"{fresh}; from EN high: {swept}") from None
+            try:
+                solve(session, OFF_TRAN, setup)
+            except SpiceError as settled:
+                raise SpiceError(f"{fresh}; from EN high: {swept}; after EN falls: "
+                                 f"{settled}") from None
+            scale, values = sweep_end(session, probes)
+            if abs(scale[-1] - 101e-6) > 1e-9:
+                raise SpiceError(f"the EN transient ended at {scale[-1]:g} s, not at 101 us")
+            return values
         scale, values = sweep_end(session, probes)
         if len(scale) != EN_STEPS + 1 or abs(scale[-1] + vdd) > 1e-9:
             raise SpiceError(f"the EN sweep ran {len(scale)} points ending at {scale[-1]:g} V")

@@ -7,8 +7,10 @@
 The live reference is the operating point at the full supply.  The ramp
 runs from 1 us to 11 us, and VOUT is judged by its largest error from 30 to
 40 us after the ramp starts, because a single reading can fall on a
-crossing of a ring.  The old single reading, 20 us after the ramp ends, is
-printed as error_31us_mv.
+crossing of a ring.  The ramp runs twice, with the sampling switch closed
+(its gate follows the supply) and open, and the worse error is the figure.
+The old single reading, 20 us after the ramp ends with the switch closed,
+is printed as error_31us_mv.
 """
 
 import sys
@@ -16,50 +18,66 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import Session, deck, environment, report, solve   # noqa: E402
-from sasket.measure import powerup_error, powerup_worst_error         # noqa: E402
-from sasket.spice import read_table                                   # noqa: E402
+from sasket.bench import Session, deck, environment, report, resolved, solve  # noqa: E402
+from sasket.measure import powerup_error, powerup_worst_error, worst_error    # noqa: E402
+from sasket.spice import read_table                                           # noqa: E402
 
 CIRCUIT = """
-VSUP  SUP 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
-VSMP  SMP 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
+VSUP  SUP 0 dc {{vdd}} pwl(0 0 1u 0 11u {{vdd}})
+VSMP  SMP 0 {sample}
 XB    SUP VOUT SMP SUP bench_top
-.nodeset v(xb.xdut.vbp)={vdd-0.5}
+.nodeset v(xb.xdut.vbp)={{vdd-0.5}}
 """
+
+# The closed run's record keeps the name powerup.txt, which the model's
+# power-up fit reads.
+SWITCH = {"closed": ("dc {vdd} pwl(0 0 1u 0 11u {vdd})", "powerup"),
+          "open": ("0", "powerup_open")}
 
 T_RAMP_START = 1e-6
 WINDOW = (T_RAMP_START + 30e-6, T_RAMP_START + 40e-6)
 T_SINGLE = T_RAMP_START + 30e-6
-TRAN = "tran 20n 42u 0 20n"
+
+# The steps resolve the output's inner loop (sasket.bench.RESOLVED).
+TRAN = "tran 1n 42u 0 1n"
 PROBES = ["v(sup)", "v(vout)", "v(xb.xdut.vbp)", "v(xb.xdut.kick)"]
 
 
-def simulate(session, folder):
-    """Live VOUT from the operating point, then the ramp's record from powerup.txt."""
+def simulate(session, folder, name="powerup"):
+    """Live VOUT from the operating point, then the ramp's record from NAME.txt."""
     session.command("set wr_singlescale")
     session.command("set wr_vecnames")
     solve(session, "op")
     live = session.value("v(vout)")
-    solve(session, TRAN)
-    session.command(f"wrdata powerup.txt {' '.join(PROBES)}")
-    time, supply, vout = read_table(Path(folder) / "powerup.txt", PROBES[:2])
+    solve(session, TRAN, resolved)
+    session.command(f"wrdata {name}.txt {' '.join(PROBES)}")
+    time, supply, vout = read_table(Path(folder) / f"{name}.txt", PROBES[:2])
     return live, time, supply, vout
 
 
-def figures(live, time, supply, vout, temp):
-    return {"error_mv": powerup_worst_error(time, supply, vout, *WINDOW, live, temp),
+def run(env, state):
+    sample, name = SWITCH[state]
+    session = Session(deck(f"powerup: 10 us supply ramp from 0 V, switch {state}", env,
+                           CIRCUIT.format(sample=sample)), env["SIGNOFF_DIR"], name)
+    try:
+        return simulate(session, env["SIGNOFF_DIR"], name)
+    finally:
+        session.close()
+
+
+def figures(records, temp):
+    """The worse error of the two switch states, each state's error and the single reading."""
+    errors = {f"error_{state}_mv": powerup_worst_error(time, supply, vout, *WINDOW, live, temp)
+              for state, (live, time, supply, vout) in records.items()}
+    live, time, supply, vout = records["closed"]
+    return {"error_mv": worst_error(errors), **errors,
             "error_31us_mv": powerup_error(time, supply, vout, T_SINGLE, live, temp),
             "live_mv": live * 1e3}
 
 
 def powerup(env):
-    session = Session(deck("powerup: 10 us supply ramp from 0 V", env, CIRCUIT),
-                      env["SIGNOFF_DIR"], "powerup")
-    try:
-        record = simulate(session, env["SIGNOFF_DIR"])
-    finally:
-        session.close()
-    return figures(*record, float(env["SIGNOFF_TEMP"]))
+    records = {state: run(env, state) for state in SWITCH}
+    return figures(records, float(env["SIGNOFF_TEMP"]))
 
 
 def main():

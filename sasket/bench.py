@@ -217,6 +217,41 @@ XB    SUP VOUT SMP SUP bench_top
 """
 
 
+# Transients that must show the output's inner loop run on the trapezoidal
+# rule at steps of 1 ns.  Gear's rule at 5 to 100 ns damped a 20 MHz mode
+# numerically, so an output that oscillated with the sampling switch open
+# read as settled; the trapezoidal rule keeps a growing mode growing at any
+# step, and 1 ns resolves it.
+RESOLVED = "option method=trap"
+
+
+def resolved(session):
+    """A setup for solve(): the trapezoidal rule of the resolved transients."""
+    session.command(RESOLVED)
+
+
+def trim_bits(code):
+    """The fixture's trim parameters b0 to b5 for one code."""
+    if not 0 <= code <= 63:
+        raise SpiceError(f"trim code {code} lies outside 0 to 63")
+    return " ".join(f"b{bit}={code >> bit & 1}" for bit in range(6))
+
+
+def bench_code(default=32):
+    """The trim code that signoff hands to a bench as SIGNOFF_CODE, else the default."""
+    text = os.environ.get("SIGNOFF_CODE", "").strip()
+    if not text:
+        return default
+    try:
+        code = float(text)
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_CODE = {text!r} is not a trim code") from None
+    if code != int(code):
+        raise SpiceError(f"SIGNOFF_CODE = {text!r} is not a whole trim code")
+    trim_bits(int(code))
+    return int(code)
+
+
 def set_code(session, code, vdd, source="@v.xb.vb{bit}[dc]"):
     """Trim sources to one code; by default those of the bench fixture XB."""
     for bit in range(6):

@@ -332,6 +332,26 @@ def kick_figures(time_s, vout_v, t_kick, settle=(2e-6, 4e-6), band=1e-3, hold=5e
             "overshoot_mv": overshoot * 1e3}
 
 
+def ring_figures(time_s, vout_v, t_inject, step_v, window=(2e-6, 3.5e-6), reach=100e-9):
+    """VOUT peak to peak in a window after a charge is injected into it, and its first step.
+
+    step_v is the step that the charge makes on the load alone.  An output
+    that moves by less than half of it within reach of t_inject never saw
+    the charge, and stops the bench.
+    """
+    time, vout = _record(time_s, vout_v)
+    if not math.isfinite(step_v) or step_v == 0:
+        raise MeasureError(f"an injected step of {step_v} V cannot be checked")
+    before = _at(time, vout, t_inject - 10e-9)
+    _, after = _window(time, vout, t_inject, t_inject + reach)
+    step = float(np.max(np.abs(after - before)))
+    if step < 0.5 * abs(step_v):
+        raise MeasureError(f"VOUT moved {step * 1e3:.3f} mV after the injection, under half of "
+                           f"{abs(step_v) * 1e3:.3f} mV: the charge did not reach VOUT")
+    _, ring = _window(time, vout, t_inject + window[0], t_inject + window[1])
+    return {"ring_mv": float(np.ptp(ring)) * 1e3, "step_mv": step * 1e3}
+
+
 def relative_error(value, reference):
     """|value / reference - 1| in percent, against a reference that is finite and above zero."""
     if not (math.isfinite(value) and math.isfinite(reference)) or reference <= 0:

@@ -32,7 +32,7 @@ COLOURS = {"typ": "black", "slow_cold": "tab:blue", "slow_hot": "tab:purple",
            "fast_cold": "tab:green", "fast_hot": "tab:red"}
 
 TEMP_RANGE = (-40.0, 125.0)
-KICK_TIME = 5e-6               # s, switch closes
+KICK_TIME = 1e-6               # s, switch closes
 KICK_WINDOW = (-0.5, 3.0)      # us around the kick
 TRIM_LIMIT = 2.5               # C
 
@@ -172,7 +172,10 @@ def plot_trim_population(run):
 
 def plot_kick(run):
     curves = []
-    for corner, folder in corner_folders(run, "kick"):
+    # runs at other trim codes are named CORNER_code_N and are not drawn
+    for corner, folder in corner_folders(run, "kick", CORNERS):
+        if corner not in CORNERS:
+            continue
         path = folder / "kick.txt"
         time, vout = table(path, ["v(vout)"])
         check_span(path, time, 0.0, KICK_TIME + KICK_WINDOW[1] * 1e-6, "the record")

@@ -125,14 +125,47 @@ def live_vout(session, expression):
     return LIVE
 
 
-def test_powerup_known_answer(tmp_path):
+def records(closed_trough_v=-0.5e-3, open_trough_v=-0.8e-3):
+    result = {}
+    for state, trough in (("closed", closed_trough_v), ("open", open_trough_v)):
+        time, (supply, vout, *_) = ramp(trough)
+        result[state] = (LIVE, time, supply, vout)
+    return result
+
+
+def test_powerup_simulate_known_answer(tmp_path):
     session = FakeSession(["ok\n", "ok\n"], live_vout, tmp_path, ramp())
-    figures = powerup.figures(*powerup.simulate(session, tmp_path), 25.0)
-    assert figures["error_mv"] == pytest.approx(0.3, rel=1e-3)
+    live, time, supply, vout = powerup.simulate(session, tmp_path, "powerup_open")
+    assert live == pytest.approx(LIVE)
+    assert np.max(np.abs(vout - LIVE)[time > 31e-6]) == pytest.approx(0.3e-3, rel=1e-3)
+    assert (tmp_path / "powerup_open.txt").exists()
+    analysis = session.commands.index("tran 1n 42u 0 1n")
+    reset = analysis - session.commands[analysis::-1].index("reset")
+    assert "option method=trap" in session.commands[reset:analysis]
+    assert powerup.WINDOW == pytest.approx((31e-6, 41e-6))
+
+
+def test_powerup_takes_the_worse_switch_state_in_both_orders():
+    # the closed state's trough reaches 0.3 mV below the live VOUT, the open state's 0.6 mV
+    figures = powerup.figures(records(-0.5e-3, -0.8e-3), 25.0)
+    assert figures["error_mv"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["error_closed_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["error_open_mv"] == pytest.approx(0.6, rel=1e-3)
     assert figures["error_31us_mv"] == pytest.approx(0.2, rel=1e-3)
     assert figures["live_mv"] == pytest.approx(596.5)
-    assert "tran 20n 42u 0 20n" in session.commands
-    assert powerup.WINDOW == pytest.approx((31e-6, 41e-6))
+    figures = powerup.figures(records(-0.8e-3, -0.5e-3), 25.0)
+    assert figures["error_mv"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["error_closed_mv"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_powerup_runs_both_switch_states(monkeypatch):
+    seen = []
+    monkeypatch.setattr(powerup, "run", lambda env, state: seen.append(state) or
+                        records()[state])
+    figures = powerup.powerup({"SIGNOFF_TEMP": "25"})
+    assert sorted(seen) == ["closed", "open"]
+    assert figures["error_mv"] == pytest.approx(0.6, rel=1e-3)
+    assert powerup.SWITCH["open"][0] == "0" and "pwl" in powerup.SWITCH["closed"][0]
 
 
 @pytest.mark.parametrize("replies", [
@@ -155,10 +188,13 @@ def test_powerup_missing_or_garbled_record_fails(tmp_path):
         powerup.simulate(session, tmp_path)
 
 
-def test_powerup_dead_reference_fails(tmp_path):
-    session = FakeSession(["ok\n", "ok\n"], lambda session, expression: 0.0, tmp_path, ramp())
+def test_powerup_dead_reference_or_missing_state_fails():
+    dead = records()
+    dead["open"] = (0.0,) + dead["open"][1:]
     with pytest.raises(MeasureError, match="dead"):
-        powerup.figures(*powerup.simulate(session, tmp_path), 25.0)
+        powerup.figures(dead, 25.0)
+    with pytest.raises(KeyError):
+        powerup.figures({"open": records()["open"]}, 25.0)
 
 
 # ----------------------------------------------------------------------------
@@ -267,8 +303,9 @@ kick = load("kick")
 
 
 def kick_record(droop_v, tau):
-    time = np.linspace(0.0, 20e-6, 20001)
-    vout = 0.596 - droop_v * np.exp(-np.clip(time - 5e-6, 0.0, None) / tau) * (time >= 5e-6)
+    time = np.linspace(0.0, 9e-6, 9001)
+    start = kick.T_KICK
+    vout = 0.596 - droop_v * np.exp(-np.clip(time - start, 0.0, None) / tau) * (time >= start)
     return time, vout
 
 
@@ -285,6 +322,43 @@ def test_kick_compares_the_model_with_the_transistors(monkeypatch, tmp_path):
     assert figures["model_droop_error_pct"] == pytest.approx(12.5, abs=0.1)
     assert figures["model_settle_error_pct"] == pytest.approx(
         (0.05 * np.log(140.0)) / (0.04 * np.log(160.0)) * 100 - 100, abs=0.3)
+
+
+def test_kick_runs_at_the_code_that_signoff_sets(monkeypatch, tmp_path):
+    bodies = []
+
+    def record(env, name, title, body, top=None):
+        bodies.append(body)
+        return kick_record(0.160, 0.04e-6)
+
+    monkeypatch.setattr(kick, "record", record)
+    monkeypatch.setattr(kick, "parameter_file", lambda corner: tmp_path / "typ.spice")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    (tmp_path / "typ.spice").write_text(".model sasket_typ sasket\n")
+    monkeypatch.setenv("SIGNOFF_CODE", "48")
+    kick.kick({"SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path)})
+    assert len(bodies) == 2
+    for body in bodies:
+        assert "bench_top b0=0 b1=0 b2=0 b3=0 b4=1 b5=1" in body
+        assert "pulse(0 {vdd} 1e-06 1n 1n" in body
+    monkeypatch.delenv("SIGNOFF_CODE")
+    kick.kick({"SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path)})
+    assert "bench_top b0=0 b1=0 b2=0 b3=0 b4=0 b5=1" in bodies[-1]
+
+
+def test_kick_alive_reach_follows_the_code():
+    assert kick.alive_reach(32) == pytest.approx(0.04)
+    assert kick.alive_reach(0) == pytest.approx(0.088)
+    assert kick.alive_reach(63) == pytest.approx(0.0865)
+
+
+@pytest.mark.parametrize("text", ["64", "-1", "31.5", "x", "1e9"])
+def test_kick_at_a_garbled_code_fails(monkeypatch, tmp_path, text):
+    monkeypatch.setattr(kick, "record", lambda env, name, *rest, **keys:
+                        kick_record(0.160, 0.04e-6))
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    with pytest.raises(SpiceError):
+        kick.kick({"SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path)})
 
 
 def test_kick_without_the_corner_file_fails(monkeypatch, tmp_path):
@@ -521,3 +595,103 @@ def test_model_off_point_swept_from_en_high(tmp_path):
     assert off["idd"] == pytest.approx(2e-3 * (-1.2 + 273.15) + 1)
     with pytest.raises(SpiceError, match="EN sweep ran 5 points"):
         model_bench.off_point(EnableSweptSession(tmp_path, 5), 1.2)
+
+
+class EnableSettledSession(SweptSession):
+    """The sweep of the enable source fails; a transient writes its table up to `end`."""
+
+    def __init__(self, folder, end):
+        super().__init__(folder, 100)
+        self.end = end
+
+    def command(self, text):
+        words = text.split()
+        if words[:2] == ["dc", "ven"]:
+            self.commands.append(text)
+            raise SpiceError("dc ven: Error")
+        if words[0] == "tran":
+            self.commands.append(text)
+            self.scale = np.linspace(0.0, self.end, 1011)
+            return "ok\n"
+        return super().command(text)
+
+
+def test_model_off_point_after_en_falls_in_a_transient(tmp_path):
+    session = EnableSettledSession(tmp_path, 101e-6)
+    off = model_bench.off_point(session, 1.08)
+    assert model_bench.OFF_TRAN in session.commands
+    assert "-vdd" in model_bench.CIRCUIT and "pwl(0 0 1u 0 1.01u" in model_bench.CIRCUIT
+    # the table's columns are 2e-3 * (scale + 273.15) + column index, at its last point
+    assert off["vout"] == pytest.approx(2e-3 * (101e-6 + 273.15))
+    assert off["idd"] == pytest.approx(2e-3 * (101e-6 + 273.15) + 1)
+    with pytest.raises(SpiceError, match="ended at"):
+        model_bench.off_point(EnableSettledSession(tmp_path, 50e-6), 1.08)
+
+
+# ----------------------------------------------------------------------------
+# Ring after a charge into VOUT
+# ----------------------------------------------------------------------------
+
+ring = load("ring")
+
+
+def ring_output(level_v=0.596, amplitude_v=0.0):
+    # 5 fC on 10 pF is 0.5 mV, recovering in 50 ns, with a steady 20 MHz ring
+    time = np.linspace(0.0, 4.5e-6, 18001)
+    after = time >= ring.T_INJECT
+    dt = time[after] - ring.T_INJECT
+    vout = np.full_like(time, level_v)
+    vout[after] += 0.5e-3 * np.exp(-dt / 50e-9) + amplitude_v * np.sin(2 * np.pi * 20e6 * dt)
+    return time, vout
+
+
+def test_ring_bench_known_answer(monkeypatch):
+    monkeypatch.setattr(ring, "simulate", lambda env: ring_output(amplitude_v=28e-3))
+    figures = ring.ring({"SIGNOFF_TEMP": "25"})
+    assert figures["ring_mv"] == pytest.approx(56.0, rel=1e-3)
+    assert ring.CHARGE / ring.LOAD == pytest.approx(0.5e-3)
+    assert "pulse(0 5u 0.5u 0.1n 0.1n 0.9n 1)" in ring.CIRCUIT
+    assert "VSMP  SMP 0 0" in ring.CIRCUIT
+
+
+def test_ring_bench_on_a_dead_output_fails(monkeypatch):
+    monkeypatch.setattr(ring, "simulate", lambda env: ring_output(level_v=0.0))
+    with pytest.raises(MeasureError, match="dead"):
+        ring.ring({"SIGNOFF_TEMP": "25"})
+
+
+# ----------------------------------------------------------------------------
+# Trim code of a bench and the resolved power bench
+# ----------------------------------------------------------------------------
+
+from sasket.bench import RESOLVED, bench_code, trim_bits   # noqa: E402
+
+power = load("power")
+
+
+def test_trim_bits_known_answer():
+    assert trim_bits(32) == "b0=0 b1=0 b2=0 b3=0 b4=0 b5=1"
+    assert trim_bits(0) == "b0=0 b1=0 b2=0 b3=0 b4=0 b5=0"
+    assert trim_bits(63) == "b0=1 b1=1 b2=1 b3=1 b4=1 b5=1"
+    assert trim_bits(5) == "b0=1 b1=0 b2=1 b3=0 b4=0 b5=0"
+
+
+def test_bench_code_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    assert bench_code() == 32
+    monkeypatch.setenv("SIGNOFF_CODE", "48.0")
+    assert bench_code() == 48
+    for text in ("", "  "):
+        monkeypatch.setenv("SIGNOFF_CODE", text)
+        assert bench_code() == 32
+
+
+def test_power_bench_states():
+    sample, analysis, setup = power.SWITCH["open"]
+    assert sample == "0" and analysis == "tran 1n 142u 0 1n"
+    session = FakeSession([], None)
+    setup(session)
+    assert session.commands == [RESOLVED] == ["option method=trap"]
+    assert power.SWITCH["closed"][0] == "{vdd}" and power.SWITCH["closed"][2] is None
+    assert power.main(["shut"]) == 2
+    assert power.main(["open", "closed"]) == 2

@@ -237,8 +237,8 @@ def test_no_crossing_or_positive_loop_fails():
 # ----------------------------------------------------------------------------
 
 from sasket.measure import (average_current, held_start_error, kick_figures,  # noqa: E402
-                            line_shift, powerup_error, relative_error, settling_time,
-                            worst_error)
+                            line_shift, powerup_error, relative_error, ring_figures,
+                            settling_time, worst_error)
 
 T_KICK = 10e-6
 
@@ -344,6 +344,63 @@ def test_kick_short_record_fails():
     time, vout = kick_record()
     with pytest.raises(MeasureError):
         kick_figures(time[time < 15e-6], vout[time < 15e-6], T_KICK)
+
+
+T_INJECT = 0.5e-6
+
+
+def ring_record(amplitude_v, growth=0.0, step_v=0.5e-3, f_ring=20e6):
+    # a 0.5 mV step that recovers in 50 ns, and a 20 MHz ring of the given
+    # amplitude that grows (or decays) at `growth` per second
+    time = np.linspace(0.0, 4.5e-6, 18001)
+    vout = np.full_like(time, 0.596)
+    after = time >= T_INJECT
+    dt = time[after] - T_INJECT
+    vout[after] += step_v * np.exp(-dt / 50e-9)
+    vout[after] += amplitude_v * np.exp(growth * dt) * np.sin(2 * np.pi * f_ring * dt)
+    return time, vout
+
+
+def test_ring_known_answer():
+    # a steady 10 mV ring reads 20 mV peak to peak; a quiet output reads nothing
+    figures = ring_figures(*ring_record(10e-3), T_INJECT, 0.5e-3)
+    assert figures["ring_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert ring_figures(*ring_record(0.0), T_INJECT, 0.5e-3)["ring_mv"] == pytest.approx(
+        0.0, abs=1e-9)
+
+
+def test_ring_decaying_and_growing():
+    # 2 mV decaying in 0.5 us: at +2 us the envelope is 2 mV x e^-4 = 36.6 uV, read
+    # from the window's first peak and trough, 25 ns and 5 % apart; growing, it
+    # reads the window's last peak and trough
+    decaying = ring_figures(*ring_record(2e-3, growth=-2e6), T_INJECT, 0.5e-3)["ring_mv"]
+    assert decaying == pytest.approx(2.0 * math.exp(-4.0) * 1.95, rel=0.03)
+    growing = ring_figures(*ring_record(2e-3, growth=1e6), T_INJECT, 0.5e-3)["ring_mv"]
+    assert growing == pytest.approx(2.0 * math.exp(3.5) * 1.975, rel=0.03)
+
+
+def test_ring_step_of_either_sign():
+    for sign in (1.0, -1.0):
+        figures = ring_figures(*ring_record(0.0, step_v=sign * 0.5e-3), T_INJECT, sign * 0.5e-3)
+        assert figures["step_mv"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_ring_without_the_charge_fails():
+    with pytest.raises(MeasureError, match="did not reach"):
+        ring_figures(*ring_record(0.0, step_v=0.2e-3), T_INJECT, 0.5e-3)
+    with pytest.raises(MeasureError):
+        ring_figures(*ring_record(0.0), T_INJECT, 0.0)
+
+
+def test_ring_garbled_or_short_record_fails():
+    time, vout = ring_record(1e-3)
+    with pytest.raises(MeasureError):
+        ring_figures(time, np.where(time > 3e-6, np.nan, vout), T_INJECT, 0.5e-3)
+    with pytest.raises(MeasureError):
+        ring_figures(time[::-1], vout[::-1], T_INJECT, 0.5e-3)
+    keep = time < 3.5e-6
+    with pytest.raises(MeasureError, match="outside the record"):
+        ring_figures(time[keep], vout[keep], T_INJECT, 0.5e-3)
 
 
 def test_line_shift_both_orders():
