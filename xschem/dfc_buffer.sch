@@ -119,11 +119,12 @@ T {two units of MN1 at twice
 its current, no systematic
 offset} 1190 135 0 0 0.2 0.2 {}
 N 1180 300 1180 270 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -370 0 1 {name=MP3 model=sg13_lv_pmos spiceprefix=X w=4u l=2u ng=2 m=1 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {mirror input, long so its
-noise stays below MN3's} 1000 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -370 0 1 {name=MP3 model=sg13_lv_pmos spiceprefix=X w=1u l=0.5u ng=2 m=1 as=3.4e-13 ad=1.9e-13 ps=3.36e-06 pd=1.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {mirror input, short: the D3
+pole must sit far above the
+inner loop's 20 MHz pair} 1000 -335 0 0 0.2 0.2 {}
 N 1180 -400 1180 -370 {lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -370 0 0 {name=MP4 model=sg13_lv_pmos spiceprefix=X w=6u l=2u ng=3 m=1 as=1.44e-12 ad=1.44e-12 ps=9.44e-06 pd=9.44e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -370 0 0 {name=MP4 model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.5u ng=3 m=1 as=3.6e-13 ad=3.6e-13 ps=3.44e-06 pd=3.44e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {gain of 1.5 keeps
 gm2 above gm4} 1440 -285 0 0 0.2 0.2 {}
 N 1420 -400 1420 -370 {lab=VDD}
@@ -146,7 +147,7 @@ T {Wire load} 1450 330 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1490 270 0 0 {name=CW1 model=cparasitic spiceprefix=X C=5f}
 N 1420 200 1490 200 {lab=V2}
 N 1490 200 1490 240 {lab=V2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -370 0 0 {name=MP6 model=sg13_lv_pmos spiceprefix=X w=1u l=2u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -370 0 0 {name=MP6 model=sg13_lv_pmos spiceprefix=X w=0.25u l=0.5u ng=1 m=1 as=8.5e-14 ad=8.5e-14 ps=1.18e-06 pd=1.18e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {a quarter of MP3
 follows the stage
 two current} 1620 -285 0 0 0.2 0.2 {}
@@ -200,8 +201,8 @@ N 2240 300 2240 270 {lab=VSS}
 C {lab_pin.sym} 2280 270 0 1 {name=l7 lab=VN}
 N 2240 -340 2240 -100 {lab=VD}
 N 2240 -100 2240 240 {lab=VD}
-C {sg13g2_pr/cap_cmim.sym} 2400 -160 2 0 {name=CM2 model=cap_cmim spiceprefix=X w=25.8u l=25.8u m=1}
-T {Cm2 = 1 pF} 2415 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -160 2 0 {name=CM2 model=cap_cmim spiceprefix=X w=41u l=41u m=1}
+T {Cm2 = Cm1 = 2.5 pF} 2415 -150 0 0 0.2 0.2 {}
 N 2280 -300 2400 -300 {lab=V2}
 N 2400 -300 2400 -190 {lab=V2}
 N 2400 -130 2400 -100 {lab=VD}
