@@ -17,8 +17,8 @@ matrix.  By then VOUT reads microvolts and the nodes that the switches hold
 are at their off rails.
 
 The sampling switch is closed.  With `open` it is open and the steps
-resolve the output's inner loop (sasket.bench.RESOLVED), which takes about
-twenty minutes a corner, so that run is a make target outside sign-off.
+resolve the output's inner loop (sasket.bench.RESOLVED), which takes 20 to
+45 minutes a corner, so that run is a make target outside sign-off.
 """
 
 import sys

@@ -14,6 +14,7 @@ is printed as error_31us_mv.
 """
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -75,8 +76,13 @@ def figures(records, temp):
             "live_mv": live * 1e3}
 
 
+# The two ramps run side by side, each in its own single-threaded ngspice,
+# because signoff runs a planted fault's corners two at a time and each
+# ramp takes about 6 minutes at 1 ns steps.
 def powerup(env):
-    records = {state: run(env, state) for state in SWITCH}
+    with ThreadPoolExecutor(len(SWITCH)) as pool:
+        runs = {state: pool.submit(run, env, state) for state in SWITCH}
+        records = {state: result.result() for state, result in runs.items()}
     return figures(records, float(env["SIGNOFF_TEMP"]))
 
 

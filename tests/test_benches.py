@@ -168,6 +168,17 @@ def test_powerup_runs_both_switch_states(monkeypatch):
     assert powerup.SWITCH["open"][0] == "0" and "pwl" in powerup.SWITCH["closed"][0]
 
 
+def test_powerup_fails_when_either_ramp_fails(monkeypatch):
+    def run(env, state):
+        if state == "open":
+            raise SpiceError("tran: timestep too small")
+        return records()[state]
+
+    monkeypatch.setattr(powerup, "run", run)
+    with pytest.raises(SpiceError, match="timestep too small"):
+        powerup.powerup({"SIGNOFF_TEMP": "25"})
+
+
 @pytest.mark.parametrize("replies", [
     [FALLBACK] * 5 + ["ok\n"],
     ["ok\n", FALLBACK, SpiceError("tran: timestep too small"), FALLBACK, FALLBACK, FALLBACK],
