@@ -103,13 +103,10 @@ the specification's limit, and the other rows carry the project's. The
 typical figure is taken at the typ corner (tt, 1.20 V, 25 C), and for a row
 with samples it is the worst sample there. The worst figure is the worst
 over the row's corners. The table's figures come from one clean-clone run
-of ``.ci/run`` on the release before the EN pin, the push-pull buffer and
-the core's noise changes, and have not been re-run on the present circuit
-as a whole. The figures of the present circuit from single bench runs are
-in section 6 and in the README's results. The release run was:
+of ``.ci/run`` on these sources:
 
 - Run R is its whole ``signoff run signoff/sasket.toml``, whose spec check
-  took 2438 s on 8 cores. Every macro bench in it simulated the PTAT core
+  took 1782 s on 8 cores. Every macro bench in it simulated the PTAT core
   extracted from its drawn layout, with the start-up, buffer and trim
   network as schematics, and the model bench set the model's parameters
   from operating points of that macro (section 8).
@@ -119,7 +116,8 @@ in section 6 and in the README's results. The release run was:
 Benches that sweep temperature run at typ, slow_cold and fast_hot, and the
 others at all five corners (typ, slow_cold, slow_hot, fast_cold and
 fast_hot), which Architecture, section 5 describes. startup_mismatch runs
-at slow_cold and slow_hot only.
+at slow_cold and slow_hot only, and kick_settling_codes at slow_cold and
+fast_cold only.
 
 .. list-table::
    :header-rows: 1
@@ -135,128 +133,144 @@ at slow_cold and slow_hot only.
      - Status
    * - function_typ, VOUT slope at code 32
      - 1.92 to 2.08 mV/K
-     - 1.9988 mV/K
-     - 1.9988 mV/K
+     - 1.9958 mV/K
+     - 1.9958 mV/K
      - typ
      - extracted core
      - R
      - met
    * - function_corners, VOUT at 25 C, code 32
      - 575 to 620 mV
-     - 596.67 mV
-     - 595.20 mV and 597.99 mV
+     - 596.41 mV
+     - 595.02 mV and 597.45 mV
      - slow_cold and fast_hot
      - extracted core
      - R
      - met
    * - linearity, deviation from the best-fit line over -40 to 125 C
      - ≤ 1.0 mV
-     - 0.341 mV
-     - 0.472 mV
+     - 0.247 mV
+     - 0.330 mV
      - fast_hot
      - extracted core
      - R
      - met
    * - linearity_stretch, the same deviation (stretch)
      - ≤ 0.5 mV
-     - 0.341 mV
-     - 0.472 mV
+     - 0.247 mV
+     - 0.330 mV
      - fast_hot
      - extracted core
      - R
      - met
    * - trim_error, after a one-point trim at 25 C, 12 samples a corner
      - ≤ 2.5 C
-     - 1.46 C
-     - 1.53 C
-     - slow_cold, sample 12
+     - 1.07 C
+     - 1.52 C
+     - slow_cold, sample 4
      - extracted core
      - R
      - met
    * - untrimmed_error, at code 32, 12 samples a corner (reported)
      - none
-     - 8.08 C
-     - 9.23 C (least 0.45 C)
-     - slow_cold
+     - 13.07 C
+     - 13.98 C (least 0.23 C)
+     - fast_hot, sample 4
      - extracted core
      - R
      - reported
    * - loop_ugf, buffer loop unity crossing
      - ≥ 1 MHz
-     - 1.69 MHz
-     - 1.42 MHz
+     - 1.35 MHz
+     - 1.13 MHz
      - slow_hot
      - extracted core
      - R
      - met
    * - phase_margin, buffer loop
      - ≥ 55 deg
-     - 67.0 deg
-     - 62.8 deg
+     - 68.0 deg
+     - 61.8 deg
      - fast_hot
      - extracted core
      - R
      - met
    * - buffer_gain_margin, buffer loop (project row)
      - ≥ 10 dB
-     - 18.5 dB
-     - 17.3 dB
-     - slow_hot
+     - 23.9 dB
+     - 20.4 dB
+     - fast_hot
      - extracted core
      - R
      - met
-   * - kick_settling, VOUT error 2 µs after the sampling kick
+   * - kick_settling, VOUT error 2 µs after the sampling kick, code 32
      - ≤ 1 mV
-     - 0.0085 mV
-     - 0.0085 mV
+     - 0.0071 mV
+     - 0.0071 mV
+     - typ
+     - extracted core
+     - R
+     - met
+   * - kick_settling_codes, the same at codes 0, 48 and 63 (project row)
+     - ≤ 1 mV
+     - none
+     - 0.0067 mV
+     - slow_cold, code 48
+     - extracted core
+     - R
+     - met
+   * - output_ring, VOUT peak to peak 2 to 3.5 µs after 5 fC, switch open (project row)
+     - ≤ 1 mV
+     - 0.00016 mV
+     - 0.00016 mV
      - typ
      - extracted core
      - R
      - met
    * - supply_shift, VOUT across 1.08 to 1.32 V at -40, 25 and 125 C
      - ≤ 2 mV
-     - 0.188 mV
-     - 0.494 mV
-     - fast_hot, 125 C
+     - 0.246 mV
+     - 0.383 mV
+     - slow_cold, 25 C
      - extracted core
      - R
      - met
-   * - powerup, largest VOUT error 20 to 30 µs after a 10 µs supply ramp
+   * - powerup, largest VOUT error 20 to 30 µs after a 10 µs supply ramp, worse of the switch closed and open
      - ≤ 1 mV
-     - 0.016 mV
-     - 0.481 mV
+     - 0.0065 mV
+     - 0.105 mV
      - slow_hot
      - extracted core
      - R
      - met
    * - supply_current, settled, code 32, load connected
      - ≤ 120 µA
-     - 112.85 µA
-     - 112.85 µA
+     - 83.84 µA
+     - 83.84 µA
      - typ
      - extracted core
      - R
      - met
    * - core_phase_margin, PTAT core loop
      - ≥ 55 deg
-     - 65.6 deg
-     - 64.1 deg
-     - fast_cold
+     - 69.6 deg
+     - 67.3 deg
+     - fast_hot
      - extracted core
      - R
      - met
    * - aux_phase_margin, regulated-cascode loop (project row)
      - ≥ 55 deg
-     - 121.7 deg
-     - 120.1 deg
-     - fast_cold
+     - 97.4 deg
+     - 95.1 deg
+     - slow_cold
      - extracted core
      - R
      - met
    * - startup, VOUT error after a slow ramp and from each held state
      - ≤ 1 mV
-     - 0.010 mV
-     - 0.104 mV
+     - 0.0006 mV
+     - 0.017 mV
      - slow_cold
      - extracted core
      - R
@@ -264,47 +278,48 @@ at slow_cold and slow_hot only.
    * - startup_mismatch, the same with 8 mismatch samples (project row)
      - ≤ 1 mV
      - none
-     - 0.357 mV
-     - slow_cold, sample 2
+     - 0.044 mV
+     - slow_cold, sample 6
      - extracted core
      - R
      - met
    * - core_slope, VPTAT slope of the core alone (project row)
      - 0.768 to 0.832 mV/K
-     - 0.7988 mV/K
-     - 0.7959 mV/K
+     - 0.7975 mV/K
+     - 0.7951 mV/K
      - slow_cold
      - extracted core
      - C
      - met
    * - model_agreement, model against the transistors over -40 to 125 C
      - ≤ 1.0 mV
-     - 0.429 mV
-     - 0.429 mV
+     - 0.124 mV
+     - 0.124 mV
      - typ only
      - model and extracted core
      - R
      - met
    * - model_trim_error, mean plus 3σ after trim, 40 samples
      - ≤ 2.5 C
-     - 2.10 C
-     - 2.10 C
+     - 1.07 C
+     - 1.07 C
      - typ only
      - model
      - R
      - met
    * - core_area, PTAT core bounding box (reported)
      - none
-     - 66,817 µm²
-     - 66,817 µm²
+     - 69,687 µm²
+     - 69,687 µm²
      - none
      - layout
      - R
      - reported
 
-In run R the trim error was at most 1.17 C at fast_hot, and no sample was
-lost at any corner. The untrimmed error spans the 36 samples of all three
-corners. The drawn core's bounding box is given in section 7.
+In run R the trim error was at most 1.07 C at typ, 1.52 C at slow_cold and
+1.02 C at fast_hot, and no sample was lost at any corner. The untrimmed
+error spans the 36 samples of all three corners. The drawn core's bounding
+box is given in section 7.
 
 5. Trim
 -------
@@ -413,16 +428,23 @@ section 4.3).
 ~~~~~~~~~~~~~~~~~
 
 When the ADC connects its discharged 4 pF capacitor, the charge on VOUT
-shares at once, and VOUT drops by about VOUT × 4/14 (170 mV at 25 C, 229 mV
-at 125 C) before the buffer restores it. The output stage sources the
-recovery current. In run R VOUT settled to within 1 mV of its final value
-in 0.21 µs (fast_cold) to 0.34 µs (fast_hot), well inside the 2 µs of the
-kick_settling row, and its error at 2 µs was at most 0.0085 mV.
+shares at once, and VOUT drops by up to VOUT × 4/14 (170 mV at 25 C,
+229 mV at 125 C) before the buffer restores it. The output stage sources
+the recovery current. The kick bench closes the switch at code 32 and
+integrates with the trapezoidal rule at 1 ns steps, which resolve the
+output's inner loop. In run R VOUT fell by 116 mV (slow_cold) to 216 mV
+(fast_hot) within 9 ns, overshot its final value by 19 mV (slow_hot) to
+44 mV (fast_hot) 19 ns to 45 ns after the switch closed, and settled to
+within 1 mV in 0.21 µs (fast_cold) to 0.50 µs (slow_hot). Its error at
+2 µs was at most 0.0071 mV (typ), and at codes 0, 48 and 63 at slow_cold
+and fast_cold at most 0.0067 mV (the kick_settling_codes row). At the cold
+corners VOUT crosses its final value three times within 61 ns before the
+slower tail.
 
-Note that the recovery overshoots. In the kick curves of section 10 VOUT
-falls by 118 mV (slow_cold) to 219 mV (fast_hot), rises 61 mV (fast_cold)
-to 113 mV (slow_hot) above its final value 32 ns to 51 ns after the switch
-closes, and rings for about 0.3 µs before it settles.
+Between samples the switch is open and VOUT carries the 10 pF alone. The
+ring bench (benches/ring.py) puts 5 fC into VOUT in that state, and the
+output_ring row bounds VOUT's peak to peak 2 to 3.5 µs later at 1 mV at
+every corner. In run R it read at most 0.00016 mV (typ).
 
 The sampling capacitor must be discharged to 0 V before each sample, as the
 specification states. A capacitor left charged above VOUT would instead pull
@@ -452,9 +474,11 @@ therefore reaches VOUT almost in full, and the supply must be quiet in the
 ADC's sampling window.
 
 VOUT is valid from 20 µs after the end of a 10 µs supply ramp (the powerup
-row, which takes the largest error from 20 to 30 µs after the ramp's end). Before then it can lie well above its final value, up to 0.93 V at
-fast_hot in the power-up curve of section 10, so readings taken during
-power-up must be discarded.
+row, which takes the largest error from 20 to 30 µs after the ramp's end,
+with the sampling switch closed and open). Before then it can lie well
+away from its final value, 541 mV against a final 467.5 mV at fast_cold
+8.8 µs into the ramp in run R, so readings taken during power-up must be
+discarded.
 
 6.4 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -496,9 +520,21 @@ most 0.275 mV 10 µs after EN falls (fast_hot), the wake-up error from
 slow_cold and at most 0.90 mV at the other corners, so the goal is missed
 at slow_cold. The supply current with EN low is 889 nA at fast_hot.
 
+The power bench in sign-off holds the sampling switch closed and steps by
+up to 100 ns. ``make resolved-wake`` runs the same bench with the switch
+open, so that VOUT carries the 10 pF alone, on the trapezoidal rule at
+1 ns steps, which resolve the output's inner loop; it takes 20 to 45
+minutes a corner and runs outside sign-off. In its run on these sources
+(extracted core, one run a corner) the wake-up error from 30 µs was at
+most 0.0165 mV (slow_cold) and from 20 µs 1.94 mV at slow_cold and at most
+0.90 mV at the other corners, VOUT lay at most 0.270 mV 10 µs after EN fell
+(fast_hot), and the supply current with EN low was 11.8 nA at typ and
+904 nA at fast_hot.
+
 The wake-up starts from the state 100 µs after EN fell, because fresh
 operating points with EN low failed in the simulator at the slow corners
-(every node floats on leakage). VOUT must not be sampled within 30 µs after EN rises.
+(every node floats on leakage). VOUT must not be sampled within 30 µs after
+EN rises.
 
 6.5 Digital inputs
 ~~~~~~~~~~~~~~~~~~
@@ -533,10 +569,10 @@ reference error of 0.1 % reads as 0.3 C at 25 C.
 
 A single ADC sample of VOUT sees the macro's whole noise band. The noise
 bench (benches/noise.py) runs a .noise of the settled macro with the
-sampling switch closed from 10 Hz to 10 MHz. At typ (extracted core, single
-run with ``signoff sim``) it reads 0.411 mV rms over the band (the
-project's row output_noise, at most 0.5 mV), which is 0.21 C rms a sample,
-with 6.40 µV/√Hz at 10 Hz and 1.05 µV/√Hz at 1 kHz. The core gives
+sampling switch closed from 10 Hz to 10 MHz. At typ (extracted core, run
+R) it reads 0.415 mV rms over the band (the project's row output_noise, at
+most 0.5 mV), which is 0.21 C rms a sample, with 6.42 µV/√Hz at 10 Hz and
+1.05 µV/√Hz at 1 kHz. The core gives
 0.34 mV of it, the buffer 0.23 mV and the trim network 0.10 mV (schematic
 runs of each block's design, before the buffer's first-stage mirror was
 widened). Averaging N samples spread over more than
@@ -549,7 +585,8 @@ the noise's correlation time divides the white part by √N, but not the
 The ADC's sampling capacitor must be discharged to 0 V before each sample
 (section 6.1), and the switch must stay closed at least 2 µs before the
 sample is taken, which the kick_settling row verifies at every corner.
-VOUT settles to 1 mV in 0.21 µs to 0.34 µs, so 2 µs leaves a wide margin.
+In run R VOUT settled to 1 mV in 0.21 µs to 0.50 µs, so 2 µs leaves a
+margin of four times the slowest corner.
 Besides the 10 pF of the load, VOUT carries about 2.8 pF inside the macro
 (the Miller capacitor Cm1 of 2.5 pF, 0.13 pF to FB and 0.16 pF to the
 middle tap, plus the drains of the output devices and of the off switch),
@@ -669,11 +706,15 @@ of the transistors'.
 The cards committed with these sources were fitted by
 ``make model-params`` to ``signoff sim`` runs of the present circuit with
 the core extracted: the model bench at every corner and with 40 mismatch
-samples at typ (the spreads), and the kick and powerup benches at every
-corner. In those runs the model's kick droop lay within 14.3 % of the
-transistors' (slow_hot) and its settling time within 7.0 % (typ), and the
-population bench read 1.38 C at fast_hot, 1.53 C at typ and 1.65 C at
-slow_cold.
+samples at typ (the spreads), the kick bench at every corner on the
+trapezoidal rule at 1 ns steps, and the powerup bench at every corner. In
+run R the model's kick droop lay within 4.7 % (slow_cold) to 9.4 % (typ)
+of the transistors' and its settling time within 0.5 % (fast_hot) to 4.9 %
+(typ), and the population bench read 1.41 C at typ and fast_hot and
+1.60 C at slow_cold. The model's overshoot is fitted only loosely: 32.7 mV
+against the transistors' 19.2 mV at slow_hot, within 5 % at the other
+corners, and the model does not reproduce the transistors' short ring in
+the first 60 ns at the cold corners.
 
 A planted fault checks that the model row sees a circuit slip: MP2, one
 device of the buffer's input pair, is drawn narrower than MP1, which gives
@@ -689,6 +730,18 @@ The following items are not met or were not run.
   schematics with estimated wire loads.
 - The start-up draws 1.44 µA against its 0.5 µA budget (Design notes,
   note 33).
+- The wake-up goal, VOUT within 1 mV 20 µs after EN rises, is missed at
+  slow_cold: 1.97 mV with the switch closed in run R and 1.94 mV with it
+  open (``make resolved-wake``). The wake_up row, read from 30 µs, is met.
+- The supply current with EN low is 893 nA at fast_hot in run R, against
+  the 100 nA that the off_current row sets at typ; it is printed and gates
+  nothing.
+- The wake-up with the sampling switch open at 1 ns steps is not part of
+  sign-off, because it takes 20 to 45 minutes a corner; its results are
+  those of section 6.4.
+- The auxiliary loop's phase margin reads 95° to 105° because its loop
+  gain rises in phase from 0° at low frequency, and the reading has not
+  been reviewed for such a loop (signoff/pending).
 
 10. Curves
 ----------
@@ -710,12 +763,15 @@ the Verilog-A model.
 
 .. figure:: plots/kick.png
 
-   VOUT as the discharged 4 pF capacitor is connected, and its distance
-   from the final value, extracted core.
+   VOUT as the discharged 4 pF capacitor is connected at code 32, and its
+   distance from the final value, extracted core, trapezoidal rule at 1 ns
+   steps.
 
 .. figure:: plots/powerup.png
 
-   VDD and VOUT during and after the 10 µs supply ramp, extracted core.
+   VDD and VOUT during and after the 10 µs supply ramp with the sampling
+   switch closed, extracted core; with it open VOUT differs by at most
+   0.0002 mV from 31 µs on.
 
 .. figure:: plots/loop_gain.png
 

@@ -667,3 +667,89 @@ untrimmed_error_c as in the clean-clone run. The transfer and trimmed
 sweeps keep their 5 C steps, because their points lie 5 C apart. The next
 clean-clone run took 3258 s, with the rows in 2036 s against 2417 s, and
 printed the same figure for every row.
+
+43. Output oscillation with the sampling switch open
+----------------------------------------------------
+
+With the sampling switch open, so that VOUT carried the 10 pF load alone,
+the macro oscillated near 19 to 24 MHz at typ, slow_cold and fast_cold. The
+closed-loop output impedance at VOUT (1 A of AC into VOUT, no loop broken,
+a scratch deck of the macro with the core extracted) peaked at 21.2 MHz
+at typ with its phase rising by 213° from half to twice that frequency,
+the mark of a pole pair in the right half plane; slow_cold gave +211° and
+fast_cold +207°. The ring bench, run on the old buffer, read 56.4 mV peak
+to peak at typ, the kick at fast_cold and code 32 left 0.98 mV at 2 µs,
+the kick at slow_cold and code 63 never settled within its record, and
+the power-up with the switch open at slow_cold read 21.5 mV, each with the
+trapezoidal rule at 1 ns steps (scratch runs of the project's benches).
+
+The pair belongs to the inner loop of the nested compensation, Cm1 from OUT
+back to V1 around the second stage and the output stage. Holding D3 at AC
+ground removed it and holding VN did not, so the loop's slow pole was the
+mirror at D3: MP3, MP4 and MP6 at l = 2 µm put 22 µm² of gate on D3, and
+their pole came near the inner loop's crossing. A larger load capacitance
+lowers that crossing, which is why 14 pF (the switch closed) damped the
+pair at code 32 and the benches, which held the switch closed, passed.
+
+The stability bench breaks only the outer loop at VOUT, and a Bode margin
+at one break assumes that the rest of the loop is stable. Gear's rule at
+5 to 100 ns steps damped the 20 MHz mode numerically, so the transients
+showed no ring: on the same kick deck at fast_cold, gear at 5 ns read
+0.0024 mV at 2 µs where the trapezoidal rule at 1 ns read 0.98 mV. The kick
+bench starts from a DC point with the switch open, which an unstable
+equilibrium satisfies as well as a stable one.
+
+Attempts, scratch AC runs of the macro at the five corners:
+
+- Cm2 raised to Cm1 alone changed nothing (+214° at typ).
+- The DFC stage MP5 and MN5 at twice their width damped the pair (-107°
+  at typ), but the phase margin at fast_hot fell from 61.5° to 57.6°.
+- The D3 mirror at l = 1 µm, its widths halved, damped it at every corner,
+  with the output impedance still peaking at 6.6 kΩ at fast_cold; at
+  l = 0.7 µm the peak was 3.4 kΩ.
+
+MP3, MP4 and MP6 are now 1/0.5, 1.5/0.5 and 0.25/0.5 µm in the same
+finger counts, the same W/L at a sixteenth of the area, and Cm2 equals Cm1
+at 2.5 pF (41 × 41 µm), as the specification's equal nested capacitors
+ask. At every corner, at codes 0, 32 and 63 and in both switch states the
+output impedance's phase now falls by 66° to 128° across its peak, which
+is at most 2.66 kΩ (fast_cold, switch open). The stability bench gives
+61.8° to 70.7° and 1.126 to 1.594 MHz, the noise bench 0.415 mV at typ
+against 0.411 mV, and the operating point at typ 83.84 µA (core extracted).
+The equal Cm2 moved the wake-up reading from 20 µs at slow_cold, a listed
+miss, from 1.9669 to 1.9671 mV (scratch runs of the power bench).
+
+The benches now show such a fault. The ring bench puts 5 fC into VOUT
+with the switch open and bounds VOUT's peak to peak 2 to 3.5 µs later
+(output_ring), the powerup bench takes the worse of the switch closed and
+open, and the kick bench runs from 1 µs at codes 0, 48 and 63 as well at
+slow_cold and fast_cold (kick_settling_codes), each on the trapezoidal rule
+at 1 ns steps. The power bench's wake-up with the switch open at the same
+steps takes 20 to 45 minutes a corner, so it is ``make resolved-wake``,
+outside sign-off.
+
+44. The model bench's EN-low point with the short D3 mirror
+-----------------------------------------------------------
+
+With the buffer of note 43 the model bench stopped at slow_cold and
+slow_hot: no start solved the EN-low operating point, and the DC sweep of
+EN from the live state that note 40 relies on stopped near EN = 0.6 V,
+where the EN inverters switch, in sweeps of 20, 40 and 80 steps alike. The
+bench on the sources before the change passed at slow_cold. The bench now
+falls back to a transient from the live state in which EN falls at 1 us,
+and reads VOUT and the supply current at 101 us, as the power bench does:
+17 s at slow_cold, 0.66 µV and 2.83 nA against 0.38 µV and 2.91 nA before
+the change.
+
+45. CI time with the resolved transients
+----------------------------------------
+
+The first clean-clone run with the benches of note 43 passed every row and
+fault in 4107 s, over the project's 60 minutes. Its spec check took
+1779 s, but its faults took 2107 s: signoff reran the powerup bench of the
+planted start-up fault at the five corners two at a time, each corner two
+ramps of about 6 minutes at 1 ns steps in turn, and for the last half hour
+six of the eight cores stood idle. The powerup bench now runs its two
+ramps side by side, each in its own single-threaded ngspice, and the next
+clean-clone run took 3025 s, with 1782 s of rows and 1060 s of faults and
+the same figure for every row.

@@ -205,8 +205,8 @@ README's results. Figures are the worst over the corners the row names.
        is 56 to 63 degrees.
      - erodes kick_settling
      - settling time printed
-     - ``signoff run`` kick: settle_us at most 0.34 µs at fast_hot with
-       the core extracted
+     - kick: settle_us at most 0.50 µs at slow_hot, core extracted, at
+       1 ns steps, in the clean-clone run (row 41)
    * - 16
      - Schematics typed out by a general writer cannot be read as circuits.
      - not reviewable
@@ -456,9 +456,9 @@ named in the README's results judges every row at its corners.
      - an output stage with slew, source and sink limits fitted to the kick
        bench at each corner
      - model_kick_droop and model_kick_settling, within 20 % at every
-       corner; with the cards refitted to the present circuit, at most
-       14.3 % (droop, slow_hot) and 7.0 % (settling, typ), core extracted
-       (``signoff sim`` of the kick bench at each corner)
+       corner; with the cards refitted to kick runs at 1 ns steps, at most
+       9.4 % (droop) and 4.9 % (settling), both at typ, core extracted, in
+       the clean-clone run
    * - 30
      - Three compared points were exact by construction, and the offsets
        at -40 C and 125 C were dropped.
@@ -471,30 +471,51 @@ named in the README's results judges every row at its corners.
      - the trim statistic read low
      - the population bench draws 4,000 parameter sets from the samples'
        spreads and reads the 99.865th percentile
-     - model_population_trim_error at typ, slow_cold and fast_hot; 1.65 C
-       at slow_cold with spreads from 40 samples of the present circuit
-       (``signoff sim`` of the population bench)
+     - model_population_trim_error at typ, slow_cold and fast_hot; 1.60 C
+       at slow_cold with spreads from 40 samples of the present circuit, in
+       the clean-clone run
    * - 36
      - A 30 µA class-A output would take the worst phase margin to 51°.
      - blocks phase_margin
      - a push-pull output, MNO driven from a mirror leg of the second stage
        at about 19 µA (design note 34)
-     - supply_current_budget, 83.9 µA at typ (``signoff sim`` of a scratch
-       operating point with each cell's supply current); phase_margin
-       after the first stage's mirror was widened (design note 39) 61.5°
-       at fast_hot and 66.5° to 71.0° at the other corners, core extracted
-       (``signoff sim`` of the stability bench, one run a corner)
+     - supply_current_budget, 83.8 µA at typ; phase_margin 61.8° at
+       fast_hot and 66.4° to 70.7° at the other corners, core extracted, in
+       the clean-clone run
    * - 38
      - No bench woke the macro from its off state.
      - a wake-up row that fails at the slow corners
      - the power bench takes EN low for 100 µs and high again
-     - wake_up at every corner; 0.0006 mV at 30 µs and 0.061 mV at 20 µs
-       at typ (``signoff sim``)
+     - wake_up at every corner; 0.0004 mV at 30 µs and 0.062 mV at 20 µs
+       at typ in the clean-clone run
    * - 40
      - VOUT carried 0.90 mV rms, 0.45 C a sample.
      - a reading needs 20 averaged samples
      - the loop amplifier's loads at lower gm, CF on VPTAT, and the
        buffer's rebalanced second stage (design notes 34 and 35)
-     - output_noise, 0.411 mV at typ from 10 Hz to 10 MHz (``signoff
-       sim``, core extracted, after design note 39), with 6.40 µV/√Hz at
-       10 Hz and 1.05 µV/√Hz at 1 kHz
+     - output_noise, 0.415 mV at typ from 10 Hz to 10 MHz, core extracted,
+       in the clean-clone run, with 6.42 µV/√Hz at 10 Hz and 1.05 µV/√Hz
+       at 1 kHz
+
+6. Case found on the push-pull buffer
+-------------------------------------
+
+The case below was found on the signed-off macro after the fourth round,
+and its rows are judged in the clean-clone run named in the README's
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - With the switch open the output oscillated near 20 MHz: the D3
+       mirror's pole sat at the inner loop's crossing.
+     - blocks powerup, wake_up, kick_settling
+     - D3 mirror at 0.5 µm, Cm2 = Cm1 (design note 43)
+     - output_ring, powerup with the switch open, kick_settling_codes

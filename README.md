@@ -29,52 +29,49 @@ tapped rppd divider. Six trim pins set the gain within ±4 % in steps near
 The macro's rows are judged by `signoff run signoff/sasket.toml`, whose
 benches simulate the whole macro with the PTAT core extracted from its
 drawn layout (`make extracted`) and the start-up, buffer and trim network as
-schematics. These sources add the EN pin, the push-pull buffer and the
-core's lower noise to the release whose clean-clone run signed off every
-row (SIGNOFF PASS for both configurations, 3155 s for the whole `.ci/run`).
+schematics. The transients that must show the buffer's inner loop (ring,
+kick, powerup) run on the trapezoidal rule at 1 ns steps.
 
 The clean-clone `.ci/run` of these sources, with an empty HOME, passed:
 SIGNOFF PASS for signoff/ptat_core.toml and for signoff/sasket.toml, whose
-25 rows took 2036 s and its three planted faults 824 s, in 3258 s for the
-whole run (`make transfer` 135 s, `make test` 3113 s). The run before this
-revision did not finish within CI's 120 minutes and failed supply_shift
-(2.03 mV at fast_hot, 125 C), model_trim_error and startup_mismatch (runs
-that found no operating point or did not finish in 30 minutes) and
-model_kick_settling. The buffer's first-stage mirror had left the input
-pair in triode at the hot end, which also bent the transfer (design note
-39); the operating points and the start-up ramp ground on their solvers
-(design notes 40 and 41); the model cards were refitted. The figures below
-come from that clean-clone run, core extracted.
+27 rows took 1782 s and its three planted faults 1060 s, in 3025 s for
+the whole run (`make transfer` 61 s, `make test` 2960 s). The figures below
+come from that run, core extracted.
 
 | Row | Limit | Figure, core extracted | Status |
 |---|---|---|---|
-| supply_current | ≤ 120 µA, typ | 83.9 µA (was 112.85 µA) | met |
-| supply_current_budget (project row) | ≤ 85 µA, typ | 83.9 µA | met |
-| output_noise (project row), 10 Hz to 10 MHz | ≤ 0.5 mV, typ | 0.411 mV (was 0.734 mV on the schematic) | met |
-| off_current (project row), 100 µs after EN falls | ≤ 100 nA, typ | 11.8 nA; 889 nA at fast_hot (printed, stretch) | met |
-| off_discharge (project row), VOUT 10 µs after EN falls | ≤ 5 mV | at most 0.275 mV (fast_hot) | met |
-| wake_up (project row), 30 to 40 µs after EN rises | ≤ 1 mV | at most 0.017 mV (slow_cold); from 20 µs (goal, 1 mV) 1.97 mV at slow_cold | met; goal missed at slow_cold |
-| linearity, linearity_stretch | ≤ 1.0 mV, ≤ 0.5 mV (stretch) | 0.182 to 0.340 mV (fast_hot), was 0.933 mV at fast_hot | met |
-| function_typ, function_corners | 1.92 to 2.08 mV/K; 575 to 620 mV at 25 C | 1.9953 mV/K; 594.9 to 597.4 mV | met |
-| trim_error, after a 25 C trim | ≤ 2.5 C | 1.59 C worst of 36 samples (slow_cold sample 4) | met |
-| supply_shift | ≤ 2 mV | at most 0.386 mV (slow_cold, 25 C); was 2.03 mV at fast_hot | met |
-| powerup | ≤ 1 mV | at most 0.106 mV (slow_hot) | met |
+| supply_current | ≤ 120 µA, typ | 83.8 µA | met |
+| supply_current_budget (project row) | ≤ 85 µA, typ | 83.8 µA | met |
+| output_noise (project row), 10 Hz to 10 MHz | ≤ 0.5 mV, typ | 0.415 mV | met |
+| off_current (project row), 100 µs after EN falls | ≤ 100 nA, typ | 11.8 nA; 893 nA at fast_hot (printed, stretch) | met |
+| off_discharge (project row), VOUT 10 µs after EN falls | ≤ 5 mV | at most 0.276 mV (fast_hot) | met |
+| wake_up (project row), 30 to 40 µs after EN rises, switch closed | ≤ 1 mV | at most 0.017 mV (slow_cold); from 20 µs (goal, 1 mV) 1.97 mV at slow_cold | met; goal missed at slow_cold |
+| linearity, linearity_stretch | ≤ 1.0 mV, ≤ 0.5 mV (stretch) | 0.193 to 0.330 mV (fast_hot) | met |
+| function_typ, function_corners | 1.92 to 2.08 mV/K; 575 to 620 mV at 25 C | 1.9958 mV/K; 595.0 to 597.5 mV | met |
+| trim_error, after a 25 C trim | ≤ 2.5 C | 1.52 C worst of 36 samples (slow_cold sample 4) | met |
+| supply_shift | ≤ 2 mV | at most 0.383 mV (slow_cold, 25 C) | met |
+| powerup, worst of the switch closed and open | ≤ 1 mV | at most 0.105 mV (slow_hot, both states) | met |
 | startup, startup_mismatch | ≤ 1 mV | at most 0.017 mV at the five corners, 0.044 mV over 16 samples | met |
-| phase_margin, loop_ugf, buffer_gain_margin | ≥ 55°, ≥ 1 MHz, ≥ 10 dB | 61.5° (fast_hot) to 71.0°, 1.14 to 1.60 MHz, at least 18.0 dB | met |
+| phase_margin, loop_ugf, buffer_gain_margin | ≥ 55°, ≥ 1 MHz, ≥ 10 dB | 61.8° (fast_hot) to 70.7°, 1.13 to 1.59 MHz, at least 20.4 dB | met |
 | core_phase_margin, aux_phase_margin | ≥ 55° | 67.3° to 70.8°; 95.1° to 105.2° | met |
-| kick_settling | ≤ 1 mV | at most 0.0025 mV (fast_cold) | met |
-| model_agreement, model_trim_error | ≤ 1 mV, ≤ 2.5 C, typ | 0.124 mV; 1.18 C over 40 samples | met |
-| model_kick_droop, model_kick_settling (project rows) | within 20 % | at most 14.3 % (slow_hot) and 7.0 % (typ) | met |
-| model_population_trim_error (project row) | ≤ 2.5 C | at most 1.65 C (slow_cold) | met |
-| Planted faults | caught | start-up pull-down removed (powerup, 596 mV; slow ramp, 791 mV), buffer pair width (model_trim_error, 14.3 C) | caught |
+| kick_settling, code 32 | ≤ 1 mV | at most 0.0071 mV (typ) | met |
+| kick_settling_codes (project row), codes 0, 48 and 63 at slow_cold and fast_cold | ≤ 1 mV | at most 0.0067 mV (slow_cold, code 48) | met |
+| output_ring (project row), VOUT peak to peak 2 to 3.5 µs after 5 fC, switch open | ≤ 1 mV | at most 0.00016 mV (typ) | met |
+| model_agreement, model_trim_error | ≤ 1 mV, ≤ 2.5 C, typ | 0.124 mV; 1.07 C over 40 samples | met |
+| model_kick_droop, model_kick_settling (project rows) | within 20 % | at most 9.4 % and 4.9 % (typ) | met |
+| model_population_trim_error (project row) | ≤ 2.5 C | at most 1.60 C (slow_cold) | met |
+| Planted faults | caught | start-up pull-down removed (powerup, 596 mV at typ; slow ramp, 791 mV at slow_hot), buffer pair width (model_trim_error, 14.2 C) | caught |
+
+The power bench in sign-off holds the sampling switch closed and steps by
+up to 100 ns. `make resolved-wake` runs it with the switch open at 1 ns
+steps, outside sign-off: on these sources it gave at most 0.0165 mV from
+30 µs after EN rises (slow_cold), and from 20 µs 1.94 mV at slow_cold and
+at most 0.90 mV at the other corners.
 
 signoff/pending lists what is open: the start-up's 0.5 µA budget (it
 draws 1.44 µA after three recorded attempts) and the auxiliary loop's
-margin reading. The run before it, on the same circuit with 5 C steps in
-every temperature sweep, took 3628 s and gave the same figures (design
-note 42); the planted buffer fault's 40 samples, which signoff runs two at
-a time, are the last part of the run. The design failures met on the way, with their causes
-and fixes, are in doc/design_notes.rst, and the reviews, with the run that
+margin reading. The design failures met on the way, with their causes and
+fixes, are in doc/design_notes.rst, and the reviews, with the run that
 covers each finding, are in doc/design_review.rst.
 
 ### 1.1 Drawn and extracted core
@@ -201,6 +198,7 @@ Further targets:
 | `make layout-rules` | the project's own measurements of LU.b and of the spacing beside wide lines on the drawn core, printed as margins |
 | `make block-runs` | the block runs of the design review, outside sign-off |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside sign-off |
+| `make resolved-wake` | the wake-up from EN with the sampling switch open, at 1 ns steps, at every corner, outside sign-off (20 to 45 minutes a corner) |
 
 Sasket's only logic is the pair of kit inverters that buffer EN; the trim
 bits are pins, so there is no logic bench and no OpenROAD flow.
