@@ -17,31 +17,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import (ROOT, Session, bench_code, deck, environment, report,  # noqa: E402
-                          resolved, solve, trim_bits)
-from sasket.measure import check_alive, kick_figures, relative_error      # noqa: E402
-from sasket.spice import SpiceError, read_table                           # noqa: E402
-
-T_KICK = 1e-6
-
-# The record runs 8 us past the kick, because VOUT must stay within 1 mV of
-# the last sample over the final 5 us.  The steps resolve the output's
-# inner loop (sasket.bench.RESOLVED).
-TRAN = "tran 1n 9u 0 1n"
-
-
-def circuit(code):
-    """The fixture with the switch closing at T_KICK, at one trim code."""
-    return f"""
-VSUP  SUP 0 {{vdd}}
-VSMP  SMP 0 pulse(0 {{vdd}} {T_KICK:g} 1n 1n 100u 200u)
-XB    SUP VOUT SMP SUP bench_top {trim_bits(code)}
-"""
+from sasket.bench import (KICK_TRAN, ROOT, T_KICK, bench_code, environment,  # noqa: E402
+                          kick_circuit, record_vout, report)
+from sasket.measure import TRIM_REACH, check_alive, kick_figures, relative_error  # noqa: E402
+from sasket.spice import SpiceError                                            # noqa: E402
 
 
 def alive_reach(code):
     """The alive check's reach, widened by up to 0.15 % a step for a code away from 32."""
-    return 0.04 + 0.0015 * abs(code - 32)
+    return TRIM_REACH + 0.0015 * abs(code - 32)
 
 
 # live state of the transistors: VBP held near its operating point
@@ -63,21 +47,12 @@ def parameter_file(corner):
 
 def record(env, name, title, body, top=None):
     """VOUT over the kick, solved from a DC state, as a table NAME.txt."""
-    folder = Path(env["SIGNOFF_DIR"])
-    session = Session(deck(title, env, body, top=top), folder, name)
-    try:
-        session.command("set wr_singlescale")
-        session.command("set wr_vecnames")
-        solve(session, TRAN, resolved)
-        session.command(f"wrdata {name}.txt v(vout)")
-    finally:
-        session.close()
-    return read_table(folder / f"{name}.txt", ["v(vout)"])
+    return record_vout(env, name, title, body, KICK_TRAN, top)
 
 
 def transistors(env, code):
     time, vout = record(env, "kick", "kick: discharged 4 pF sampling capacitor at 1 us",
-                        circuit(code) + NODESET)
+                        kick_circuit(code) + NODESET)
     check_alive([float(env["SIGNOFF_TEMP"])], [vout[-1]], alive_reach(code))
     return kick_figures(time, vout, T_KICK)
 
@@ -88,8 +63,8 @@ def model(env, code):
     if not card.exists():
         raise SpiceError(f"no model parameter file for corner {corner}: {card} is missing")
     top = MODEL_TOP.format(card=card, corner=corner)
-    time, vout = record(env, "kick_model", "kick: the model at the sampling kick", circuit(code),
-                        top)
+    time, vout = record(env, "kick_model", "kick: the model at the sampling kick",
+                        kick_circuit(code), top)
     check_alive([float(env["SIGNOFF_TEMP"])], [vout[-1]], alive_reach(code))
     return kick_figures(time, vout, T_KICK)
 

@@ -215,7 +215,8 @@ def supply_parameters(session, vdd):
 # after EN falls in a transient from the live state, as the power bench
 # does (17 s at slow_cold).
 EN_STEPS = 20
-OFF_TRAN = "tran 20n 101u 0 100n"
+OFF_END = 101e-6
+OFF_TRAN = f"tran 20n {OFF_END * 1e6:g}u 0 100n"
 
 
 def off_point(session, vdd):
@@ -238,8 +239,9 @@ def off_point(session, vdd):
                 raise SpiceError(f"{fresh}; from EN high: {swept}; after EN falls: "
                                  f"{settled}") from None
             scale, values = sweep_end(session, probes)
-            if abs(scale[-1] - 101e-6) > 1e-9:
-                raise SpiceError(f"the EN transient ended at {scale[-1]:g} s, not at 101 us")
+            if abs(scale[-1] - OFF_END) > 1e-9:
+                raise SpiceError(f"the EN transient ended at {scale[-1]:g} s, not at "
+                                 f"{OFF_END:g} s")
             return values
         scale, values = sweep_end(session, probes)
         if len(scale) != EN_STEPS + 1 or abs(scale[-1] + vdd) > 1e-9:

@@ -17,20 +17,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sasket.bench import Session, deck, environment, report, resolved, solve  # noqa: E402
-from sasket.measure import check_alive, ring_figures                          # noqa: E402
-from sasket.spice import read_table                                           # noqa: E402
+from sasket.bench import environment, record_vout, report   # noqa: E402
+from sasket.measure import check_alive, ring_figures         # noqa: E402
 
 T_INJECT = 0.5e-6
 CHARGE = 5e-15
 LOAD = 10e-12
 
-CIRCUIT = """
-VSUP  SUP 0 {vdd}
+# The pulse's edges of 0.1 ns and its top of 0.9 ns carry the current of
+# 1 ns at its full height.
+CIRCUIT = f"""
+VSUP  SUP 0 {{vdd}}
 VSMP  SMP 0 0
 XB    SUP VOUT SMP SUP bench_top
-IQ    0 VOUT pulse(0 5u 0.5u 0.1n 0.1n 0.9n 1)
-.nodeset v(xb.xdut.vbp)={vdd-0.5}
+IQ    0 VOUT pulse(0 {CHARGE / 1e-9:g} {T_INJECT:g} 0.1n 0.1n 0.9n 1)
+.nodeset v(xb.xdut.vbp)={{vdd-0.5}}
 """
 
 # The steps resolve the output's inner loop (sasket.bench.RESOLVED).
@@ -38,17 +39,8 @@ TRAN = "tran 1n 4.5u 0 1n"
 
 
 def simulate(env):
-    folder = Path(env["SIGNOFF_DIR"])
-    session = Session(deck("ring: 5 fC into VOUT at 0.5 us, sampling switch open", env, CIRCUIT),
-                      folder, "ring")
-    try:
-        session.command("set wr_singlescale")
-        session.command("set wr_vecnames")
-        solve(session, TRAN, resolved)
-        session.command("wrdata ring.txt v(vout)")
-    finally:
-        session.close()
-    return read_table(folder / "ring.txt", ["v(vout)"])
+    return record_vout(env, "ring", "ring: 5 fC into VOUT at 0.5 us, sampling switch open",
+                       CIRCUIT, TRAN)
 
 
 def ring(env):

@@ -230,6 +230,36 @@ def resolved(session):
     session.command(RESOLVED)
 
 
+def record_vout(env, name, title, body, analysis, top=None):
+    """VOUT over a resolved transient from a DC state, as the table NAME.txt."""
+    folder = Path(env["SIGNOFF_DIR"])
+    session = Session(deck(title, env, body, top=top), folder, name)
+    try:
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        solve(session, analysis, resolved)
+        session.command(f"wrdata {name}.txt v(vout)")
+    finally:
+        session.close()
+    return read_table(folder / f"{name}.txt", ["v(vout)"])
+
+
+# The sampling kick of the kick bench, which the model's fit repeats: the
+# switch closes at T_KICK, and the record runs 8 us past it, because VOUT
+# must stay within 1 mV of the last sample over the final 5 us.
+T_KICK = 1e-6
+KICK_TRAN = "tran 1n 9u 0 1n"
+
+
+def kick_circuit(code):
+    """The fixture with the sampling switch closing at T_KICK, at one trim code."""
+    return f"""
+VSUP  SUP 0 {{vdd}}
+VSMP  SMP 0 pulse(0 {{vdd}} {T_KICK:g} 1n 1n 100u 200u)
+XB    SUP VOUT SMP SUP bench_top {trim_bits(code)}
+"""
+
+
 def trim_bits(code):
     """The fixture's trim parameters b0 to b5 for one code."""
     if not 0 <= code <= 63:

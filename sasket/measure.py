@@ -78,7 +78,10 @@ def ideal_vout(temp_c):
     return SLOPE_IDEAL * (np.asarray(temp_c, dtype=float) + KELVIN)
 
 
-def check_alive(temps_c, vout_v, reach=0.04):
+TRIM_REACH = 0.04             # the trim's reach about 2.0 mV/K x T at code 32
+
+
+def check_alive(temps_c, vout_v, reach=TRIM_REACH):
     """Stop unless VOUT lies within the trim's reach of 2.0 mV/K x T at every point."""
     temps = np.asarray(temps_c, dtype=float)
     vout = np.asarray(vout_v, dtype=float)

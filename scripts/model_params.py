@@ -14,7 +14,6 @@ defaults, and the model bench's mismatch samples give model/spreads.txt.
 """
 
 import argparse
-import importlib.util
 import math
 import os
 import sys
@@ -25,7 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sasket.bench import RESOLVED, Session                             # noqa: E402
+from sasket.bench import KICK_TRAN, RESOLVED, T_KICK, Session, kick_circuit  # noqa: E402
 from sasket.measure import MeasureError, kick_figures, settling_time    # noqa: E402
 from sasket.model import (DYNAMIC, STATIC, TRANSFER, corner_file,  # noqa: E402
                           defaults_include, minimise, read_parameters, spreads_file)
@@ -34,18 +33,6 @@ from sasket.spice import SpiceError, read_table                         # noqa: 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 T_RAMP = (1e-6, 11e-6)
 
-
-def bench_module(name):
-    """A bench script of benches/ as a module, for the timing it shares with this fit."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-# The model's kick runs as the kick bench runs it, at code 32.
-KICK_BENCH = bench_module("kick")
-T_KICK = KICK_BENCH.T_KICK
 
 # ----------------------------------------------------------------------------
 # Run folders
@@ -86,13 +73,14 @@ def spice_init(folder):
 # Model in the bench fixture
 # ----------------------------------------------------------------------------
 
-KICK = KICK_BENCH.circuit(32)
+# The model's kick runs as the kick bench runs it, at code 32.
+KICK = kick_circuit(32)
 POWERUP = """
 VSUP  SUP 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
 VSMP  SMP 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
 XB    SUP VOUT SMP SUP bench_top
 """
-TRAN = {"kick": (KICK_BENCH.TRAN, RESOLVED), "powerup": ("tran 20n 42u 0 20n", None)}
+TRAN = {"kick": (KICK_TRAN, RESOLVED), "powerup": ("tran 20n 42u 0 20n", None)}
 
 
 def fixture_deck(header, parameters, circuit):

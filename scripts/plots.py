@@ -23,6 +23,7 @@ import matplotlib.pyplot as plt
 
 # project root on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sasket.bench import T_KICK as KICK_TIME
 from sasket.measure import MeasureError, SLOPE_IDEAL, fit_line, ideal_vout
 from sasket.spice import SpiceError, read_table
 
@@ -32,7 +33,6 @@ COLOURS = {"typ": "black", "slow_cold": "tab:blue", "slow_hot": "tab:purple",
            "fast_cold": "tab:green", "fast_hot": "tab:red"}
 
 TEMP_RANGE = (-40.0, 125.0)
-KICK_TIME = 1e-6               # s, switch closes
 KICK_WINDOW = (-0.5, 3.0)      # us around the kick
 TRIM_LIMIT = 2.5               # C
 

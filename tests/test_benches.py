@@ -661,7 +661,10 @@ def test_ring_bench_known_answer(monkeypatch):
     figures = ring.ring({"SIGNOFF_TEMP": "25"})
     assert figures["ring_mv"] == pytest.approx(56.0, rel=1e-3)
     assert ring.CHARGE / ring.LOAD == pytest.approx(0.5e-3)
-    assert "pulse(0 5u 0.5u 0.1n 0.1n 0.9n 1)" in ring.CIRCUIT
+    # the pulse's height times its 1 ns of full-height equivalent is the 5 fC, at 0.5 us
+    words = ring.CIRCUIT.split("pulse(")[1].split(")")[0].split()
+    assert float(words[1]) * 1e-9 == pytest.approx(5e-15) and float(words[2]) == ring.T_INJECT
+    assert words[3:6] == ["0.1n", "0.1n", "0.9n"]
     assert "VSMP  SMP 0 0" in ring.CIRCUIT
 
 
