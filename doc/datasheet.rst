@@ -106,7 +106,7 @@ over the row's corners. The table's figures come from one clean-clone run
 of ``.ci/run`` on these sources:
 
 - Run R is its whole ``signoff run signoff/sasket.toml``, whose spec check
-  took 1782 s on 8 cores. Every macro bench in it simulated the PTAT core
+  took 1511 s on 8 cores. Every macro bench in it simulated the PTAT core
   extracted from its drawn layout, with the start-up, buffer and trim
   network as schematics, and the model bench set the model's parameters
   from operating points of that macro (section 8).

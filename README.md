@@ -34,8 +34,8 @@ kick, powerup) run on the trapezoidal rule at 1 ns steps.
 
 The clean-clone `.ci/run` of these sources, with an empty HOME, passed:
 SIGNOFF PASS for signoff/ptat_core.toml and for signoff/sasket.toml, whose
-27 rows took 1782 s and its three planted faults 1060 s, in 3025 s for
-the whole run (`make transfer` 61 s, `make test` 2960 s). The figures below
+27 rows took 1511 s and its three planted faults 1061 s, in 2758 s for
+the whole run (`make transfer` 61 s, `make test` 2692 s). The figures below
 come from that run, core extracted.
 
 | Row | Limit | Figure, core extracted | Status |
